@@ -1,0 +1,30 @@
+# Yards top-level build
+
+BUILD    := build
+COSIM    := $(BUILD)/cosim
+RTL      := rtl/yards_cal.sv
+WRAPPER  := rtl/yards_cal_cosim.sv
+PYTHON   ?= python3
+
+.PHONY: all cosim test reset clean
+
+all: cosim
+
+cosim: $(COSIM)/yards_cal_cosim.so
+
+# vlnggen names its output after the first argument ending in .v, so the
+# wrapper is copied under that name and parsed as SystemVerilog with -sv. It
+# exits 0 even when Verilator fails, hence the final existence check.
+$(COSIM)/yards_cal_cosim.so: $(RTL) $(WRAPPER)
+	rm -rf $(COSIM)
+	mkdir -p $(COSIM)
+	cp $(WRAPPER) $(COSIM)/yards_cal_cosim.v
+	cd $(COSIM) && ngspice vlnggen -- -sv -Wall --top-module yards_cal_cosim \
+		yards_cal_cosim.v $(abspath $(RTL)) > vlnggen.log 2>&1
+	test -f $@ || { cat $(COSIM)/vlnggen.log; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)
