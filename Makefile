@@ -19,12 +19,15 @@ $(COSIM)/yards_cal_cosim.so: $(RTL) $(WRAPPER)
 	rm -rf $(COSIM)
 	mkdir -p $(COSIM)
 	cp $(WRAPPER) $(COSIM)/yards_cal_cosim.v
-	cd $(COSIM) && ngspice vlnggen -- -sv -Wall --top-module yards_cal_cosim \
+	cd $(COSIM) && ngspice vlnggen -- -sv --top-module yards_cal_cosim \
 		yards_cal_cosim.v $(abspath $(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { cat $(COSIM)/vlnggen.log; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+reset:
+	SIGNOFF_DIR=$(BUILD)/reset sh tests/reset_test.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -8,6 +8,8 @@
 // trim. TRIM is also 100000 in reset, so the loop sees no step at release, and
 // CAL_DONE and RES_EN rise with the last decision and hold until reset.
 
+`timescale 1ns / 1ps
+
 module yards_cal (
     input  logic       CLK,
     input  logic       RST_N,

@@ -1,5 +1,7 @@
 // Flat-vector wrapper of yards_cal for ngspice d_cosim (MSB first on both sides)
 
+`timescale 1ns / 1ps
+
 module yards_cal_cosim (
     input  logic [4:0] in_vector,
     output logic [8:0] out_vector
