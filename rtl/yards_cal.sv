@@ -102,6 +102,8 @@ module yards_cal (
                     end
                 end
 
+                // The first sample of a trial is the decision made before TRIM
+                // changed. Its weight is 1, so it is kept rather than skipped.
                 TRIAL: begin
                     if (last_sample) begin
                         if (next_sum > threshold)
