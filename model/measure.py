@@ -12,6 +12,7 @@ SPAN_V = 0.8
 TRIM_STEP_MV = 128.0 / 63.0
 TRIM_BITS = ("t5", "t4", "t3", "t2", "t1", "t0")
 CONVERT_COLUMNS = ("time", "clk", "bs", "cal_done", "vin", "idd") + TRIM_BITS
+STARTUP_COLUMNS = ("time", "clk", "vdd", "vcm", "cm1", "cm2")
 MIN_ROWS = 10
 
 
@@ -192,6 +193,39 @@ def convert_figures(table, settle=16, window=64):
     }
 
 
+# Startup bench
+
+def startup_figures(table, supply_level=1.0, tolerance=0.03, hold=8):
+    """Cycles from the supply reaching supply_level until both output common modes stay within tolerance of vcm."""
+    time = table["time"]
+    crossed = np.nonzero(table["vdd"] >= supply_level)[0]
+    if crossed.size == 0:
+        raise MeasureError(f"the supply never reaches {supply_level:g} V")
+    start = float(time[crossed[0]])
+
+    edges = falling_edges(time, table["clk"])
+    edges = edges[edges >= start]
+    if edges.size < hold + 2:
+        raise MeasureError(f"{edges.size} clock cycles after the supply reaches {supply_level:g} V, too few to judge")
+    period = float(np.median(np.diff(edges)))
+
+    error = np.maximum(
+        np.abs(sample(time, table["cm1"], edges) - sample(time, table["vcm"], edges)),
+        np.abs(sample(time, table["cm2"], edges) - sample(time, table["vcm"], edges)),
+    )
+    outside = np.nonzero(error > tolerance)[0]
+    first_good = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if edges.size - first_good < hold:
+        raise MeasureError(
+            f"common modes are not within {tolerance * 1e3:g} mV of vcm for the last {hold} cycles of the run"
+        )
+
+    return {
+        "settle_cycles": (edges[first_good] - start) / period,
+        "cm_error_end_mv": float(error[-1]) * 1e3,
+    }
+
+
 # Command line
 
 def main(argv=None):
@@ -201,16 +235,21 @@ def main(argv=None):
     convert.add_argument("file", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/convert.dat)")
     convert.add_argument("--settle", type=int, default=16, help="cycles skipped after the step")
     convert.add_argument("--window", type=int, default=64, help="cycles in the sinc2 window")
+    startup = commands.add_parser("startup", help="figures of the startup bench")
+    startup.add_argument("file", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/startup.dat)")
     arguments = parser.parse_args(argv)
 
     path = arguments.file
     if path is None:
         if "SIGNOFF_DIR" not in os.environ:
             parser.error("no file given and SIGNOFF_DIR is not set")
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "convert.dat")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{arguments.command}.dat")
 
     try:
-        figures = convert_figures(read_table(path), arguments.settle, arguments.window)
+        if arguments.command == "convert":
+            figures = convert_figures(read_table(path), arguments.settle, arguments.window)
+        else:
+            figures = startup_figures(read_table(path, STARTUP_COLUMNS))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

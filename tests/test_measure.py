@@ -191,3 +191,51 @@ def test_command_line_prints_figures(tmp_path):
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     for name in ("step_error_pct", "sinc2_mean_v", "idd_ma", "trim_code", "trim_mv", "cal_done_cycle"):
         assert name in names
+
+
+# Startup bench
+
+def write_startup_table(path, settle_cycle, ramp=2e-6, cycles=60, vcm=0.55, offset=0.2, second_late=0):
+    """Synthetic startup.dat: a supply ramp, then common modes that jump to vcm at a chosen cycle."""
+    time = np.arange(int((ramp + cycles * PERIOD) / (PERIOD / 16))) * PERIOD / 16
+    vdd = np.minimum(time / ramp, 1.0) * VDD
+    clk = np.where((time % PERIOD) < PERIOD / 2, 1.0, 0.0)
+    reach = ramp * 1.0 / VDD
+    good_one = time >= reach + settle_cycle * PERIOD
+    good_two = time >= reach + (settle_cycle + second_late) * PERIOD
+    cm1 = np.where(good_one, vcm + 0.01, vcm + offset)
+    cm2 = np.where(good_two, vcm - 0.01, vcm - offset)
+    table = np.column_stack([time, clk, vdd, np.full_like(time, vcm), cm1, cm2])
+    np.savetxt(path, table, fmt="% .9e", header=" ".join(measure.STARTUP_COLUMNS), comments="")
+    return path
+
+
+def test_startup_counts_cycles_from_one_volt(tmp_path):
+    path = write_startup_table(tmp_path / "startup.dat", settle_cycle=12)
+    figures = measure.startup_figures(measure.read_table(path, measure.STARTUP_COLUMNS))
+    assert figures["settle_cycles"] == pytest.approx(12.5, abs=1.0)
+
+
+def test_startup_waits_for_the_later_loop_in_both_orders(tmp_path):
+    late_second = write_startup_table(tmp_path / "a.dat", settle_cycle=5, second_late=20)
+    figures = measure.startup_figures(measure.read_table(late_second, measure.STARTUP_COLUMNS))
+    assert figures["settle_cycles"] == pytest.approx(25.5, abs=1.0)
+
+    table = measure.read_table(late_second, measure.STARTUP_COLUMNS)
+    table["cm1"], table["cm2"] = table["cm2"], table["cm1"]
+    assert measure.startup_figures(table)["settle_cycles"] == pytest.approx(25.5, abs=1.0)
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    path = write_startup_table(tmp_path / "startup.dat", settle_cycle=58)
+    with pytest.raises(measure.MeasureError, match="not within"):
+        measure.startup_figures(measure.read_table(path, measure.STARTUP_COLUMNS))
+
+
+def test_startup_command_fails_on_garbled_file(tmp_path):
+    path = tmp_path / "startup.dat"
+    path.write_text("time clk vdd vcm cm1 cm2\n" + "0 1 x 0.55 0.5 0.5\n" * 20)
+    result = subprocess.run([sys.executable, "-m", "model.measure", "startup", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "non-numeric" in result.stderr

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only
+the requirements and the plan. Each finding below was shown on a concrete case
+worked by hand or on the plan's difference equations, and the plan was changed
+before design started. The last column names the test or run that covers each
+case, or the part of the work that still has to bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With g = 0 and b2 = 2·a1 the ideal single-bit loop reaches only 69 to
+       70.5 dB at -3 dBFS and OSR 64, because the quantizer gain falls near
+       0.5. Quantization noise alone is 60 to 70 uVrms against 50 uVrms.
+     - serious
+     - Resonator Cg (g about 1.6e-3 at a2 = 0.5) and b2 about 2.25·a1, worth
+       75 to 76 dB on the ideal loop. The thermal target drops to 20 uVrms,
+       so Cs1 grows to about 2.4 pF (2.49 pF as drawn).
+     - Still to come with the model: a test that the ideal loop with the
+       chosen g and b2 reaches 75 dB, and the model bench's sndr row at every
+       corner. Both are on the pending list.
+   * - R2
+     - Clearing a bit on S > 0 truncates. At 64 cycles per bit an input of
+       -42.35 mV ends on code 51 with -2.73 mV left, and noisy sweeps reach
+       3.13 mV against the 3 mV row.
+     - serious
+     - Clear on S > T(N) with T = 0, 0, 2, 10 for N = 16, 32, 64, 128, the
+       same in the RTL and the model.
+     - The threshold table is in rtl/yards_cal.sv. The model test on that
+       input (must end on code 52), the 0.02 mV offset sweeps and the logic
+       bench come with the model and are pending.
+   * - R3
+     - In phase 1 the integrator holds with Ci alone (feedback factor near
+       0.9) and a lighter load, so its crossover is about twice as high. A
+       design with 60 degrees in phase 2 has about 45 (OTA1) and 40 (OTA2)
+       in phase 1.
+     - serious
+     - The stability benches run both phase configurations with the real
+       switch states and loads and report the smaller margin.
+     - ota1 and ota2 benches at every corner.
+   * - R4
+     - An output common mode at mid-supply moves with the supply (0.54 to
+       0.66 V) and never comes within the startup row's 30 mV of vcm.
+     - moderate
+     - Both CMFB loops take vcm = 0.55 V as their reference.
+     - startup bench at every corner.
+   * - R5
+     - At ff_hot with the input near 0.85 V the boosted gate reaches 2.0 to
+       2.1 V, so gate-to-bulk and several junctions see about 2 V against
+       the kit's 1.6 V.
+     - serious
+     - The main switch and every NMOS on a boosted node sit in an isolated
+       p-well tied to the bootstrap capacitor's bottom plate, and every deck
+       sets ``.option warn=1``.
+     - bootswitch bench: largest terminal-pair voltage with an overload
+       input, held to 1.6 V at every corner.
+   * - R6
+     - A live WIN that drops from 64 to 16 cycles in mid-trial gives negative
+       weights or an overrun window and up to 64 mV of residual.
+     - moderate
+     - WIN is latched when RST_N is released and held until the next reset.
+     - rtl/yards_cal.sv latches it. The logic-bench case that toggles WIN in
+       mid-trial comes with the logic bench, which is pending.
+   * - R7
+     - The plan counted 8 long transients where the rows ask for 9, and
+       assumed 15 minutes per convert run against an estimate of 8 to 35.
+     - serious
+     - convert_mismatch takes 3 samples, agree runs its three DC levels in one
+       transient, convert and agree get 60 minutes, and faults aim only at
+       short benches.
+     - A 20-cycle slice of the convert deck timed at tt and ss_cold; the
+       seconds per cycle and each bench's CI time are in the README.
+   * - R8
+     - A 1.14 um cmim square is 2.13 fF with its perimeter term, not 1.95 fF,
+       which stretches the trim step to 2.17 mV and the ideal residual to
+       3.0 mV.
+     - moderate
+     - Cs1 is sized from the simulated unit (1.4 um square, 3.16 fF, so
+       Cs1 = 2.49 pF for a 2.03 mV step).
+     - trimdac bench: the step of each bit in mV, held between 1.97 and
+       2.10 mV at every corner. The model reading the capacitors from the
+       netlist is pending.
+   * - R9
+     - At 32 cycles per bit the sinc2 sum moves in 2.94 mV steps, and the
+       ideal loop already uses 6.1 to 6.8 mV of the convert row's 8 mV at
+       +40 mV.
+     - moderate
+     - None in the circuit, because the window is the specification's.
+     - convert bench at every corner and on mismatch samples. The model's
+       prediction of the same scenario at every corner is pending.
+   * - R10
+     - Read one way, Cs2 both sampled v1 and took the DAC feedback while Cd2
+       added more, which gives b2 = 1 + 2·a1 and 66 dB on the ideal loop.
+     - moderate
+     - Cs2 samples v1 only, its bottom plate goes to vcm in phase 2, and all
+       feedback goes through Cd2.
+     - cells/integ2.sp wires it so. The model reading Cs2 and Cd2 from the
+       netlist, and the agree bench, are pending.
+   * - S1
+     - The shared Cs1 draws reference current that contains x². With 50 ohm
+       per reference line, the droop times the bitstream makes a third
+       harmonic near 38 uVrms, which with the planned noise leaves 71.2 dB.
+       No bench measured distortion.
+     - moderate
+     - The reference source is limited to 10 ohm per line with 10 nF across
+       the pins (a fifth of the droop, about 8 uVrms of third harmonic), and
+       the transistor benches use exactly that network.
+     - convert and startup benches use the network. The droop in the model's
+       SNDR run is pending with the model.
+   * - S2
+     - With no minimum reset time, a user who releases RST_N as soon as the
+       supply is valid can start the MSB trial while the integrators still
+       recover from a rail, and five stuck decisions outweigh a 5 mV trial
+       offset at 64 cycles per bit.
+     - moderate
+     - RST_N must stay low for at least 32 clock cycles after supply,
+       references, bias and clock are valid, so the logic's own 32 settle
+       cycles are left for the loop.
+     - The startup row (settling within 32 cycles of the supply reaching
+       1.0 V) and the convert bench, which holds reset for 32 cycles.
