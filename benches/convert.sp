@@ -1,35 +1,40 @@
 Yards conversion on transistors with the calibration logic in co-simulation
 * Calibrate against +40 mV with 32 cycles per bit, step the input by 0.1 V,
 * and write the waveforms that model.measure reads for the sinc2 mean.
-.option warn=1
+* The switched-capacitor nodes have no DC path, so the run starts from zero
+* (uic) with every outside source ramped in 100 ns, like a power-up. Trapezoidal
+* integration at reltol 1e-3, and trtol kept at 7 where the XSPICE bridges would
+* cut it to 1, halve the time points of the 350-cycle run.
+.option warn=1 method=trap reltol=1e-3 xtrtol=7
 .include $ROOT/cells/modulator.sp
 
 .param tclk=78.125n
-.param trelease={32*tclk+40n}
-.param tstep={260*tclk+40n}
-.param tstop={343*tclk}
+.param tramp=100n
+.param tclock={2*tclk}
+.param trelease={tclock+32*tclk+40n}
+.param tstep={tclock+262*tclk+40n}
 
-* supply, bias current and clock
-vsupply vdd 0 {vdd}
-vbsup bsup 0 {vdd}
-ibias bsup ibias 10u
-vclock clk_s 0 pulse(0 {vdd} 0 100p 100p 38.9625n {tclk})
+* supply, bias current and clock, which starts once the supply is up
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vbsup bsup 0 pwl(0 0 {tramp} {vdd})
+ibias bsup ibias pwl(0 0 {tramp} 10u)
+vclock clk_s 0 pulse(0 {vdd} {tclock} 100p 100p 38.9625n {tclk})
 rclock clk_s clk 50
 
 * references, 10 ohm per line, the most the pins allow, and 10 nF across them off chip
-vrp vrefp_s 0 {vcm+vref/2}
-vrn vrefn_s 0 {vcm-vref/2}
+vrp vrefp_s 0 pwl(0 0 {tramp} {vcm+vref/2})
+vrn vrefn_s 0 pwl(0 0 {tramp} {vcm-vref/2})
 rrp vrefp_s vrefp 10
 rrn vrefn_s vrefn 10
 cref vrefp vrefn 10n
 
 * input: +40 mV of DC to cancel, then a 0.1 V step, 1 kohm per side
-vinp inp_s 0 pwl(0 {vcm+0.02} {tstep} {vcm+0.02} {tstep+1n} {vcm+0.07})
-vinn inn_s 0 pwl(0 {vcm-0.02} {tstep} {vcm-0.02} {tstep+1n} {vcm-0.07})
+vinp inp_s 0 pwl(0 0 {tramp} {vcm+0.02} {tstep} {vcm+0.02} {tstep+1n} {vcm+0.07})
+vinn inn_s 0 pwl(0 0 {tramp} {vcm-0.02} {tstep} {vcm-0.02} {tstep+1n} {vcm-0.07})
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
-* reset held 32 cycles after power, window of 32 cycles per bit
+* reset held 32 cycles after the clock starts, window of 32 cycles per bit
 vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
 vwin1 win1 0 0
 vwin0 win0 0 {vdd}
@@ -47,7 +52,7 @@ abridge_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_res_en d_bs d_cal_done] [t5 t4 t3 t
 .control
 set num_threads=1
 save clk bs cal_done inp_s inn_s vsupply#branch t5 t4 t3 t2 t1 t0 xmod.v1p xmod.v1n xmod.v2p xmod.v2n
-tran 1n 26.797u
+tran 1n 27.2u uic
 let vin = v(inp_s) - v(inn_s)
 let idd = -i(vsupply)
 set wr_singlescale

@@ -2,8 +2,9 @@ Yards start-up from a supply ramp
 * Supply, references, input common mode and bias current ramp from zero in 2 us,
 * the clock follows the supply, and the logic is held in reset. The measurement
 * counts cycles from VDD = 1.0 V until both OTA output common modes stay within
-* 30 mV of vcm.
-.option warn=1
+* 30 mV of vcm. The run starts from zero (uic), since the switched-capacitor
+* nodes have no DC path.
+.option warn=1 method=trap reltol=1e-3 xtrtol=7
 .include $ROOT/cells/modulator.sp
 
 .param tclk=78.125n
@@ -46,7 +47,7 @@ abridge_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_res_en d_bs d_cal_done] [t5 t4 t3 t
 .control
 set num_threads=1
 save tick vdd vcm_ref xmod.v1p xmod.v1n xmod.v2p xmod.v2n
-tran 1n 6.7u
+tran 1n 6.7u uic
 let clk = v(tick)
 let vcm = v(vcm_ref)
 let cm1 = (v(xmod.v1p) + v(xmod.v1n))/2

@@ -9,9 +9,13 @@ xcvbn IBIAS VSS cap_cmim w=20u l=20u
 xmmp VBP IBIAS VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmmpc VBPC IBIAS VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* NMOS sink bias
+* CMFB reference for the sinks
+* The switched-capacitor CMFB copies VBN onto the sink gates, so the output
+* common mode sits at vcm plus the difference between the gate voltage the sinks
+* need and VBN. 11.5u/2u puts VBN within 8 mV of that voltage for both OTAs at
+* every corner.
 xmpvbn VBN VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmnvbn VBN VBN VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmnvbn VBN VBN VSS VSS sg13_lv_nmos w=11.5u l=2u ng=1 as=3.91p ad=3.91p ps=23.68u pd=23.68u
 xcvbn2 VBN VSS cap_cmim w=20u l=20u
 
 * PMOS source bias

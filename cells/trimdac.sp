@@ -1,55 +1,65 @@
 * trimdac: 6-bit offset-binary trim at the first summing node
 *
-* Each bit drives 2^k unit cmims per side. Every unit is switched every cycle,
-* like Cs1, and its bit picks which reference its bottom plate sees in each phase.
-* Bit k high on the P side: VREFP in phase 1, VREFN in phase 2, so the unit adds
-* a positive input offset of Cu*Vref/Cs1 per side. The mux nodes MA/MB are static
-* between trim updates.
+* Two lines, LA and LB, swing between the references in antiphase every cycle.
+* Each bit ties its units' bottom plates to one of them and only changes at a
+* trim update, so the per-bit switches are static. A unit on LA on the P side sees
+* VREFP in phase 1 and VREFN in phase 2 and adds Cu*Vref/Cs1 of positive input
+* offset; the N side takes the other line. All top plates of a side are one node.
 
-.subckt trimunit VDD VSS B VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH2 PH2B PH2E units=1
-* bit inverter, minimum size, static between updates
+.subckt trimbit VDD VSS B LA LB BOTP BOTN
+* bit inverter, minimum size
 XMIP BB B VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIN BB B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* reference mux, MA = B ? VREFP : VREFN and MB the other one
-* 1u/2u keeps the series resistance with the phase gates near 2 kohm
-XMA1N MA B VREFP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA1P MA BB VREFP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA0N MA BB VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA0P MA B VREFN VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB1N MB B VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB1P MB BB VREFN VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB0N MB BB VREFP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB0P MB B VREFP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* bottom plates, P side MA then MB, N side MB then MA
-* 0.5u/1u gates: the largest group is 101 fF, so tau stays under 0.5 ns
-XBP1N BOTP PH1 MA VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XBP1P BOTP PH1B MA VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBP2N BOTP PH2 MB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XBP2P BOTP PH2B MB VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBN1N BOTN PH1 MB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XBN1P BOTN PH1B MB VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBN2N BOTN PH2 MA VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XBN2P BOTN PH2B MA VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* top plates near vcmi, NMOS alone
-* minimum width keeps the drain load on the summing node small
-XTP1 TOPP PH1E VCMI VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTP2 TOPP PH2E SUMP VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTN1 TOPN PH1E VCMI VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTN2 TOPN PH2E SUMN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* unit capacitors, 1.4 um square is 3.16 fF with its perimeter term
-XCP TOPP BOTP cap_cmim w=1.4u l=1.4u m=units
-XCN TOPN BOTN cap_cmim w=1.4u l=1.4u m=units
-.ends trimunit
+* static line select, 1u/2u so the largest group settles in well under 1 ns
+XPAN BOTP B LA VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPAP BOTP BB LA VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPBN BOTP BB LB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPBP BOTP B LB VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNAN BOTN BB LA VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNAP BOTN B LA VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBN BOTN B LB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNBP BOTN BB LB VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends trimbit
 
 .subckt trimdac VDD VSS T0 T1 T2 T3 T4 T5 VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
-X0 VDD VSS T0 VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH2 PH2B PH2E trimunit units=1
-X1 VDD VSS T1 VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH2 PH2B PH2E trimunit units=2
-X2 VDD VSS T2 VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH2 PH2B PH2E trimunit units=4
-X3 VDD VSS T3 VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH2 PH2B PH2E trimunit units=8
-X4 VDD VSS T4 VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH2 PH2B PH2E trimunit units=16
-X5 VDD VSS T5 VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH2 PH2B PH2E trimunit units=32
+* line drivers, LA = VREFP in phase 1 and VREFN in phase 2, LB the other way
+* 4u/8u: each line carries up to 63 units (200 fF) plus the select junctions
+XLA1N LA PH1 VREFP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLA1P LA PH1B VREFP VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLA2N LA PH2 VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLA2P LA PH2B VREFN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLB1N LB PH1 VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLB1P LB PH1B VREFN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLB2N LB PH2 VREFP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLB2P LB PH2B VREFP VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* shared top plates, near vcmi so NMOS alone
+* 1u: the whole side is 200 fF, a 0.3 ns time constant
+XTP1 TOPP PH1E VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTP2 TOPP PH2E SUMP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTN1 TOPN PH1E VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTN2 TOPN PH2E SUMN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bit selects
+X0 VDD VSS T0 LA LB BP0 BN0 trimbit
+X1 VDD VSS T1 LA LB BP1 BN1 trimbit
+X2 VDD VSS T2 LA LB BP2 BN2 trimbit
+X3 VDD VSS T3 LA LB BP3 BN3 trimbit
+X4 VDD VSS T4 LA LB BP4 BN4 trimbit
+X5 VDD VSS T5 LA LB BP5 BN5 trimbit
+
+* binary unit groups, 1.4 um squares of 3.16 fF with their perimeter term
+XCP0 TOPP BP0 cap_cmim w=1.4u l=1.4u m=1
+XCN0 TOPN BN0 cap_cmim w=1.4u l=1.4u m=1
+XCP1 TOPP BP1 cap_cmim w=1.4u l=1.4u m=2
+XCN1 TOPN BN1 cap_cmim w=1.4u l=1.4u m=2
+XCP2 TOPP BP2 cap_cmim w=1.4u l=1.4u m=4
+XCN2 TOPN BN2 cap_cmim w=1.4u l=1.4u m=4
+XCP3 TOPP BP3 cap_cmim w=1.4u l=1.4u m=8
+XCN3 TOPN BN3 cap_cmim w=1.4u l=1.4u m=8
+XCP4 TOPP BP4 cap_cmim w=1.4u l=1.4u m=16
+XCN4 TOPN BN4 cap_cmim w=1.4u l=1.4u m=16
+XCP5 TOPP BP5 cap_cmim w=1.4u l=1.4u m=32
+XCN5 TOPN BN5 cap_cmim w=1.4u l=1.4u m=32
 .ends trimdac
