@@ -2,10 +2,10 @@ Yards conversion on transistors with the calibration logic in co-simulation
 * Calibrate against +40 mV with 32 cycles per bit, step the input by 0.1 V,
 * and write the waveforms that model.measure reads for the sinc2 mean.
 * The switched-capacitor nodes have no DC path, so the run starts from zero
-* (uic) with every outside source ramped in 100 ns, like a power-up. Trapezoidal
-* integration at reltol 1e-3, and trtol kept at 7 where the XSPICE bridges would
-* cut it to 1, halve the time points of the 350-cycle run.
-.option warn=1 method=trap reltol=1e-3 xtrtol=7
+* (uic) with every outside source ramped in 100 ns, like a power-up.
+* Gear at reltol 1e-3, with trtol kept at 7 where the XSPICE bridges would cut
+* it to 1, keeps the 350-cycle run near 20 minutes.
+.option warn=1 method=gear reltol=1e-3 xtrtol=7
 .include $ROOT/cells/modulator.sp
 
 .param tclk=78.125n

@@ -24,11 +24,10 @@ XMPA mid A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2
 XMPB Y B mid VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends clockgen_nor2
 
-* Delay stage, 1.15u long and minimum wide, about 0.6 ns at tt. Two long stages
-* replace four short ones to keep the device count of the whole modulator down.
-.subckt clockgen_slow A Y VDD VSS l=1.15u
-XMN Y A VSS VSS sg13_lv_nmos w=0.3u l={l} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP Y A VDD VDD sg13_lv_pmos w=0.6u l={l} as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Delay stage, 0.8u long and minimum wide, about 0.3 ns at tt
+.subckt clockgen_slow A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends clockgen_slow
 
 * One phase: early and main outputs with complements. EARLY is the raw phase after the
@@ -38,9 +37,11 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.6u l={l} as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XIA RAW ra VDD VSS clockgen_inv wn=0.5u wp=1u
 XIB ra early VDD VSS clockgen_inv wn=1.5u wp=3u
 
-* early fall lead, two delay stages for about 1.3 ns at tt
+* early fall lead, four delay stages for about 1.3 ns at tt
 XD1 early d1 VDD VSS clockgen_slow
-XD2 d1 late VDD VSS clockgen_slow
+XD2 d1 d2 VDD VSS clockgen_slow
+XD3 d2 d3 VDD VSS clockgen_slow
+XD4 d3 late VDD VSS clockgen_slow
 
 * main path. Drivers take about 1 pF each, and their PMOS is split into 5u fingers
 * because one wide finger stops gaining current above about 10u in the model.
@@ -58,10 +59,12 @@ XE3 EARLYP e3 VDD VSS clockgen_inv wn=4u wp=8u
 XDRVE e3 PHE VDD VSS clockgen_inv wn=12u wp=40u ng=8
 XDRVEB EARLYP PHEB VDD VSS clockgen_inv wn=12u wp=40u ng=8
 
-* non-overlap feedback, sensed at the driven line, two delay stages for about 1.9 ns at tt
+* non-overlap feedback, sensed at the driven line, four delay stages for about 1.9 ns at tt
 XF1 PH f1 VDD VSS clockgen_inv wn=0.5u wp=1u
-XF2 f1 f2 VDD VSS clockgen_slow l=1.5u
-XF3 f2 f5 VDD VSS clockgen_slow l=1.5u
+XF2 f1 f2 VDD VSS clockgen_slow
+XF3 f2 f3 VDD VSS clockgen_slow
+XF4 f3 f4 VDD VSS clockgen_slow
+XF5 f4 f5 VDD VSS clockgen_slow
 XF6 f5 FB VDD VSS clockgen_inv wn=0.5u wp=1u
 .ends clockgen_phase
 

@@ -33,3 +33,75 @@ first reset test flagged every sample. It now checks each output with a reductio
 XOR compared against `1'bx`. The first version also drove defined inputs before
 reset, so clock edges cleared an unreset register and the test could not see the
 fault; BIT, WIN and RST_N now stay unknown until reset is asserted.
+
+## First OTA gain
+
+The first cut of the folded cascode had 42.7 dB of DC gain. Its 0.5 um NMOS sinks
+ran at 0.15 V of drain-source voltage, where the kit's NMOS has an Early voltage
+near 1.25 V, so the output resistance was only about 90 kohm. The sinks and NMOS
+cascodes were lengthened to 2 um and the folding node raised to 0.2 V through the
+cascode bias, which gave 54 to 55 dB. Longer devices (3 and 4 um) cost phase
+margin or gained nothing. The gain row at ss_cold passes with little margin;
+gain boosting of the NMOS cascodes is the next step if the model asks for more.
+
+## Phase margin in phase 1
+
+The longer folding devices moved the folding-node pole down toward the phase 1
+crossover, where the integrator holds with Ci alone, and the margin fell to 47 to
+56 degrees. Output load that is present in phase 1 (Cc of 1.35 pF in integ1, and
+0.3 pF per side in integ2) lowered that crossover and restored more than 60
+degrees. A larger Cc in integ2 pulled its common-mode margin down to 46 degrees,
+so integ2 got a fixed load capacitor instead.
+
+## Noise estimate
+
+The first noise figure divided the output noise by the open-loop gain and read
+28 uVrms, dominated by gate-current shot noise integrating on the capacitive
+summing node. The estimate now refers only channel noise through the closed-loop
+noise gain and reports the gate term on its own line; that term is a charge noise
+sampled once a cycle and is about 0.2 uVrms in band.
+
+## Comparator kept its previous decision
+
+With the StrongARM outputs wired straight into the NAND latch, each NAND input
+loaded its node differently depending on the latch state, and the comparator held
+its last decision against a 1 mV input. An inverter on each side now isolates
+the latch.
+
+## Clock drivers
+
+A single-finger lv PMOS gains almost no current above about 10 um of width, so
+the 1 pF phase drivers had 0.75 ns edges. The drivers use 5 um fingers (ng=8) and
+reach 0.4 ns.
+
+## Common mode 20 mV below vcm
+
+The first whole-modulator start-up runs settled the first integrator's output
+common mode 16 to 20 mV below vcm, so the startup row (within 30 mV of vcm) took
+35 cycles at ff_hot. The switched-capacitor CMFB copies VBN onto the sink gates,
+so the output common mode sits at vcm plus the difference between the gate
+voltage the sinks need and VBN. A DC sweep of the sink gate showed that
+difference at -16 to -20 mV for integ1 and -4 to -12 mV for integ2. The VBN
+diode was widened from 10 to 11.5 um, which brings both within 8 mV at every
+corner, and start-up at ff_hot dropped to 20 cycles.
+
+## Whole-modulator transient
+
+The modulator has no DC operating point that ngspice can find, because the
+summing nodes, the CMFB gate nodes and several capacitor plates have no DC path.
+The long decks start from zero (uic) with the outside sources ramped in 100 ns.
+
+The first 20-cycle slice took 29 s per cycle, so the convert run would have
+needed close to three hours. The time went into device evaluation (90% of the
+analysis time) over about 1300 time points per cycle. Four changes brought it to
+about 3 s per cycle: the trim DAC now drives two shared lines in antiphase and
+selects them statically per bit (72 devices instead of 132), the clock delay
+chains use two long stages instead of four short ones, reltol is 1e-3 in the
+long decks, and `xtrtol=7` keeps ngspice from cutting trtol to 1 for the XSPICE
+bridges.
+
+With trapezoidal integration, and then with Gear, the convert run stopped on
+"timestep too small" 2 to 3 ns after a rising clock edge, at a different cycle
+in each run (between cycle 60 and 290). A capacitor of 0.1 fF on every node
+(`cshunt=1e-16`) removed the stops, and it also halved the time points per cycle.
+It is far below the estimated wire loads.
