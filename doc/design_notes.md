@@ -93,15 +93,16 @@ The long decks start from zero (uic) with the outside sources ramped in 100 ns.
 
 The first 20-cycle slice took 29 s per cycle, so the convert run would have
 needed close to three hours. The time went into device evaluation (90% of the
-analysis time) over about 1300 time points per cycle. Four changes brought it to
-about 3 s per cycle: the trim DAC now drives two shared lines in antiphase and
-selects them statically per bit (72 devices instead of 132), the clock delay
-chains use two long stages instead of four short ones, reltol is 1e-3 in the
-long decks, and `xtrtol=7` keeps ngspice from cutting trtol to 1 for the XSPICE
-bridges.
+analysis time) over about 1300 time points per cycle. Three changes cut it by
+about five: the trim DAC now drives two shared lines in antiphase and selects them
+statically per bit (72 devices instead of 132), reltol is 1e-3 in the long decks,
+and `xtrtol=7` keeps ngspice from cutting trtol to 1 for the XSPICE bridges.
 
 With trapezoidal integration, and then with Gear, the convert run stopped on
-"timestep too small" 2 to 3 ns after a rising clock edge, at a different cycle
-in each run (between cycle 60 and 290). A capacitor of 0.1 fF on every node
-(`cshunt=1e-16`) removed the stops, and it also halved the time points per cycle.
-It is far below the estimated wire loads.
+"timestep too small" 2 to 3 ns after a rising clock edge, at a different cycle in
+each run. The stops came from the clock generator. To save devices, its delay
+chains had been cut to two stages of 1.15 and 1.5 um long inverters, whose
+high-impedance nodes overshot the rails by 0.4 V through the next stage's gate
+capacitance, and the solver failed on one of those edges. The four-stage chains of
+0.8 um devices were restored. A 0.1 fF capacitor on every node (`cshunt`) made the
+stops come earlier and was dropped.
