@@ -3,8 +3,10 @@ Yards start-up from a supply ramp
 * the clock follows the supply, and the logic is held in reset. The measurement
 * counts cycles from VDD = 1.0 V until both OTA output common modes stay within
 * 30 mV of vcm. The run starts from zero (uic), since the switched-capacitor
-* nodes have no DC path. Simulator settings as in the convert bench.
-.option warn=1 method=gear reltol=1e-3 xtrtol=7
+* nodes have no DC path. Unlike the convert bench, trtol stays at the value of 1
+* that ngspice sets for XSPICE bridges: with 7, the idle loop stopped on
+* "timestep too small" at ss_hot.
+.option warn=1 method=gear reltol=1e-3
 .include $ROOT/cells/modulator.sp
 
 .param tclk=78.125n

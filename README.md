@@ -27,7 +27,49 @@ designing are in [doc/design_notes.md](doc/design_notes.md).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads, at commit
+69a5883 (startup at the next design commit, which changed only that deck's
+simulator settings), run with `signoff sim signoff/yards.toml BENCH --corner C` (convert at
+tt also with its three mismatch samples). The worst corner is named where a row
+holds at every corner. The full sign-off run in CI repeats all of them.
+
+| Row | Limit | Figure | Where | Bench |
+|---|---|---|---|---|
+| convert_tt | at most 1% of span | 0.095% | tt | convert |
+| convert | at most 1% of span | 0.28% | ff_hot (tt 0.095, ss_cold 0.0, ss_hot 0.19) | convert |
+| convert_mismatch | at most 1% of span | 0 to 0.19% | tt, 3 samples | convert |
+| supply_current | at most 1.0 mA | 0.579 mA | tt | convert |
+| startup | at most 32 cycles | 20.1 cycles | ff_hot (tt 14.2, ss_cold 8.8, ss_hot 12.8) | startup |
+| ota1_gain | at least 55 dB | 55.15 dB | ss_cold | ota1 |
+| ota1_pm | at least 60 deg | 61.5 deg | ff_hot, phase 1 | ota1 |
+| ota1_cm_pm | at least 45 deg | 57.5 deg | ss_cold | ota1 |
+| ota2_pm | at least 60 deg | 62.1 deg | ff_hot, phase 1 | ota2 |
+| ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | ota2 |
+| noise | at most 30 uVrms | 11.9 uVrms (estimate from .noise and kT/C) | ff_hot | noise |
+| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | reset |
+| sndr, offset, offset_mismatch | 72 dB, 3 mV, 3 mV | not built | | model |
+| model_agreement | at most 1% of span | not built | | agree |
+| logic_failures, logic_checks | 0, at least 100 | not built | | logic |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | flow |
+
+The project's own rows:
+
+| Row | Limit | Figure | Where | Bench |
+|---|---|---|---|---|
+| trim_lsb_min | at least 1.97 mV | 2.020 mV | ss_hot | trimdac |
+| trim_lsb_max | at most 2.10 mV | 2.052 mV | ff_hot | trimdac |
+| bootswitch_vmax | at most 1.6 V | 1.517 V | ff_hot, overload input | bootswitch |
+| bootswitch_track | at most 0.1 mV | 0.017 mV | ss_hot | bootswitch |
+| clock_hold | at least 1 ns | 3.54 ns | ff_hot | clocks |
+
+At typical the calibration against +40 mV ends on trim code 11 (-41.7 mV), so the
+circuit's own offset before trim is about +1.7 mV. The three mismatch samples end
+on codes 11 and 12. The ota1 gain row is met with only 0.15 dB to spare.
+Everything not yet built is listed, with its reason, in signoff/pending.
+
+![Trim search and bitstream average of the convert bench at tt](doc/convert_tt.png)
+
+The plot is written by scripts/plot_convert.py from the convert run at tt.
 
 ## Running it
 
@@ -56,7 +98,15 @@ Python 3 with numpy and pytest. scripts/plot_convert.py needs matplotlib.
 
 ## Simulation time
 
-SIM_TIME
+A 20-cycle slice of the convert deck (Gear, reltol 1e-3, trtol held at 7)
+took 114 s at tt and 117 s at ss_cold, which is about 5 s per clock cycle after
+the 12 s model load. The full convert run is 350 cycles: 36 to 37 minutes per
+corner when eight runs share the eight cores, as they do in CI. The startup deck
+(86 cycles) takes about 14 minutes under the same load, and every other bench
+under a minute per corner. The
+convert bench is given 90 minutes. CI runs the seven convert runs (four corners
+and three mismatch samples) side by side, so the whole of .ci/run takes about
+45 minutes, above the 30 minutes aimed at.
 
 ## Layout of the tree
 

@@ -53,3 +53,40 @@ cycles (17.5 us) after release.
 The reference source limit keeps the signal-dependent reference droop (the shared
 Cs1 draws a current that contains x²) below about 8 uVrms of third harmonic. The
 minimum reset time leaves the logic's own 32 settle cycles for the loop.
+
+## Performance
+
+The rows of the specification and their figures are in the README, each with the
+bench, corner and commit that produced it. In short, at commit 69a5883 on the
+schematic: the calibrated conversion of a 0.1 V step lies within 0.28% of span at
+every corner and within 0.19% on three mismatch samples (limit 1%), the supply
+current is 0.58 mA at typical (limit 1.0 mA), start-up takes at most 20.1
+cycles (limit 32), and the first integrator's noise estimate is 11.9 uVrms at
+ff_hot (limit 30 uVrms).
+
+## Area
+
+No block is drawn yet. The capacitors add up to about 26,000 um² of cmim
+(integ1 15,200, bias decoupling 7,000, integ2 3,100, the two bootstrap
+capacitors 510, the trim array 250). With devices and routing at roughly 1.6 times
+that, the modulator is estimated at 0.045 mm², without the calibration logic.
+
+## What was run and what was not
+
+Run on the schematic with estimated wire loads, at tt, ss_cold, ss_hot and
+ff_hot: the whole modulator converting with the logic in co-simulation (convert,
+also on three mismatch samples at tt), start-up from a supply ramp, both
+integrators' loop gain in both phase configurations, the first integrator's noise
+estimate, the bootstrapped switch's terminal voltages and tracking, the clock and
+comparator timing, and the trim step of every bit. The logic's reset behaviour
+was run in Icarus.
+
+Not run yet: the behavioural model and every row that rests on it (SNDR, residual
+offset over the input range, offset under mismatch, agreement with the
+transistors), the logic bench against the model, the OpenROAD flow of the logic,
+and the drawn and extracted first integrator. Distortion was not measured on
+transistors. Mismatch was run only on the convert bench. The noise figure is an
+estimate from .noise and kT/C, since ngspice has no periodic noise analysis, and
+it leaves out the rppd resistors' noise and the gate-current shot noise, which is
+sampled once a cycle and estimated at about 0.2 uVrms. signoff/pending lists
+each open item with its reason.

@@ -106,3 +106,11 @@ high-impedance nodes overshot the rails by 0.4 V through the next stage's gate
 capacitance, and the solver failed on one of those edges. The four-stage chains of
 0.8 um devices were restored. A 0.1 fF capacitor on every node (`cshunt`) made the
 stops come earlier and was dropped.
+
+The startup deck, which idles with zero input and the logic in reset, still
+stopped on "timestep too small" at ss_hot, 5 ns after a rising clock edge, with
+the restored clock generator and trtol at 7. With trtol left at the value of 1
+that ngspice sets for XSPICE bridges, it runs through at every corner in about
+14 minutes. The convert runs keep trtol at 7: all seven of them (four corners and
+three mismatch samples) ran through, and with trtol at 1 they would take about
+twice as long.
