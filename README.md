@@ -27,11 +27,11 @@ designing are in [doc/design_notes.md](doc/design_notes.md).
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, at commit
-69a5883 (startup at the next design commit, which changed only that deck's
-simulator settings), run with `signoff sim signoff/yards.toml BENCH --corner C` (convert at
-tt also with its three mismatch samples). The worst corner is named where a row
-holds at every corner. The full sign-off run in CI repeats all of them.
+Every figure below is from the schematic, with estimated wire loads, and comes
+from the full `signoff run` that .ci/run made on a clean clone at commit 990fbf4
+(SIGNOFF OPEN, with only the rows of parts not yet built open). Convert at tt also
+ran on its three mismatch samples. The worst corner is named where a row holds at
+every corner.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
@@ -63,17 +63,18 @@ The project's own rows:
 | clock_hold | at least 1 ns | 3.54 ns | ff_hot | clocks |
 
 At typical the calibration against +40 mV ends on trim code 11 (-41.7 mV), so the
-circuit's own offset before trim is about +1.7 mV. The three mismatch samples end
+circuit's own offset before trim is about +1.7 mV, to within one trim step. The three mismatch samples end
 on codes 11 and 12. The ota1 gain row is met with only 0.15 dB to spare.
 Everything not yet built is listed, with its reason, in signoff/pending.
 
 ![Trim search and bitstream average of the convert bench at tt](doc/convert_tt.png)
 
-The plot is written by scripts/plot_convert.py from the convert run at tt.
+The plot is written by scripts/plot_convert.py from the convert run at tt at
+commit 69a5883, whose circuit and convert deck are those of 990fbf4.
 
 ## Running it
 
-A conversion at typical (about 20 minutes on one core):
+A conversion at typical (about 30 minutes on one core):
 
     make cosim
     signoff sim signoff/yards.toml convert --corner tt --samples 0
@@ -105,8 +106,8 @@ corner when eight runs share the eight cores, as they do in CI. The startup deck
 (86 cycles) takes about 14 minutes under the same load, and every other bench
 under a minute per corner. The
 convert bench is given 90 minutes. CI runs the seven convert runs (four corners
-and three mismatch samples) side by side, so the whole of .ci/run takes about
-45 minutes, above the 30 minutes aimed at.
+and three mismatch samples) side by side, and the whole of .ci/run took 47
+minutes at commit 990fbf4, above the 30 minutes aimed at.
 
 ## Layout of the tree
 

@@ -57,8 +57,8 @@ minimum reset time leaves the logic's own 32 settle cycles for the loop.
 ## Performance
 
 The rows of the specification and their figures are in the README, each with the
-bench, corner and commit that produced it. In short, at commit 69a5883 on the
-schematic: the calibrated conversion of a 0.1 V step lies within 0.28% of span at
+bench, corner and commit that produced it. In short, in the sign-off run at
+commit 990fbf4 on the schematic: the calibrated conversion of a 0.1 V step lies within 0.28% of span at
 every corner and within 0.19% on three mismatch samples (limit 1%), the supply
 current is 0.58 mA at typical (limit 1.0 mA), start-up takes at most 20.1
 cycles (limit 32), and the first integrator's noise estimate is 11.9 uVrms at

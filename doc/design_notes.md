@@ -114,3 +114,8 @@ that ngspice sets for XSPICE bridges, it runs through at every corner in about
 14 minutes. The convert runs keep trtol at 7: all seven of them (four corners and
 three mismatch samples) ran through, and with trtol at 1 they would take about
 twice as long.
+
+In the sign-off run, signoff notes that the trimdac and bootswitch benches reach
+their operating point only through ngspice's transient fallback, for the same
+reason (capacitor plates with no DC path). Neither bench has a latch, and both
+take their figures from later clock cycles, after the plates have been driven.
