@@ -5,7 +5,7 @@
 Vdd vdd 0 PWL(0 0 5n {vdd})
 Vclk clk 0 PULSE(0 {vdd} 10n 0.1n 0.1n 38.9625n 78.125n)
 Vq q 0 PWL(0 0 5n {vdd})
-xcg vdd 0 clk q 0 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb yp ypb yn ynb gd gdb ck clockgen
+xcg vdd 0 clk q 0 0 ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
 Cph1 ph1 0 0.5p
 Cph1b ph1b 0 0.5p
 Cph1e ph1e 0 0.5p

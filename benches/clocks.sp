@@ -8,23 +8,20 @@ Vddc vddc 0 PWL(0 0 5n {vdd})
 Vclk clk 0 PULSE(0 {vdd} 10n 0.1n 0.1n 38.9625n 78.125n)
 Vres res_en 0 PWL(0 0 5n {vdd})
 
-xcg vdd 0 clk q qb res_en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb yp ypb yn ynb gd gdb ck clockgen
+xcg vdd 0 clk q qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
 
 * switch gate and wire loads of the two integrators and the trim array
 Cph1 ph1 0 1p
 Cph1b ph1b 0 1p
 Cph1e ph1e 0 1p
-Cph1eb ph1eb 0 1p
 Cph2 ph2 0 1p
 Cph2b ph2b 0 1p
 Cph2e ph2e 0 1p
-Cph2eb ph2eb 0 1p
 Cyp yp 0 0.2p
 Cypb ypb 0 0.2p
 Cyn yn 0 0.2p
 Cynb ynb 0 0.2p
 Cgd gd 0 0.1p
-Cgdb gdb 0 0.1p
 Cq q 0 20f
 Cqb qb 0 20f
 

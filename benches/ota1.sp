@@ -13,19 +13,16 @@ xbias1 vdd 0 ibias1 vrefp1 vrefn1 vcm1 vcmi1 vbp1 vbpc1 vbnc1 vbn1 bias
 vph11 ph11 0 {vdd}
 vph1b1 ph1b1 0 0
 vph1e1 ph1e1 0 {vdd}
-vph1eb1 ph1eb1 0 0
 vph21 ph21 0 0
 vph2b1 ph2b1 0 {vdd}
 vph2e1 ph2e1 0 0
-vph2eb1 ph2eb1 0 {vdd}
 vyp1 yp1 0 0
 vypb1 ypb1 0 {vdd}
 vyn1 yn1 0 0
 vynb1 ynb1 0 {vdd}
 vgd1 gd1 0 0
-vgdb1 gdb1 0 {vdd}
 xdut1 vdd 0 bp1 bn1 vrefp1 vrefn1 vcm1 vcmi1 vbp1 vbpc1 vbnc1 vbn1 sump1 sumn1 v2p1 v2n1
-+ outpo1 outno1 outp1 outn1 ph11 ph1b1 ph1e1 ph1eb1 ph21 ph2b1 ph2e1 ph2eb1 yp1 ypb1 yn1 ynb1 gd1 gdb1 integ1
++ outpo1 outno1 outp1 outn1 ph11 ph1b1 ph1e1 ph21 ph2b1 ph2e1 yp1 ypb1 yn1 ynb1 gd1 integ1
 vv21 v21 0 {vcm}
 rv2p1 v21 v2p1 100
 rv2n1 v21 v2n1 100
@@ -63,19 +60,16 @@ xbias2 vdd 0 ibias2 vrefp2 vrefn2 vcm2 vcmi2 vbp2 vbpc2 vbnc2 vbn2 bias
 vph12 ph12 0 0
 vph1b2 ph1b2 0 {vdd}
 vph1e2 ph1e2 0 0
-vph1eb2 ph1eb2 0 {vdd}
 vph22 ph22 0 {vdd}
 vph2b2 ph2b2 0 0
 vph2e2 ph2e2 0 {vdd}
-vph2eb2 ph2eb2 0 0
 vyp2 yp2 0 {vdd}
 vypb2 ypb2 0 0
 vyn2 yn2 0 0
 vynb2 ynb2 0 {vdd}
 vgd2 gd2 0 {vdd}
-vgdb2 gdb2 0 0
 xdut2 vdd 0 bp2 bn2 vrefp2 vrefn2 vcm2 vcmi2 vbp2 vbpc2 vbnc2 vbn2 sump2 sumn2 v2p2 v2n2
-+ outpo2 outno2 outp2 outn2 ph12 ph1b2 ph1e2 ph1eb2 ph22 ph2b2 ph2e2 ph2eb2 yp2 ypb2 yn2 ynb2 gd2 gdb2 integ1
++ outpo2 outno2 outp2 outn2 ph12 ph1b2 ph1e2 ph22 ph2b2 ph2e2 yp2 ypb2 yn2 ynb2 gd2 integ1
 vv22 v22 0 {vcm}
 rv2p2 v22 v2p2 100
 rv2n2 v22 v2n2 100

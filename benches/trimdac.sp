@@ -32,7 +32,7 @@ vt3 t3 0 pwl(0 {vdd*0} 624.900n {vdd*0} 625.000n {vdd*1} 781.150n {vdd*1} 781.25
 vt4 t4 0 pwl(0 {vdd*0} 781.150n {vdd*0} 781.250n {vdd*1} 937.400n {vdd*1} 937.500n {vdd*0} 1093.650n {vdd*0} 1093.750n {vdd*1})
 vt5 t5 0 pwl(0 {vdd*0} 937.400n {vdd*0} 937.500n {vdd*1})
 
-xdut vdd 0 t0 t1 t2 t3 t4 t5 vrefp vrefn vcmi sump sumn ph1 ph1b ph1e 0 ph2 ph2b ph2e 0 trimdac
+xdut vdd 0 t0 t1 t2 t3 t4 t5 vrefp vrefn vcmi sump sumn ph1 ph1b ph1e ph2 ph2b ph2e trimdac
 
 * Cs1 reference, the same drawing as in integ1, bottom plate stepped down 0.1 V
 vref0 cref_bot 0 pwl(0 0.6 100n 0.6 100.1n 0.5)

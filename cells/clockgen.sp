@@ -30,9 +30,9 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends clockgen_slow
 
-* One phase: early and main outputs with complements. EARLY is the raw phase after the
+* One phase: main output with complement, and the early output. EARLY is the raw phase after the
 * non-overlap gate, the main phase is EARLY OR (EARLY delayed), so it rises with EARLY and falls later.
-.subckt clockgen_phase RAW VDD VSS PH PHB PHE PHEB MAINP EARLYP FB
+.subckt clockgen_phase RAW VDD VSS PH PHB PHE MAINP EARLYP FB
 * small, the gate output only drives this buffer
 XIA RAW ra VDD VSS clockgen_inv wn=0.5u wp=1u
 XIB ra early VDD VSS clockgen_inv wn=1.5u wp=3u
@@ -57,7 +57,6 @@ XE1 early e1 VDD VSS clockgen_inv wn=1u wp=2u
 XE2 e1 EARLYP VDD VSS clockgen_inv wn=4u wp=8u
 XE3 EARLYP e3 VDD VSS clockgen_inv wn=4u wp=8u
 XDRVE e3 PHE VDD VSS clockgen_inv wn=12u wp=40u ng=8
-XDRVEB EARLYP PHEB VDD VSS clockgen_inv wn=12u wp=40u ng=8
 
 * non-overlap feedback, sensed at the driven line, four delay stages for about 1.9 ns at tt
 XF1 PH f1 VDD VSS clockgen_inv wn=0.5u wp=1u
@@ -76,7 +75,13 @@ XDRV yn Y VDD VSS clockgen_inv wn=3u wp=6u
 XDRVB yp YB VDD VSS clockgen_inv wn=3u wp=6u
 .ends clockgen_select
 
-.subckt clockgen VDD VSS CLK Q QB RES_EN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB YP YPB YN YNB GD GDB CK
+* Gated phase without complement, for the NMOS-only resonator switches
+.subckt clockgen_gate EN A Y VDD VSS
+XN EN A yn VDD VSS clockgen_nand2 wn=2u wp=2u
+XDRV yn Y VDD VSS clockgen_inv wn=3u wp=6u
+.ends clockgen_gate
+
+.subckt clockgen VDD VSS CLK Q QB RES_EN PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD CK
 * input buffer, minimum size
 XCI CLK clkb VDD VSS clockgen_inv wn=0.5u wp=1u
 XCD clkb clkd VDD VSS clockgen_inv wn=0.5u wp=1u
@@ -85,13 +90,13 @@ XCD clkb clkd VDD VSS clockgen_inv wn=0.5u wp=1u
 XN1 clkb fb2 raw1 VDD VSS clockgen_nor2 wn=0.5u wp=2u
 XN2 clkd fb1 raw2 VDD VSS clockgen_nor2 wn=0.5u wp=2u
 
-XP1 raw1 VDD VSS PH1 PH1B PH1E PH1EB main1 early1 fb1 clockgen_phase
-XP2 raw2 VDD VSS PH2 PH2B PH2E PH2EB main2 early2 fb2 clockgen_phase
+XP1 raw1 VDD VSS PH1 PH1B PH1E main1 early1 fb1 clockgen_phase
+XP2 raw2 VDD VSS PH2 PH2B PH2E main2 early2 fb2 clockgen_phase
 
 * DAC selects and resonator gate
 XYP main2 Q YP YPB VDD VSS clockgen_select
 XYN main2 QB YN YNB VDD VSS clockgen_select
-XGD early2 RES_EN GD GDB VDD VSS clockgen_select
+XGD early2 RES_EN GD VDD VSS clockgen_gate
 
 * comparator clock, rises with the early phase 1, sized for about 30 fF of tail and reset gates
 XK1 early1 ckn VDD VSS clockgen_inv wn=1u wp=2u

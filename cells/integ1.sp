@@ -1,6 +1,6 @@
 * first integrator: folded cascode OTA, Cs1, Ci1, resonator Cg
 .subckt integ1 VDD VSS BP BN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN SUMP SUMN V2P V2N
-+ OUTP_OTA OUTN_OTA OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB YP YPB YN YNB GD GDB
++ OUTP_OTA OUTN_OTA OUTP OUTN PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD
 
 * tail and input pair
 xmtail tail VBP VDD VDD sg13_lv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
@@ -40,11 +40,39 @@ xmcmrnp cman PH2B VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 xmcmbp cmbp PH2 VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcmbn cmbn PH2 VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sampling and integrating capacitors
-xcsp tp BP cap_cmim w=40.7u l=40.7u
-xcsn tn BN cap_cmim w=40.7u l=40.7u
-xcip SUMP OUTP cap_cmim w=70.5u l=70.5u
-xcin SUMN OUTN cap_cmim w=70.5u l=70.5u
+* sampling and integrating capacitors, 20.35u units (0.63 pF) so Ci1 = 3 Cs1 exactly
+xcsp1 tp BP cap_cmim w=20.35u l=20.35u
+xcsp2 tp BP cap_cmim w=20.35u l=20.35u
+xcsp3 tp BP cap_cmim w=20.35u l=20.35u
+xcsp4 tp BP cap_cmim w=20.35u l=20.35u
+xcsn1 tn BN cap_cmim w=20.35u l=20.35u
+xcsn2 tn BN cap_cmim w=20.35u l=20.35u
+xcsn3 tn BN cap_cmim w=20.35u l=20.35u
+xcsn4 tn BN cap_cmim w=20.35u l=20.35u
+xcip1 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip2 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip3 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip4 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip5 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip6 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip7 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip8 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip9 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip10 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip11 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcip12 SUMP OUTP cap_cmim w=20.35u l=20.35u
+xcin1 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin2 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin3 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin4 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin5 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin6 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin7 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin8 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin9 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin10 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin11 SUMN OUTN cap_cmim w=20.35u l=20.35u
+xcin12 SUMN OUTN cap_cmim w=20.35u l=20.35u
 
 * reference switches on the Cs1 bottom plates
 xmrppn BP YP VREFP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -63,8 +91,15 @@ xmtsp tp PH2E SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u
 xmtsn tn PH2E SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * resonator: Cg samples v2 in phase 1 and is dumped crossed in phase 2
-xcgp gtp gbp cap_cmim w=2.75u l=2.75u
-xcgn gtn gbn cap_cmim w=2.75u l=2.75u
+* Cg in four 1.4u units, the trim array's unit
+xcgp1 gtp gbp cap_cmim w=1.4u l=1.4u
+xcgp2 gtp gbp cap_cmim w=1.4u l=1.4u
+xcgp3 gtp gbp cap_cmim w=1.4u l=1.4u
+xcgp4 gtp gbp cap_cmim w=1.4u l=1.4u
+xcgn1 gtn gbn cap_cmim w=1.4u l=1.4u
+xcgn2 gtn gbn cap_cmim w=1.4u l=1.4u
+xcgn3 gtn gbn cap_cmim w=1.4u l=1.4u
+xcgn4 gtn gbn cap_cmim w=1.4u l=1.4u
 xmgspn gbp PH1 V2P VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmgspp gbp PH1B V2P VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgsnn gbn PH1 V2N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

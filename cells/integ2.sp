@@ -1,6 +1,6 @@
 * second integrator: folded cascode OTA, Cs2, Ci2, feedback Cd2
 .subckt integ2 VDD VSS INP INN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN OUTP_OTA OUTN_OTA OUTP OUTN
-+ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB YP YPB YN YNB
++ PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB
 
 * tail and input pair
 xmtail tail VBP VDD VDD sg13_lv_pmos w=70u l=1u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u

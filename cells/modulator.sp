@@ -12,7 +12,7 @@
 xbias VDD VSS IBIAS VREFP VREFN VCM VCMI VBP VBPC VBNC VBN bias
 
 * phases and DAC selects
-xclk VDD VSS CLK BIT QB RES_EN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB YP YPB YN YNB GD GDB CK clockgen
+xclk VDD VSS CLK BIT QB RES_EN PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD CK clockgen
 
 * input sampling
 xswp VDD VSS INP BP PH1 PH1B bootswitch
@@ -20,32 +20,29 @@ xswn VDD VSS INN BN PH1 PH1B bootswitch
 
 * loop filter
 xint1 VDD VSS BP BN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN SUMP SUMN V2P V2N V1P V1N V1P V1N
-+ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB YP YPB YN YNB GD GDB integ1
++ PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD integ1
 xint2 VDD VSS V1P V1N VREFP VREFN VCM VCMI VBP VBPC VBNC VBN V2P V2N V2P V2N
-+ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB YP YPB YN YNB integ2
++ PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB integ2
 
 * quantizer
 xcmp VDD VSS V2P V2N CK BIT QB comparator
 
 * offset trim at the first summing node
 xtrim VDD VSS T0 T1 T2 T3 T4 T5 VREFP VREFN VCMI SUMP SUMN
-+ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB trimdac
++ PH1 PH1B PH1E PH2 PH2B PH2E trimdac
 
 * wire loads, phases run the length of both integrators and the trim array
 xw_ph1 PH1 VSS cparasitic c=30f
 xw_ph1b PH1B VSS cparasitic c=30f
 xw_ph1e PH1E VSS cparasitic c=30f
-xw_ph1eb PH1EB VSS cparasitic c=30f
 xw_ph2 PH2 VSS cparasitic c=30f
 xw_ph2b PH2B VSS cparasitic c=30f
 xw_ph2e PH2E VSS cparasitic c=30f
-xw_ph2eb PH2EB VSS cparasitic c=30f
 xw_yp YP VSS cparasitic c=15f
 xw_ypb YPB VSS cparasitic c=15f
 xw_yn YN VSS cparasitic c=15f
 xw_ynb YNB VSS cparasitic c=15f
 xw_gd GD VSS cparasitic c=10f
-xw_gdb GDB VSS cparasitic c=10f
 xw_ck CK VSS cparasitic c=8f
 xw_q BIT VSS cparasitic c=8f
 xw_qb QB VSS cparasitic c=8f

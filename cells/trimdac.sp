@@ -22,7 +22,7 @@ XNBN BOTN B LB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNBP BOTN BB LB VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends trimbit
 
-.subckt trimdac VDD VSS T0 T1 T2 T3 T4 T5 VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+.subckt trimdac VDD VSS T0 T1 T2 T3 T4 T5 VREFP VREFN VCMI SUMP SUMN PH1 PH1B PH1E PH2 PH2B PH2E
 * line drivers, LA = VREFP in phase 1 and VREFN in phase 2, LB the other way
 * 4u/8u: each line carries up to 63 units (200 fF) plus the select junctions
 XLA1N LA PH1 VREFP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
