@@ -3,9 +3,10 @@ Yards conversion on transistors with the calibration logic in co-simulation
 * and write the waveforms that model.measure reads for the sinc2 mean.
 * The switched-capacitor nodes have no DC path, so the run starts from zero
 * (uic) with every outside source ramped in 100 ns, like a power-up.
-* Gear at reltol 1e-3, with trtol kept at 7 where the XSPICE bridges would cut
-* it to 1, keeps the 350-cycle run near 20 minutes.
-.option warn=1 method=gear reltol=1e-3 xtrtol=7
+* Gear at reltol 1e-3, with trtol held at 3 where the XSPICE bridges would cut
+* it to 1, keeps the 350-cycle run under an hour. At 7 the run stopped on
+* "timestep too small" just after a clock edge, and at 1 it was too slow for CI.
+.option warn=1 method=gear reltol=1e-3 xtrtol=3
 .include $ROOT/cells/modulator.sp
 
 .param tclk=78.125n

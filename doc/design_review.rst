@@ -126,3 +126,66 @@ case, or the part of the work that still has to bring it.
        cycles are left for the loop.
      - The startup row (settling within 32 cycles of the supply reaching
        1.0 V) and the convert bench, which holds reset for 32 cycles.
+
+Review of the first landing
+---------------------------
+
+The schematic as first landed was reviewed once more, independently of its
+design, by reading every cell and bench and by simulating the first integrator
+on its own at each corner. The cases below held for that schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Each OTA1 output sourced only the 40 uA of its PMOS load into about
+       4.7 pF in phase 2. Driven by a -3 dBFS loop sequence at ss_hot, the
+       summing node was still 2.8 mV off at the end of phase 2 and the
+       per-cycle update of v1 left 0.138 mV rms after a linear fit, odd in
+       the step, worth 68 dB in the loop equations.
+     - serious
+     - The first OTA was redesigned for linear settling before it was drawn
+       (see the design notes on the first OTA redesign).
+     - settle bench at every corner, own row settle_residual (0.05 mV rms).
+       The model's sndr row, which takes its slewing parameters from the
+       same bench, is pending with the model.
+   * - R12
+     - The noise bench integrated OTA1's noise as if continuous-time and
+       left out the trim array's kT/C, so 11.9 uVrms read low by about
+       1 uVrms.
+     - moderate
+     - The bench adds OTA1's sampled white noise over the closed-loop
+       bandwidth and the trim array's kT/C, and prints each term with the
+       way it was estimated.
+     - noise bench at every corner, on the extracted first integrator.
+   * - R13
+     - Trim units made with m shared one cap_cmim mismatch draw per group,
+       which overstated the 32-unit group's error about 5.7 times.
+     - moderate
+     - Every trim unit is its own instance, and so is every unit of Cs1,
+       Ci1 and Cg.
+     - trimdac bench at every corner. The model's offset_mismatch row is
+       pending with the model.
+   * - R14
+     - OTA1 DC gain was 55.15 dB at ss_cold against the 55 dB row and 52.4
+       to 54.6 dB at the other corners, with the PMOS current source at
+       0.16 V of drain-source voltage at ss_cold.
+     - moderate
+     - The PMOS load stack was rebalanced in the OTA redesign.
+     - ota1 bench at every corner, with the locked row at ss_cold and the
+       own row ota1_gain_corners (55 dB) at every corner.
+   * - R15
+     - The trimdac bench drove its phases from 0 ohm sources into ideal
+       charge amplifiers, the clocks bench loaded each phase with an ideal
+       1 pF, and the ota1 phase-1 configuration tied Cs2 to vcmi without
+       its switch.
+     - moderate
+     - Each of those benches now takes its drive and load from the real
+       neighbouring blocks.
+     - trimdac, clocks and ota1 benches at every corner.

@@ -119,3 +119,13 @@ In the sign-off run, signoff notes that the trimdac and bootswitch benches reach
 their operating point only through ngspice's transient fallback, for the same
 reason (capacitor plates with no DC path). Neither bench has a latch, and both
 take their figures from later clock cycles, after the plates have been driven.
+
+## Convert run stopped again with trtol at 7
+
+Once the unused early-phase complements and their drivers were dropped from the
+clock generator, the convert run at tt stopped on "timestep too small" at
+10.55 us, about 3 ns after a rising clock edge, with trtol held at 7 (run at
+commit c2af89d). Two runs of the same circuit were then made side by side: with
+trtol held at 3 it ran through in 50 minutes (0.095% of span, 0.573 mA), and with
+trtol at 1 it had not finished after 61 minutes and was stopped. The convert deck
+now holds trtol at 3.
