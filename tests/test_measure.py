@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
+from model import measure, settle
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 78.125e-9
@@ -239,3 +239,151 @@ def test_startup_command_fails_on_garbled_file(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "non-numeric" in result.stderr
+
+
+# Settle bench
+
+def settle_sequence(count, seed=7):
+    """Input and decisions of a busy loop: x within -3 dBFS, y random."""
+    generator = np.random.default_rng(seed)
+    x = 0.28 * np.sin(2 * np.pi * 0.03 * np.arange(count) + 0.4)
+    y = np.where(generator.random(count) > 0.5, 1.0, -1.0)
+    return x, y
+
+
+def write_settle_table(path, x, y, update, sum_error=None, rows_per_cycle=32):
+    """Synthetic settle.dat. Cycle n holds v1 = sum of the earlier updates through
+    phase 1 and moves to the new value early in phase 2, so every sample lands on a
+    flat part of each waveform."""
+    count = len(x)
+    if sum_error is None:
+        sum_error = np.zeros(count)
+    # The clock starts two periods in and runs one period past the last cycle
+    total = (count + 3) * rows_per_cycle
+    time = np.arange(total) * PERIOD / rows_per_cycle
+    phase = time / PERIOD - 2.0
+    cycle = np.floor(phase + 1e-9).astype(int)
+    within = phase - cycle
+    clk = np.where((cycle >= 0) & (cycle <= count) & (within < 0.5 - 1e-9), VDD, 0.0)
+    index = np.clip(cycle, 0, count - 1)
+    state = np.concatenate(([0.0], np.cumsum(update)))
+    v1 = np.where((cycle >= 0) & (within >= 0.625), state[np.clip(cycle + 1, 0, count)], state[np.clip(cycle, 0, count)])
+    q = np.where(y[index] > 0, VDD, 0.0)
+    # The input of cycle n is applied from the middle of phase 2 of cycle n - 1
+    next_index = np.clip(cycle + 1, 0, count - 1)
+    vin = np.where(within >= 0.75, x[next_index], x[index])
+    # The summing-node error of cycle n lasts from late phase 2 into the next phase 1
+    sum_error = np.asarray(sum_error)
+    vsum = np.where(within >= 0.625, sum_error[index], 0.0)
+    vsum = np.where((within < 0.125) & (cycle >= 1), sum_error[np.clip(cycle - 1, 0, count - 1)], vsum)
+    table = np.column_stack([time, clk, q, vin, v1, vsum])
+    np.savetxt(path, table, fmt="% .12e", header=" ".join(settle.SETTLE_COLUMNS), comments="")
+    return path
+
+
+def orthogonal_residual(x, y, rms, seed=3):
+    """A sequence of exactly the given rms with no part along x, y or a constant."""
+    noise = np.random.default_rng(seed).standard_normal(len(x))
+    basis = np.column_stack([x, y, np.ones_like(x)])
+    noise -= basis @ np.linalg.lstsq(basis, noise, rcond=None)[0]
+    return noise * rms / np.sqrt(np.mean(noise ** 2))
+
+
+def settle_of(path, skip=0):
+    return settle.settle_figures(measure.read_table(path, settle.SETTLE_COLUMNS), skip=skip)
+
+
+def test_settle_finds_a_known_residual(tmp_path):
+    x, y = settle_sequence(100)
+    update = 0.329 * x - 0.1316 * y + 0.4e-3 + orthogonal_residual(x, y, 0.03e-3)
+    figures = settle_of(write_settle_table(tmp_path / "settle.dat", x, y, update))
+    assert figures["residual_mv"] == pytest.approx(0.03, rel=0.01)
+    assert figures["gain_x"] == pytest.approx(0.329, rel=1e-3)
+    assert figures["gain_y_v"] == pytest.approx(-0.1316, rel=1e-3)
+    assert figures["offset_mv"] == pytest.approx(0.4, abs=0.01)
+    assert figures["cycles_fitted"] == 100
+
+
+def test_settle_of_a_linear_update_is_zero(tmp_path):
+    x, y = settle_sequence(80)
+    figures = settle_of(write_settle_table(tmp_path / "settle.dat", x, y, 0.33 * x - 0.133 * y))
+    assert figures["residual_mv"] < 1e-6
+
+
+def test_settle_sees_a_cubic_term(tmp_path):
+    x, y = settle_sequence(100)
+    step = x - 0.4 * y
+    linear = 0.33 * step
+    clean = settle_of(write_settle_table(tmp_path / "clean.dat", x, y, linear))
+    slewed = settle_of(write_settle_table(tmp_path / "slewed.dat", x, y, linear - 0.002 * step ** 3))
+    assert clean["residual_mv"] < 1e-6
+    # 2 mV/V^3 on steps up to 0.68 V leaves tenths of a millivolt after the fit
+    assert slewed["residual_mv"] > 0.05
+
+
+def test_settle_skips_the_first_cycles(tmp_path):
+    x, y = settle_sequence(60)
+    update = 0.33 * x - 0.133 * y
+    update[:5] += 0.01
+    path = write_settle_table(tmp_path / "settle.dat", x, y, update)
+    assert settle_of(path, skip=0)["residual_mv"] > 1.0
+    skipped = settle_of(path, skip=5)
+    assert skipped["residual_mv"] < 1e-6
+    assert skipped["cycles_fitted"] == 55
+
+
+def test_settle_picks_the_largest_summing_error_in_both_orders(tmp_path):
+    x, y = settle_sequence(40)
+    update = 0.33 * x - 0.133 * y
+    first_large = np.zeros(40)
+    first_large[10], first_large[30] = -2.5e-3, 1.0e-3
+    figures = settle_of(write_settle_table(tmp_path / "a.dat", x, y, update, first_large))
+    assert figures["sum_err_mv"] == pytest.approx(2.5, rel=1e-6)
+    second_large = np.zeros(40)
+    second_large[10], second_large[30] = 1.0e-3, -2.5e-3
+    figures = settle_of(write_settle_table(tmp_path / "b.dat", x, y, update, second_large))
+    assert figures["sum_err_mv"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_settle_with_a_constant_decision_fails(tmp_path):
+    x, _ = settle_sequence(40)
+    y = np.ones(40)
+    path = write_settle_table(tmp_path / "settle.dat", x, y, 0.33 * x - 0.133 * y)
+    with pytest.raises(measure.MeasureError, match="independently"):
+        settle_of(path)
+
+
+def test_settle_with_too_few_cycles_fails(tmp_path):
+    x, y = settle_sequence(12)
+    path = write_settle_table(tmp_path / "settle.dat", x, y, 0.33 * x - 0.133 * y)
+    with pytest.raises(measure.MeasureError, match="at least"):
+        settle_of(path)
+
+
+def test_settle_command_fails_on_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "model.settle", str(tmp_path / "settle.dat")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def test_settle_command_fails_on_garbled_file(tmp_path):
+    x, y = settle_sequence(40)
+    path = write_settle_table(tmp_path / "settle.dat", x, y, 0.33 * x - 0.133 * y)
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e-", "q-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, "-m", "model.settle", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "non-numeric" in result.stderr
+
+
+def test_settle_command_prints_figures(tmp_path):
+    x, y = settle_sequence(60)
+    update = 0.33 * x - 0.133 * y + orthogonal_residual(x, y, 0.02e-3)
+    path = write_settle_table(tmp_path / "settle.dat", x, y, update)
+    result = subprocess.run([sys.executable, "-m", "model.settle", str(path), "--skip", "0"],
+                            cwd=ROOT, capture_output=True, text=True, check=True)
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["residual_mv"]) == pytest.approx(0.02, rel=0.01)

@@ -1,0 +1,130 @@
+"""Linearity of the first integrator's per-cycle update, from the settle bench."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from model.measure import MeasureError, read_table, sample
+
+SETTLE_COLUMNS = ("time", "clk", "q", "vin", "v1", "vsum")
+SKIP_CYCLES = 22
+MIN_CYCLES = 20
+
+
+def clock_edges(time, clock):
+    """Rising and falling crossings of half the clock's high level, interpolated."""
+    threshold = 0.5 * float(np.max(clock))
+    if threshold <= 0:
+        raise MeasureError("clock never goes high")
+    above = clock >= threshold
+    edges = {}
+    for name, index in (("rising", np.nonzero(~above[:-1] & above[1:])[0]),
+                        ("falling", np.nonzero(above[:-1] & ~above[1:])[0])):
+        fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+        edges[name] = time[index] + fraction * (time[index + 1] - time[index])
+    return edges["rising"], edges["falling"]
+
+
+def cycle_samples(table):
+    """Input, decision and v1 of every whole cycle.
+
+    Cycle n runs from rising edge n (phase 1) through falling edge n (phase 2)
+    to rising edge n + 1. The input is read at the end of phase 1, the decision
+    a quarter period into phase 2, and v1 and the summing node at the end of
+    phase 2.
+    """
+    time = table["time"]
+    rising, falling = clock_edges(time, table["clk"])
+    if rising.size < 2:
+        raise MeasureError(f"{rising.size} rising clock edges, at least 2 needed")
+    period = float(np.median(np.diff(rising)))
+    falling = np.array([falling[np.searchsorted(falling, edge)] for edge in rising[:-1]
+                        if np.searchsorted(falling, edge) < falling.size])
+    count = min(falling.size, rising.size - 1)
+    if count < 1 or np.any(falling[:count] >= rising[1:count + 1]):
+        raise MeasureError("clock edges do not alternate")
+    start, end, middle = rising[:count], rising[1:count + 1], falling[:count]
+
+    level = 0.5 * float(np.max(table["clk"]))
+    decision = sample(time, table["q"], middle + 0.25 * period) > level
+    return {
+        "x": sample(time, table["vin"], middle),
+        "y": np.where(decision, 1.0, -1.0),
+        "v1_before": sample(time, table["v1"], start),
+        "v1_after": sample(time, table["v1"], end),
+        "sum_error": sample(time, table["vsum"], end),
+    }
+
+
+def fit_update(x, y, update):
+    """Least-squares fit of the update against input, decision and a constant."""
+    x, y, update = (np.asarray(values, dtype=float) for values in (x, y, update))
+    if not x.size == y.size == update.size:
+        raise MeasureError("input, decision and update differ in length")
+    if x.size < MIN_CYCLES:
+        raise MeasureError(f"{x.size} cycles to fit, at least {MIN_CYCLES} needed")
+    basis = np.column_stack([x, y, np.ones_like(x)])
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise MeasureError("input and decision do not vary independently, so the fit is not defined")
+    coefficients, _, _, _ = np.linalg.lstsq(basis, update, rcond=None)
+    residual = update - basis @ coefficients
+    return coefficients, residual
+
+
+def largest_magnitude(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick the largest from")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def settle_figures(table, skip=SKIP_CYCLES):
+    cycles = cycle_samples(table)
+    if skip < 0:
+        raise MeasureError(f"skip must be at least 0, got {skip}")
+    kept = slice(skip, None)
+    x, y = cycles["x"][kept], cycles["y"][kept]
+    update = (cycles["v1_after"] - cycles["v1_before"])[kept]
+    (gain_x, gain_y, offset), residual = fit_update(x, y, update)
+    sum_error = largest_magnitude(cycles["sum_error"][kept])
+    return {
+        "residual_mv": float(np.sqrt(np.mean(residual ** 2))) * 1e3,
+        "residual_peak_mv": float(np.max(np.abs(residual))) * 1e3,
+        "sum_err_mv": abs(sum_error) * 1e3,
+        "gain_x": float(gain_x),
+        "gain_y_v": float(gain_y),
+        "offset_mv": float(offset) * 1e3,
+        "cycles_fitted": int(x.size),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.settle", description=__doc__)
+    parser.add_argument("file", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/settle.dat)")
+    parser.add_argument("--skip", type=int, default=SKIP_CYCLES, help="cycles dropped at the start")
+    arguments = parser.parse_args(argv)
+
+    path = arguments.file
+    if path is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            parser.error("no file given and SIGNOFF_DIR is not set")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "settle.dat")
+
+    try:
+        figures = settle_figures(read_table(path, SETTLE_COLUMNS), arguments.skip)
+    except MeasureError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
