@@ -58,14 +58,21 @@ def cycle_samples(table):
     }
 
 
-def fit_update(x, y, update):
-    """Least-squares fit of the update against input, decision and a constant."""
+def fit_update(x, y, update, state=None):
+    """Least-squares fit of the update against input, decision and a constant,
+    and against the state v1 before the update where one is given."""
     x, y, update = (np.asarray(values, dtype=float) for values in (x, y, update))
     if not x.size == y.size == update.size:
         raise MeasureError("input, decision and update differ in length")
     if x.size < MIN_CYCLES:
         raise MeasureError(f"{x.size} cycles to fit, at least {MIN_CYCLES} needed")
-    basis = np.column_stack([x, y, np.ones_like(x)])
+    columns = [x, y, np.ones_like(x)]
+    if state is not None:
+        state = np.asarray(state, dtype=float)
+        if state.size != x.size:
+            raise MeasureError("state and update differ in length")
+        columns.append(state)
+    basis = np.column_stack(columns)
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
         raise MeasureError("input and decision do not vary independently, so the fit is not defined")
     coefficients, _, _, _ = np.linalg.lstsq(basis, update, rcond=None)
@@ -88,10 +95,16 @@ def settle_figures(table, skip=SKIP_CYCLES):
     x, y = cycles["x"][kept], cycles["y"][kept]
     update = (cycles["v1_after"] - cycles["v1_before"])[kept]
     (gain_x, gain_y, offset), residual = fit_update(x, y, update)
+    # Finite gain leaks a fraction of v1 every cycle. That term is linear too, so the
+    # fit with v1 as a fourth input shows how much of the residual it explains.
+    state = cycles["v1_before"][kept]
+    (_, _, _, leak), residual_state = fit_update(x, y, update, state)
     sum_error = largest_magnitude(cycles["sum_error"][kept])
     return {
         "residual_mv": float(np.sqrt(np.mean(residual ** 2))) * 1e3,
         "residual_peak_mv": float(np.max(np.abs(residual))) * 1e3,
+        "residual_state_mv": float(np.sqrt(np.mean(residual_state ** 2))) * 1e3,
+        "leak": float(-leak),
         "sum_err_mv": abs(sum_error) * 1e3,
         "gain_x": float(gain_x),
         "gain_y_v": float(gain_y),

@@ -26,7 +26,7 @@ DECISION_DELAY = 2e-9
 
 
 def ideal_loop(cycles, phase):
-    """Second-order loop with the resonator, from architecture.md's difference equations."""
+    """Second-order loop with the resonator, as the difference equations of the Yards architecture (section Loop) give it."""
     index = np.arange(cycles)
     x = AMPLITUDE * np.sin(2 * math.pi * TONE_HZ / CLOCK_HZ * index + phase)
     v1 = np.zeros(cycles + 1)

@@ -321,6 +321,19 @@ def test_settle_sees_a_cubic_term(tmp_path):
     assert slewed["residual_mv"] > 0.05
 
 
+def test_settle_separates_the_leak_of_finite_gain(tmp_path):
+    x, y = settle_sequence(100)
+    state, update = 0.0, []
+    for level, decision in zip(x, y):
+        step = 0.33 * level - 0.133 * decision - 1e-3 * state
+        update.append(step)
+        state += step
+    figures = settle_of(write_settle_table(tmp_path / "settle.dat", x, y, np.array(update)))
+    assert figures["residual_mv"] > 0.02
+    assert figures["residual_state_mv"] < 1e-6
+    assert figures["leak"] == pytest.approx(1e-3, rel=1e-3)
+
+
 def test_settle_skips_the_first_cycles(tmp_path):
     x, y = settle_sequence(60)
     update = 0.33 * x - 0.133 * y
