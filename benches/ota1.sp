@@ -30,9 +30,22 @@ rv2n1 v21 v2n1 100
 vin1 in1 0 {vcm}
 rinp1 in1 bp1 1.2k
 rinn1 in1 bn1 1.2k
-* next stage: Cs2 sampling, wiring
-xldp1 vcmi1 outp1 cap_cmim w=18.2u l=18.2u
-xldn1 vcmi1 outn1 cap_cmim w=18.2u l=18.2u
+* next stage: Cs2 sampling v1 through its own switches, drawn as in integ2
+xcs2p1 cs2tp1 cs2bp1 cap_cmim w=18.2u l=18.2u
+xcs2n1 cs2tn1 cs2bn1 cap_cmim w=18.2u l=18.2u
+xs2ipn1 cs2bp1 ph11 outp1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2ipp1 cs2bp1 ph1b1 outp1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2inn1 cs2bn1 ph11 outn1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2inp1 cs2bn1 ph1b1 outn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2cpn1 cs2bp1 ph21 vcm1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2cpp1 cs2bp1 ph2b1 vcm1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2cnn1 cs2bn1 ph21 vcm1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2cnp1 cs2bn1 ph2b1 vcm1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2rtp1 cs2tp1 ph1e1 vcmi1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2rtn1 cs2tn1 ph1e1 vcmi1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2stp1 cs2tp1 ph2e1 vcmi1 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2stn1 cs2tn1 ph2e1 vcmi1 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* wiring
 xwp1 outp1 0 cap_cmim w=4.4u l=4.4u
 xwn1 outn1 0 cap_cmim w=4.4u l=4.4u
 * Tian probes
@@ -76,6 +89,22 @@ rv2n2 v22 v2n2 100
 * trim array top plates on the summing nodes
 xtrp2 sump2 vcm2 cap_cmim w=11.5u l=11.5u
 xtrn2 sumn2 vcm2 cap_cmim w=11.5u l=11.5u
+* next stage: Cs2 on vcm, its phase 1 switch open on v1
+xcs2p2 cs2tp2 cs2bp2 cap_cmim w=18.2u l=18.2u
+xcs2n2 cs2tn2 cs2bn2 cap_cmim w=18.2u l=18.2u
+xs2ipn2 cs2bp2 ph12 outp2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2ipp2 cs2bp2 ph1b2 outp2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2inn2 cs2bn2 ph12 outn2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2inp2 cs2bn2 ph1b2 outn2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2cpn2 cs2bp2 ph22 vcm2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2cpp2 cs2bp2 ph2b2 vcm2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2cnn2 cs2bn2 ph22 vcm2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2cnp2 cs2bn2 ph2b2 vcm2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2rtp2 cs2tp2 ph1e2 vcmi2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2rtn2 cs2tn2 ph1e2 vcmi2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2stp2 cs2tp2 ph2e2 vcmi2 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2stn2 cs2tn2 ph2e2 vcmi2 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* wiring
 xwp2 outp2 0 cap_cmim w=4.4u l=4.4u
 xwn2 outn2 0 cap_cmim w=4.4u l=4.4u
 * Tian probes
@@ -92,13 +121,76 @@ lon2 outn2 cma2 1e12
 vcma2 cma2 cmb2 0.2
 lcm2 cmb2 xdut2.cmctl 1e12
 
+* phase 2 configuration held at the -3 dBFS peak of v1, 0.2 V per side from vcm
+ib3 vdd ibias3 dc 10u
+vrp3 refp3 0 {vcm+vref/2}
+vrn3 refn3 0 {vcm-vref/2}
+rrp3 refp3 vrefp3 50
+rrn3 refn3 vrefn3 50
+cref3 vrefp3 vrefn3 10n
+xbias3 vdd 0 ibias3 vrefp3 vrefn3 vcm3 vcmi3 vbp3 vbpc3 vbnc3 vbn3 bias
+vph13 ph13 0 0
+vph1b3 ph1b3 0 {vdd}
+vph1e3 ph1e3 0 0
+vph23 ph23 0 {vdd}
+vph2b3 ph2b3 0 0
+vph2e3 ph2e3 0 {vdd}
+vyp3 yp3 0 {vdd}
+vypb3 ypb3 0 0
+vyn3 yn3 0 0
+vynb3 ynb3 0 {vdd}
+vgd3 gd3 0 {vdd}
+xdut3 vdd 0 bp3 bn3 vrefp3 vrefn3 vcm3 vcmi3 vbp3 vbpc3 vbnc3 vbn3 sump3 sumn3 v2p3 v2n3
++ outpo3 outno3 outp3 outn3 ph13 ph1b3 ph1e3 ph23 ph2b3 ph2e3 yp3 ypb3 yn3 ynb3 gd3 integ1
+vv23 v23 0 {vcm}
+rv2p3 v23 v2p3 100
+rv2n3 v23 v2n3 100
+* trim array top plates on the summing nodes
+xtrp3 sump3 vcm3 cap_cmim w=11.5u l=11.5u
+xtrn3 sumn3 vcm3 cap_cmim w=11.5u l=11.5u
+* next stage: Cs3 on vcm, its phase 1 switch open on v1
+xcs2p3 cs2tp3 cs2bp3 cap_cmim w=18.2u l=18.2u
+xcs2n3 cs2tn3 cs2bn3 cap_cmim w=18.2u l=18.2u
+xs2ipn3 cs2bp3 ph13 outp3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2ipp3 cs2bp3 ph1b3 outp3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2inn3 cs2bn3 ph13 outn3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2inp3 cs2bn3 ph1b3 outn3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2cpn3 cs2bp3 ph23 vcm3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2cpp3 cs2bp3 ph2b3 vcm3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2cnn3 cs2bn3 ph23 vcm3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2cnp3 cs2bn3 ph2b3 vcm3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2rtp3 cs2tp3 ph1e3 vcmi3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2rtn3 cs2tn3 ph1e3 vcmi3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2stp3 cs2tp3 ph2e3 vcmi3 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2stn3 cs2tn3 ph2e3 vcmi3 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* wiring
+xwp3 outp3 0 cap_cmim w=4.4u l=4.4u
+xwn3 outn3 0 cap_cmim w=4.4u l=4.4u
+* Tian probes
+vtp3 outp3 outpo3 dc 0 ac 0
+vtn3 outn3 outno3 dc 0 ac 0
+itp3 0 outpo3 dc 0 ac 0
+itn3 0 outno3 dc 0 ac 0
+* Operating point only: the summing nodes and the CMFB gate node hold charge, so
+* large inductors pin them to their settled values at DC and are open in the ac runs.
+lsp3 sump3 vcmi3 1e12
+lsn3 sumn3 vcmi3 1e12
+lop3 outp3 cmp3 1e12
+vpk3 cmp3 cma3 0.2
+lon3 outn3 cmn3 1e12
+vnk3 cmn3 cma3 -0.2
+vcma3 cma3 cmb3 0.2
+lcm3 cmb3 xdut3.cmctl 1e12
+
 .control
 set num_threads=1
 op
 let vcma1 = v(vcm1) - v(vbn1)
 let vcma2 = v(vcm2) - v(vbn2)
+let vcma3 = v(vcm3) - v(vbn3)
 alter vcma1 dc = $&vcma1
 alter vcma2 dc = $&vcma2
+alter vcma3 dc = $&vcma3
 op
 echo out_cm1_v = $&v(outp1)
 echo out_cm2_v = $&v(outp2)
@@ -111,8 +203,9 @@ echo top_v = $&v(xdut2.topp)
 echo tail_v = $&v(xdut2.tail)
 echo cmctl_v = $&v(xdut2.cmctl)
 echo vbn_v = $&v(vbn2)
-let idd_ma = -i(vdd)*1000/2
-echo idd_half_ma = $&idd_ma
+* each of the three copies is a bias cell and an integrator
+let idd_ma = -i(vdd)*1000/3
+echo idd_bias_integ1_ma = $&idd_ma
 alter @vtp1[acmag] = 1
 alter @vtn1[acmag] = 1
 alter @vtn1[acphase] = 180
@@ -125,6 +218,9 @@ alter @vtn2[acphase] = 180
 alter @itp2[acmag] = 0
 alter @itn2[acmag] = 0
 alter @itn2[acphase] = 180
+alter @vtp3[acmag] = 1
+alter @vtn3[acmag] = 1
+alter @vtn3[acphase] = 180
 ac dec 40 10 10g
 set p_dmv = $curplot
 let dmv_x1 = v(outpo1)
@@ -139,8 +235,14 @@ let g2db = db(gain2)
 let g1db = db(gain1)
 let g2 = g2db[0]
 let g1 = g1db[0]
+let gain3 = (v(outpo3) - v(outno3)) / (v(sump3) - v(sumn3))
+let g3db = db(gain3)
+let g3 = g3db[0]
 echo dc_gain_db = $&g2
 echo dc_gain_ph1_db = $&g1
+echo dc_gain_peak_db = $&g3
+alter @vtp3[acmag] = 0
+alter @vtn3[acmag] = 0
 alter @vtp1[acmag] = 0
 alter @vtn1[acmag] = 0
 alter @vtn1[acphase] = 180
