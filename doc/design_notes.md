@@ -119,3 +119,143 @@ In the sign-off run, signoff notes that the trimdac and bootswitch benches reach
 their operating point only through ngspice's transient fallback, for the same
 reason (capacitor plates with no DC path). Neither bench has a latch, and both
 take their figures from later clock cycles, after the plates have been driven.
+
+## First OTA redesign
+
+The landed first OTA slewed in phase 2. Its PMOS loads carried 40 uA per branch
+against a 200 uA tail, so a fully switched input pair could pull an output down
+with 100 uA but push it up with only 40 uA, into about 4.7 pF. The same OTA had
+52.4 to 55.2 dB of DC gain, most of it lost in the NMOS half of the output: the
+folding sinks sit 0.06 V above their saturation voltage and the 2u cascodes reach
+an intrinsic gain of only about 30.
+
+The redesign keeps the folded cascode with its PMOS input pair and switched-capacitor
+CMFB, and changes four things:
+- each output branch carries a little more than half the tail (110 uA of 180 uA),
+  so slewing is symmetric and as fast as the tail allows, and no cascode turns off;
+- the NMOS cascodes are gain boosted, each by a small PMOS-input amplifier that
+  holds its folding node on a reference fref from a follower on VBNC;
+- the PMOS loads run at a quarter of the old current density from their own bias,
+  and their cascodes from their own low-voltage cascode bias, so both stay in
+  saturation 0.2 V above vcm at ss_hot;
+- the CMFB capacitors drop from 1.35 pF to 0.6 pF per side, which lightens the
+  phase 2 load.
+
+The shared bias cell is unchanged, so integ2 keeps its operating point. Pin VBPC
+is still wired to integ1 but no longer used inside it.
+
+### Attempts
+
+All figures are from the ota1 bench on the schematic, in the order tt, ss_cold,
+ss_hot, ff_hot. The phase margin and the common-mode margin are the smaller of
+the two phases. From attempt 1 on, the bench feeds the phase 1 load Cs2 through
+its own switches, as integ2 draws them, where it had been tied to vcmi; that
+alone moved the landed design's phase 1 margin at ff_hot from 61.5 to 63.1 deg
+and its common-mode margin at ss_cold from 57.5 to 49.9 deg.
+
+| # | Change | DC gain (dB) | Phase margin (deg) | CM margin (deg) | Result |
+|---|---|---|---|---|---|
+| 0 | landed design, Cs2 through its switches | 54.6, 55.2, 52.4, 53.8 | 63.1 | 49.9 | slews, gain short |
+| 1 | 100 uA branches: sinks 210u/2u, cascodes 160u/2u, PMOS loads 100u/1u, PMOS cascodes 100u/1u | 52.0, 52.5, 50.2, 51.4 | 65.0 | 51.6 | 2.5 dB lost with the current |
+| 2 | sinks 420u/4u | 53.3, 53.8, 51.6, 52.7 | 63.6 | 70.2 | near triode, length barely helps |
+| 2b | NMOS cascodes 160u/3u | 52.8, 53.3, 50.9, 52.0 | 51.7 | 42.0 | folding pole too low |
+| 2c | PMOS loads 200u/2u | 51.9, 52.4, 50.2, 51.3 | 65.4 | 51.9 | no gain |
+| 3 | boosted NMOS cascodes 60u/0.5u, booster pair 10u/1u | 63.0, 63.9, 58.5, 60.2 | 74.5 | 63.1 | gain met |
+| 4 | booster pair 40u/1u | 57.0, 59.2, 53.0, 53.8 | 74.1 | 65.1 | booster input in triode |
+| 5 | cascodes 160u/1u | 67.6, 67.0, 62.9, 66.5 | 70.7 | 64.4 | |
+| 6 | PMOS cascodes 200u/1u, Cc 0.6 pF | 69.1, 69.0, 64.9, 67.5 | 66.7 | 74.5 | settle at tt 0.0295 mV |
+| 7 | fref follower 1u/2u instead of 4u/2u, with a wider VBPC device in the bias cell | 66.3, 66.5, 62.6, 64.5 | 66.3 | 75.8 | see below, bias change dropped |
+| 8 | PMOS loads 400u/1u and their cascodes from own biases at 10 uA each | 66.4, 68.0, 63.5, 63.3 | 65.5 | 76.0 | |
+| 9 | tail 180 uA, loads 360u/1u, own biases at 5 uA, booster tails 8u | 68.7, 70.7, 65.8, 65.3 | 65.1 | 77.5 | cascodes turn off when slewing |
+| 10 | loads 440u/1u (110 uA), sinks 208u/2u | 66.3, 68.2, 63.1, 62.7 | 66.0 | 78.6 | kept |
+
+Attempt 6 still lost most of its gain at the peaks of the v1 swing. A copy of the
+phase 2 configuration with its outputs held 0.2 V above and below vcm (now part of
+the ota1 bench as dc_gain_peak_db) read 62.7, 53.3, 44.1 and 52.3 dB. At ss_hot
+the PMOS cascodes had 0.02 V across them at the top of the swing, and at ff_hot the
+NMOS cascodes had 0.08 V at the bottom. Attempt 7 lowered fref, which fixed ff_hot,
+and widened the bias cell's VBPC reference device from 1.5u to 4u, which raised the
+PMOS drains but cost integ2 1.5 to 2 dB of gain and 0.8 deg of margin at ff_hot.
+Attempt 8 gave the PMOS loads and their cascodes local biases instead, and the
+bias cell went back to its landed sizes.
+
+The kept design (attempt 10) on the ota1 bench:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| DC gain, phase 2 (dB) | 66.3 | 68.2 | 63.1 | 62.7 |
+| DC gain at the swing peak (dB) | 65.1 | 66.2 | 58.6 | 61.2 |
+| Phase margin, phase 1 / phase 2 (deg) | 72.2 / 81.1 | 66.0 / 86.4 | 72.8 / 83.7 | 69.7 / 76.8 |
+| Common-mode margin, phase 1 / phase 2 (deg) | 87.8 / 81.6 | 79.7 / 85.3 | 91.6 / 82.1 | 84.2 / 78.6 |
+| Bias cell and integ1 supply current (mA) | 0.549 | 0.421 | 0.486 | 0.679 |
+
+The same figure was 0.411 mA for the landed design at tt, so the modulator's
+typical supply current should rise from 0.58 to about 0.72 mA. The convert bench,
+which measures it, was not run on this design.
+
+### Settle bench
+
+The settle bench runs integ1 with its bias cell, the clock generator, both
+bootstrapped switches behind 1 kohm, the trim array at code 32 and integ2 as its
+load, through 12 idle cycles and then 120 cycles of an ideal-loop sequence at
+-3 dBFS and 20 kHz. model.settle fits the update of v1 at the end of each phase 2
+against x[n], y[n] and a constant. The resonator is off (RES_EN low) so that its
+term does not enter the update.
+
+| Design | Run | Corner | Residual (mV) | With v1 as an input (mV) | Summing-node error (mV) |
+|---|---|---|---|---|---|
+| attempt 6 | 120 cycles | tt | 0.030 | | 0.146 |
+| attempt 9 | 120 cycles | ss_hot | 0.506 | 0.392 | 0.935 |
+| attempt 9 | 120 cycles | ss_cold | 5.69 | 4.93 | 14.7 |
+| landed design | first 40 cycles | ss_hot | 0.795 | 0.685 | 2.28 |
+| attempt 10 | first 40 cycles | ss_hot | 0.264 | 0.215 | 0.232 |
+| attempt 10 | first 40 cycles | ss_cold | 0.190 | 0.167 | 0.094 |
+| attempt 10, booster tails 16u | first 40 cycles | ss_hot | 0.194 | 0.183 | 0.598 |
+| attempt 10, booster tails 16u | first 40 cycles | ss_cold | 0.258 | 0.241 | 0.137 |
+| attempt 10, tail 220 uA, booster tails 16u | first 40 cycles | ss_hot | 0.180 | 0.179 | 0.699 |
+
+The 40-cycle runs fit 27 cycles and are scratch copies of the deck with a shorter
+transient. They rank designs, but the row is judged on the whole run.
+
+The redesign cuts the residual at ss_hot about threefold and the summing-node
+error tenfold against the landed design on the same bench, but it does not reach
+the 0.05 mV row at the slow corners. What is left is a memory of the previous
+step: after each large negative step (y = +1 with the input near -0.19 V) the next
+update is about 0.6 mV larger than the others. Two causes were found:
+- the summing node is still 0.1 to 0.2 mV from its final value at the end of a large
+  step, and a sample of v1 at the end of phase 2 carries that error into two updates;
+- the input tracking through 1 kohm. With 100 ohm in place of 1 kohm the residual at
+  ss_hot falls from 0.264 to 0.230 mV, and with 3 kohm it rises to 4.2 mV.
+
+Neither the Cg dump switches (removed in a scratch run, no change) nor the drift of
+integ2 (the trim's 1.016 mV offset cancelled at the input, no change) plays a part.
+
+## Boost amplifier input in triode
+
+Widening the booster's PMOS pair from 10u to 40u (attempt 4) lowered the gain by
+4 to 10 dB. The wider pair needs less gate-source voltage, so its common source
+fell to 0.06 V above the booster output, which sits on the cascode gate near 0.6 V
+with 0.5u cascodes. At 0.5u the lv NMOS threshold is about 0.1 V above its 2u value.
+The pair went back to 10u and the cascodes to 1u, which brings the cascode gate down
+to about 0.45 V.
+
+## Cascodes turned off while slewing
+
+With the output branches at exactly half the tail (attempt 9) the settle bench
+read 5.7 mV of residual and 14.7 mV of summing-node error at ss_cold, although the
+ota1 bench showed 70 dB and 65 deg there. On a large step the input pair steers the
+whole tail into one folding node, which then carries as much current as its sink,
+and that side's cascode turns off. Its booster drives the cascode gate to the rail
+and needs about 20 ns to come back on 8 uA. The loads now carry 110 uA against a
+180 uA tail, so each cascode keeps at least 20 uA.
+
+## Settle bench run time
+
+The first settle deck took about 3 minutes per microsecond of simulated time, so
+about 35 minutes per corner. ngspice takes the print step of `tran` as its largest
+time step, and 0.2 ns forced about 400 points per cycle. A 32-cycle slice at
+reltol 1e-3 with a 0.5 ns step differs from one at reltol 1e-4 with a 0.2 ns step
+by 0.005 mV rms in the update of v1, a tenth of the row, and runs in half the time.
+The comparator, which was on v2 as a load, was dropped, because integ1 does not see
+it and its regeneration forced short steps. A whole run still takes 15 to 20
+minutes per corner on a loaded machine.
