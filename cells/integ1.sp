@@ -16,8 +16,8 @@ xmsinkp foldp cmctl VSS VSS sg13_lv_nmos w=208u l=2u ng=16 as=43.42p ad=39.52p p
 xmsinkn foldn cmctl VSS VSS sg13_lv_nmos w=208u l=2u ng=16 as=43.42p ad=39.52p ps=240.7u pd=214.1u
 
 * NMOS cascodes, gain boosted
-* wide to stay in saturation 0.15 V below the lowest output, and 1u because at 0.5u the
-* threshold is 0.1 V higher, which would push the gate beyond the boost amplifier's range
+* wide for a low saturation voltage at the bottom of the swing, and 1u because at 0.5u
+* the threshold is 0.1 V higher, which pushes the gate beyond the booster's output range
 xmncp OUTP_OTA bgp foldp VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 xmncn OUTN_OTA bgn foldn VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
@@ -34,11 +34,11 @@ xmpcp OUTP_OTA vbpcl topp VDD sg13_lv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=22
 xmpcn OUTN_OTA vbpcl topn VDD sg13_lv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * load biases
-* The shared VBP and VBPC bias the loads at ten times this density, which leaves no room
+* The shared VBP and VBPC bias the loads at four times this density, which leaves no room
 * at ss_hot for a 0.2 V swing above vcm, so the loads take their own, each from 5 uA.
 xmlpn vbpl VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xmlpd vbpl vbpl VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* cascode bias, the narrow bottom device puts the load drains 0.16 V below VDD at ss_hot
+* cascode bias, the narrow bottom device puts the load drains 0.15 V below VDD at ss_hot
 xmlcn vbpcl VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xmlct vbpcl vbpcl pcxl VDD sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmlcb pcxl vbpcl VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -46,7 +46,7 @@ xmlcb pcxl vbpcl VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * cascode boost amplifiers, one per side
 * The folding node sits near 0.16 V, too low for an NMOS input, so each booster is a PMOS
 * pair that compares its folding node with fref and drives the cascode gate from an NMOS
-* mirror. 8 uA tails keep the booster crossover near 100 MHz on the 160u cascode gate.
+* mirror. 8 uA tails from VBP, since 16 uA gave no better settling at the slow corners.
 xmbtp btp VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmbip bgp foldp btp btp sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmbrp bdp fref btp btp sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -59,7 +59,7 @@ xmbln bdn bdn VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=
 xmbon bgn bdn VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * folding node reference, a follower from VBNC at about 1 uA
-* 1u/2u puts fref at 0.14 V at ss_cold and 0.19 V at ff_hot, above the sinks' saturation
+* 1u/2u puts fref at 0.14 V at ss_cold and 0.19 V at ff_hot, near the sinks' saturation
 * voltage and low enough to leave the cascodes 0.15 V at the bottom of the swing.
 xmrf VDD VBNC fref VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrs fref VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
