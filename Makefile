@@ -6,7 +6,7 @@ RTL      := rtl/yards_cal.sv
 WRAPPER  := rtl/yards_cal_cosim.sv
 PYTHON   ?= python3
 
-.PHONY: all cosim test reset clean
+.PHONY: all cosim test reset clean layout
 
 all: cosim
 
@@ -22,6 +22,12 @@ $(COSIM)/yards_cal_cosim.so: $(RTL) $(WRAPPER)
 	cd $(COSIM) && ngspice vlnggen -- -sv --top-module yards_cal_cosim \
 		yards_cal_cosim.v $(abspath $(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { cat $(COSIM)/vlnggen.log; exit 1; }
+
+# The PCells come from the kit's KLayout library, found through KLAYOUT_PATH.
+layout:
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout INTEG1_GDS=$(BUILD)/layout/integ1.gds \
+		klayout -zz -r layout/integ1.py
 
 test:
 	$(PYTHON) -m pytest -q tests

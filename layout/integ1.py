@@ -1,0 +1,458 @@
+# First integrator layout, drawn from the SG13_dev PCells (klayout -zz -r layout/integ1.py)
+import os
+
+import pya
+
+OUTPUT = os.environ.get("INTEG1_GDS", "build/layout/integ1.gds")
+
+# OTA core: total width (um), length (um) and fingers of each device
+TAIL = (200, 1.0, 20)
+INPUT = (240, 1.0, 24)
+SINK = (150, 2.0, 10)
+NCASCODE = (80, 2.0, 8)
+PCASCODE = (20, 1.0, 4)
+PSOURCE = (40, 1.0, 4)
+UNIT_FINGERS = 2
+
+# Switches: name, model, width (um), P-side drain, gate, source, N-side drain, gate, source
+NMOS_SWITCHES = [
+    ("cmo", 1.0, "cmap", "PH1", "OUTP", "cman", "PH1", "OUTN"),
+    ("cmc", 1.0, "cmbp", "PH1", "cmctl", "cmbn", "PH1", "cmctl"),
+    ("cmr", 1.0, "cmap", "PH2", "VCM", "cman", "PH2", "VCM"),
+    ("cmb", 1.0, "cmbp", "PH2", "VBN", "cmbn", "PH2", "VBN"),
+    ("rp", 8.0, "BP", "YP", "VREFP", "BN", "YP", "VREFN"),
+    ("rn", 8.0, "BP", "YN", "VREFN", "BN", "YN", "VREFP"),
+    ("tr", 4.0, "tp", "PH1E", "VCMI", "tn", "PH1E", "VCMI"),
+    ("ts", 10.0, "tp", "PH2E", "SUMP", "tn", "PH2E", "SUMN"),
+    ("gs", 0.5, "gbp", "PH1", "V2P", "gbn", "PH1", "V2N"),
+    ("gc", 0.5, "gbp", "PH2", "VCM", "gbn", "PH2", "VCM"),
+    ("gr", 0.5, "gtp", "PH1E", "VCMI", "gtn", "PH1E", "VCMI"),
+    ("gd", 0.5, "gtp", "GD", "SUMN", "gtn", "GD", "SUMP"),
+]
+PMOS_SWITCHES = [
+    ("cmo", 2.0, "cmap", "PH1B", "OUTP", "cman", "PH1B", "OUTN"),
+    ("cmr", 2.0, "cmap", "PH2B", "VCM", "cman", "PH2B", "VCM"),
+    ("rp", 16.0, "BP", "YPB", "VREFP", "BN", "YPB", "VREFN"),
+    ("rn", 16.0, "BP", "YNB", "VREFN", "BN", "YNB", "VREFP"),
+    ("gs", 1.0, "gbp", "PH1B", "V2P", "gbn", "PH1B", "V2N"),
+    ("gc", 1.0, "gbp", "PH2B", "VCM", "gbn", "PH2B", "VCM"),
+]
+SWITCH_L = 0.13
+
+# Capacitors
+CS_UNIT = 20.35
+CG_UNIT = 1.4
+CMFB_HOLD = 30.0
+CMFB_SAMPLE = 8.0
+CAP_GAP = 6.0
+
+PORTS = ("VDD VSS BP BN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN SUMP SUMN V2P V2N "
+         "OUTP_OTA OUTN_OTA OUTP OUTN PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD").split()
+PROBED = ["tail", "foldp", "foldn", "topp", "topn", "cmctl"]
+
+# Routing pitches
+TRACK = 0.3
+TRACK_PITCH = 0.7
+STUB = 0.26
+SPINE = 0.6
+SPINE_PITCH = 1.4
+UNIT_GAP = 0.6
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("integ1")
+library = pya.Library.library_by_name("SG13_dev")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+pcells = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        declaration = library.layout().pcell_declaration(name)
+        pcells[key] = layout.cell(layout.add_pcell_variant(library, declaration.id(), params))
+    return pcells[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                            snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(x, y):
+    square("Via1", x, y, 0.19)
+    square("Metal1", x, y, 0.29)
+    square("Metal2", x, y, 0.29)
+
+
+def via2(x, y):
+    square("Via2", x, y, 0.19)
+    square("Metal2", x, y, 0.29)
+    square("Metal3", x, y, 0.29)
+
+
+def via3(x, y):
+    square("Via3", x, y, 0.19)
+    square("Metal3", x, y, 0.29)
+    square("Metal4", x, y, 0.29)
+
+
+def via4(x, y):
+    square("Via4", x, y, 0.19)
+    square("Metal4", x, y, 0.29)
+    square("Metal5", x, y, 0.29)
+
+
+def fmt(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+# Device units
+
+class Unit:
+    """One PCell instance with the nets of its source/drain strips and its gate."""
+
+    def __init__(self, model, finger, length, fingers, strips, gate):
+        self.model, self.finger, self.length, self.fingers = model, finger, length, fingers
+        self.strips, self.gate = strips, gate
+        self.pitch = length + 0.38
+        self.width = 0.3 + fingers * self.pitch
+
+    def draw(self, x, y):
+        cell = pcell(self.model, w=fmt(self.finger * self.fingers), l=fmt(self.length),
+                     ng=str(self.fingers))
+        place(cell, x, y)
+        pins = []
+        for k, net in enumerate(self.strips):
+            xs = x + 0.15 + k * self.pitch
+            pins.append(("sd", xs, y + self.finger - 0.145, net))
+
+        # gate bar and contact below the active area
+        first = x + 0.34
+        last = x + 0.34 + (self.fingers - 1) * self.pitch + self.length
+        centre = first + self.length / 2
+        box("GatPoly", min(first, centre - 0.15), y - 0.58, max(last, centre + 0.15), y - 0.18)
+        square("Cont", centre, y - 0.43, 0.16)
+        box("Metal1", centre - 0.15, y - 0.61, centre + 0.15, y - 0.25)
+        pins.append(("gate", centre, y - 0.43, self.gate))
+        return pins
+
+
+def paired(size, nets_a, nets_b, dummy, model):
+    """Units of two matched devices in ABBA order with a dummy at each end."""
+    width, length, fingers = size
+    per_unit = UNIT_FINGERS if fingers % UNIT_FINGERS == 0 else 1
+    finger = width / fingers
+    count = fingers // per_unit
+
+    def unit(nets):
+        source, drain, gate = nets
+        strips = [source if k % 2 == 0 else drain for k in range(per_unit + 1)]
+        return Unit(model, finger, length, per_unit, strips, gate)
+
+    units = [unit((dummy, dummy, dummy))]
+    for k in range(count):
+        first, second = (nets_a, nets_b) if k % 2 == 0 else (nets_b, nets_a)
+        units += [unit(first), unit(second)]
+    units.append(unit((dummy, dummy, dummy)))
+    return units
+
+
+def single(size, nets, dummy, model):
+    width, length, fingers = size
+    per_unit = UNIT_FINGERS if fingers % UNIT_FINGERS == 0 else 1
+    finger = width / fingers
+    source, drain, gate = nets
+
+    def unit(s, d, g):
+        return Unit(model, finger, length, per_unit,
+                    [s if k % 2 == 0 else d for k in range(per_unit + 1)], g)
+
+    return ([unit(dummy, dummy, dummy)] + [unit(source, drain, gate) for _ in range(fingers // per_unit)]
+            + [unit(dummy, dummy, dummy)])
+
+
+def switch_units(table, model):
+    """P-side switches left of the axis, N-side ones mirrored to the right."""
+    left, right = [], []
+    for name, width, pd, pg, ps, nd, ng, ns in table:
+        left.append(Unit(model, width, SWITCH_L, 1, [ps, pd], pg))
+        right.append(Unit(model, width, SWITCH_L, 1, [nd, ns], ng))
+    return left[::-1] + right
+
+
+# Rows and channels
+
+class Row:
+    def __init__(self, name, units, pmos, well, tap_net):
+        self.name, self.units, self.pmos, self.well, self.tap_net = name, units, pmos, well, tap_net
+        self.width = sum(u.width for u in units) + UNIT_GAP * (len(units) - 1)
+        self.height = max(u.finger for u in units)
+
+    def draw(self, y):
+        x = -self.width / 2
+        pins, gaps = [], []
+        for k, unit in enumerate(self.units):
+            pins += unit.draw(x, y)
+            x += unit.width
+            if k < len(self.units) - 1:
+                gaps.append(x + UNIT_GAP / 2)
+            x += UNIT_GAP
+
+        # tap strip under the gates, with a via at both ends and in every third gap
+        left, right = -self.width / 2 - 1.0, self.width / 2 + 1.0
+        tap = pcell("ntap1" if self.pmos else "ptap1", w=fmt(snap(right - left)), l="1u")
+        place(tap, left, y - 2.2)
+        tap_x = [left + 0.5, right - 0.5] + gaps[1::3]
+        for xt in tap_x:
+            pins.append(("tap", xt, y - 1.7, self.tap_net))
+        if self.pmos:
+            box("NWell", left - 0.5, y - 2.7, right + 0.5, y + self.height + 0.5)
+        return pins
+
+
+def channel_nets(pins):
+    nets = []
+    for _, _, _, net in pins:
+        if net not in nets:
+            nets.append(net)
+    return nets
+
+
+# Floorplan of the rows, bottom to top
+
+def build_rows():
+    rows = []
+    rows.append(Row("sink", paired(SINK, ("VSS", "foldp", "cmctl"), ("VSS", "foldn", "cmctl"),
+                                   "VSS", "nmos"), False, None, "VSS"))
+    rows.append(Row("ncascode", paired(NCASCODE, ("foldp", "OUTP_OTA", "VBNC"),
+                                       ("foldn", "OUTN_OTA", "VBNC"), "VSS", "nmos"),
+                    False, None, "VSS"))
+    rows.append(Row("pcascode", paired(PCASCODE, ("topp", "OUTP_OTA", "VBPC"),
+                                       ("topn", "OUTN_OTA", "VBPC"), "VDD", "pmos"),
+                    True, "VDD", "VDD"))
+    rows.append(Row("psource", paired(PSOURCE, ("VDD", "topp", "VBP"), ("VDD", "topn", "VBP"),
+                                      "VDD", "pmos"), True, "VDD", "VDD"))
+    rows.append(Row("input", paired(INPUT, ("tail", "foldp", "SUMP"), ("tail", "foldn", "SUMN"),
+                                    "tail", "pmos"), True, "tail", "tail"))
+    rows.append(Row("tail", single(TAIL, ("VDD", "tail", "VBP"), "VDD", "pmos"),
+                    True, "VDD", "VDD"))
+    rows.append(Row("nswitch", switch_units(NMOS_SWITCHES, "nmos"), False, None, "VSS"))
+    rows.append(Row("pswitch", switch_units(PMOS_SWITCHES, "pmos"), True, "VDD", "VDD"))
+    return rows
+
+
+rows = build_rows()
+
+tracks = []          # (net, y, x list)
+y = 0.0
+row_pins = []
+for row in rows:
+    gate_nets = channel_nets([p for p in (("gate", 0, 0, u.gate) for u in row.units)]
+                             + [("tap", 0, 0, row.tap_net)])
+    sd_nets = channel_nets([("sd", 0, 0, n) for u in row.units for n in u.strips])
+    gate_base = y + 0.5
+    row_y = gate_base + (len(gate_nets) - 1) * TRACK_PITCH + 3.5
+    pins = row.draw(row_y)
+    gate_track = {net: row_y - 3.5 - k * TRACK_PITCH for k, net in enumerate(gate_nets)}
+    sd_base = row_y + row.height + 1.2
+    sd_track = {net: sd_base + k * TRACK_PITCH for k, net in enumerate(sd_nets)}
+    for kind, x, yp, net in pins:
+        target = sd_track[net] if kind == "sd" else gate_track[net]
+        box("Metal2", x - STUB / 2, yp, x + STUB / 2, target)
+        via1(x, yp)
+        via2(x, target)
+    for net, yt in list(gate_track.items()) + list(sd_track.items()):
+        xs = [x for kind, x, yp, n in pins if n == net and
+              ((kind == "sd") == (yt > row_y))]
+        tracks.append([net, yt, xs])
+    y = sd_base + (len(sd_nets) - 1) * TRACK_PITCH + 1.0
+rows_top = y
+rows_half_width = max(row.width for row in rows) / 2 + 2.0
+
+
+# Capacitor arrays
+
+spines = {}          # net -> list of (x, y_top)
+
+
+def cap_array(x0, y0, sign, unit, columns, groups, dummies):
+    """Unit cmim array with merged plates per group and an optional dummy ring.
+
+    groups: (first row, last row, first column, last column, top net, bottom net,
+    tongue direction, top spine x, bottom spine x), in local units of the array.
+    """
+    pitch = unit + CAP_GAP
+    rows_count = max(g[1] for g in groups) + (2 if dummies else 1)
+    cell = pcell("cmim", w=fmt(unit), l=fmt(unit))
+
+    def gx(xl):
+        return x0 + sign * xl
+
+    def gbox(name, x1, y1, x2, y2):
+        box(name, gx(x1), y0 + y1, gx(x2), y0 + y2)
+
+    active = set()
+    for first, last, c1, c2, top_net, bottom_net, tongue, top_x, bottom_x in groups:
+        for r in range(first, last + 1):
+            for c in range(c1, c2 + 1):
+                active.add((r, c))
+        xa, xb = c1 * pitch, c2 * pitch + unit
+        ya, yb = first * pitch, last * pitch + unit
+        gbox("Metal5", xa - 0.6, ya - 0.6, xb + 0.6, yb + 0.6)
+        gbox("TopMetal1", xa - 0.02, ya - 0.02, xb + 0.02, yb + 0.02)
+
+        # top plate down to Metal5 beside the group, then to its spine
+        edge = ya if tongue < 0 else yb
+        yv = edge + tongue * 1.8
+        gbox("TopMetal1", top_x - 1.0, edge, top_x + 1.0, edge + tongue * 2.5)
+        gbox("Metal5", top_x - 0.6, edge + tongue * 1.2, top_x + 0.6, edge + tongue * 2.4)
+        square("TopVia1", gx(top_x), y0 + yv, 0.42)
+        via4(gx(top_x), y0 + yv)
+        spines.setdefault(top_net, []).append((gx(top_x), y0 + yv))
+
+        # bottom plate straight down to its spine
+        for yb4 in (ya - 0.3, yb + 0.3):
+            via4(gx(bottom_x), y0 + yb4)
+        spines.setdefault(bottom_net, []).append((gx(bottom_x), y0 + yb + 0.3))
+
+    for r in range(rows_count):
+        for c in range(columns):
+            if (r, c) in active or dummies:
+                place(cell, gx(c * pitch + (unit if sign < 0 else 0)), y0 + r * pitch)
+
+    if dummies:
+        ring = [(r, c) for r in range(rows_count) for c in range(columns) if (r, c) not in active]
+        for r, c in ring:
+            gbox("Metal5", c * pitch - 0.6, r * pitch - 0.6, c * pitch + unit + 0.6, r * pitch + unit + 0.6)
+            gbox("TopMetal1", c * pitch - 0.02, r * pitch - 0.02, c * pitch + unit + 0.02,
+                 r * pitch + unit + 0.02)
+            for dr, dc in ((0, 1), (1, 0)):
+                if (r + dr, c + dc) in ring:
+                    if dc:
+                        xa, xb = c * pitch + unit, (c + 1) * pitch
+                        ya, yb = r * pitch, r * pitch + unit
+                    else:
+                        xa, xb = c * pitch, c * pitch + unit
+                        ya, yb = r * pitch + unit, (r + 1) * pitch
+                    gbox("Metal5", xa - 0.6, ya - 0.6, xb + 0.6, yb + 0.6)
+                    gbox("TopMetal1", xa - 0.02, ya - 0.02, xb + 0.02, yb + 0.02)
+                    square("TopVia1", gx((xa + xb) / 2), y0 + (ya + yb) / 2, 0.42)
+
+        # ring to ground through the gap between the first two dummies of the bottom row
+        xg = unit + CAP_GAP / 2
+        yg = unit / 2
+        via4(gx(xg), y0 + yg)
+        spines.setdefault("VSS", []).append((gx(xg), y0 + yg))
+    return columns * pitch - CAP_GAP, rows_count * pitch - CAP_GAP
+
+
+array_x = rows_half_width + 4.0
+cs_pitch = CS_UNIT + CAP_GAP
+for sign, (sum_net, out_net, bottom_net, top_net) in ((-1, ("SUMP", "OUTP", "BP", "tp")),
+                                                      (1, ("SUMN", "OUTN", "BN", "tn"))):
+    a, b = cs_pitch + 3.0, cs_pitch + 9.0
+    c, d = 2 * cs_pitch + 5.0, 2 * cs_pitch + 11.0
+    cap_array(sign * array_x, 0.0, sign, CS_UNIT, 4, [
+        (1, 3, 1, 2, sum_net, out_net, -1, c, a),
+        (4, 5, 1, 2, top_net, bottom_net, -1, d, b),
+        (6, 8, 1, 2, sum_net, out_net, 1, c, a),
+    ], True)
+array_height = 10 * cs_pitch - CAP_GAP
+
+# hold and sample CMFB capacitors and Cg above the rows
+column = rows_top + 4.0
+for sign, (out_net, sample_top, sample_bottom, gtop, gbottom) in (
+        (-1, ("OUTP", "cmbp", "cmap", "gtp", "gbp")), (1, ("OUTN", "cmbn", "cman", "gtn", "gbn"))):
+    x0 = sign * 3.5
+    cap_array(x0, column, sign, CMFB_HOLD, 1,
+              [(0, 0, 0, 0, "cmctl", out_net, -1, 24.0, 4.0)], False)
+    y_sample = column + CMFB_HOLD + CAP_GAP
+    cap_array(x0 + sign * 11.0, y_sample, sign, CMFB_SAMPLE, 1,
+              [(0, 0, 0, 0, sample_top, sample_bottom, -1, 6.5, 4.0)], False)
+    y_g = y_sample + CMFB_SAMPLE + CAP_GAP
+    cg_pitch = CG_UNIT + CAP_GAP
+    cap_array(x0 + sign * 5.0, y_g, sign, CG_UNIT, 4,
+              [(1, 2, 1, 2, gtop, gbottom, -1, 2 * cg_pitch + 0.7, cg_pitch - 0.3)], True)
+caps_top = max(array_height, y_g + 4 * (CG_UNIT + CAP_GAP))
+
+
+# Spines: one vertical Metal4 line for each net that leaves its channel
+
+track_by_net = {}
+for net, yt, xs in tracks:
+    track_by_net.setdefault(net, []).append((yt, xs))
+
+used_x = [x for points in spines.values() for x, _ in points]
+
+
+def free_x():
+    k = 0
+    while True:
+        for xc in ((k // 2 + 1) * SPINE_PITCH * (1 if k % 2 == 0 else -1),):
+            xc = snap(xc)
+            if all(abs(xc - u) >= SPINE_PITCH for u in used_x):
+                used_x.append(xc)
+                return xc
+        k += 1
+
+
+for net, entries in track_by_net.items():
+    if len(entries) > 1 and net not in spines:
+        spines[net] = [(free_x(), min(yt for yt, _ in entries))]
+
+for net, points in spines.items():
+    entries = track_by_net.get(net, [])
+    for xs_spine, y_top in points:
+        ys = [yt for yt, _ in entries] + [y_top]
+        box("Metal4", xs_spine - SPINE / 2, min(ys) - 0.3, xs_spine + SPINE / 2, max(ys) + 0.3)
+        for yt, xs in entries:
+            via3(xs_spine, yt)
+            xs.append(xs_spine)
+
+for net, yt, xs in tracks:
+    box("Metal3", min(xs) - 0.3, yt - TRACK / 2, max(xs) + 0.3, yt + TRACK / 2)
+
+
+# Port and probe labels on Metal3
+
+labelled = set()
+for net, yt, xs in tracks:
+    if net in labelled or (net not in PORTS and net not in PROBED):
+        continue
+    labelled.add(net)
+    x = min(xs) + 0.3
+    if net in PORTS:
+        box("Metal3.pin", x - 0.15, yt - TRACK / 2, x + 0.15, yt + TRACK / 2)
+        top.shapes(layer["Metal3.pin"]).insert(pya.DText(net, snap(x), snap(yt)))
+    else:
+        top.shapes(layer["Metal3.text"]).insert(pya.DText(net, snap(x), snap(yt)))
+missing = [net for net in PORTS + PROBED if net not in labelled]
+if missing:
+    raise SystemExit(f"integ1: no track to label for {missing}")
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+bbox = top.dbbox()
+print(f"integ1: {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.width() * bbox.height():.0f} um2")
