@@ -68,7 +68,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "NWell": (31, 0), "pSD": (14, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
@@ -229,6 +229,7 @@ class Row:
             pins.append(("tap", xt, y - 1.7, self.tap_net))
         if self.pmos:
             box("NWell", left - 0.5, y - 2.7, right + 0.5, y + self.height + 0.5)
+            box("pSD", -self.width / 2 - 0.18, y - 0.3, self.width / 2 + 0.18, y + self.height + 0.3)
         return pins
 
 
@@ -304,6 +305,7 @@ def cap_array(x0, y0, sign, unit, columns, groups, dummies):
     tongue direction, top spine x, bottom spine x), in local units of the array.
     """
     pitch = unit + CAP_GAP
+    margin = max(0.02, (1.64 - unit) / 2 + 0.02)
     rows_count = max(g[1] for g in groups) + (2 if dummies else 1)
     cell = pcell("cmim", w=fmt(unit), l=fmt(unit))
 
@@ -321,7 +323,7 @@ def cap_array(x0, y0, sign, unit, columns, groups, dummies):
         xa, xb = c1 * pitch, c2 * pitch + unit
         ya, yb = first * pitch, last * pitch + unit
         gbox("Metal5", xa - 0.6, ya - 0.6, xb + 0.6, yb + 0.6)
-        gbox("TopMetal1", xa - 0.02, ya - 0.02, xb + 0.02, yb + 0.02)
+        gbox("TopMetal1", xa - margin, ya - margin, xb + margin, yb + margin)
 
         # top plate down to Metal5 beside the group, then to its spine
         edge = ya if tongue < 0 else yb
@@ -335,7 +337,7 @@ def cap_array(x0, y0, sign, unit, columns, groups, dummies):
         # bottom plate straight down to its spine
         for yb4 in (ya - 0.3, yb + 0.3):
             via4(gx(bottom_x), y0 + yb4)
-        spines.setdefault(bottom_net, []).append((gx(bottom_x), y0 + yb + 0.3))
+            spines.setdefault(bottom_net, []).append((gx(bottom_x), y0 + yb4))
 
     for r in range(rows_count):
         for c in range(columns):
@@ -346,8 +348,8 @@ def cap_array(x0, y0, sign, unit, columns, groups, dummies):
         ring = [(r, c) for r in range(rows_count) for c in range(columns) if (r, c) not in active]
         for r, c in ring:
             gbox("Metal5", c * pitch - 0.6, r * pitch - 0.6, c * pitch + unit + 0.6, r * pitch + unit + 0.6)
-            gbox("TopMetal1", c * pitch - 0.02, r * pitch - 0.02, c * pitch + unit + 0.02,
-                 r * pitch + unit + 0.02)
+            gbox("TopMetal1", c * pitch - margin, r * pitch - margin, c * pitch + unit + margin,
+                 r * pitch + unit + margin)
             for dr, dc in ((0, 1), (1, 0)):
                 if (r + dr, c + dc) in ring:
                     if dc:
@@ -357,7 +359,7 @@ def cap_array(x0, y0, sign, unit, columns, groups, dummies):
                         xa, xb = c * pitch, c * pitch + unit
                         ya, yb = r * pitch + unit, (r + 1) * pitch
                     gbox("Metal5", xa - 0.6, ya - 0.6, xb + 0.6, yb + 0.6)
-                    gbox("TopMetal1", xa - 0.02, ya - 0.02, xb + 0.02, yb + 0.02)
+                    gbox("TopMetal1", xa - margin, ya - margin, xb + margin, yb + margin)
                     square("TopVia1", gx((xa + xb) / 2), y0 + (ya + yb) / 2, 0.42)
 
         # ring to ground through the gap between the first two dummies of the bottom row
@@ -424,8 +426,8 @@ for net, entries in track_by_net.items():
 
 for net, points in spines.items():
     entries = track_by_net.get(net, [])
-    for xs_spine, y_top in points:
-        ys = [yt for yt, _ in entries] + [y_top]
+    for xs_spine in sorted(set(x for x, _ in points)):
+        ys = [yt for yt, _ in entries] + [yp for xp, yp in points if xp == xs_spine]
         box("Metal4", xs_spine - SPINE / 2, min(ys) - 0.3, xs_spine + SPINE / 2, max(ys) + 0.3)
         for yt, xs in entries:
             via3(xs_spine, yt)
