@@ -119,3 +119,21 @@ In the sign-off run, signoff notes that the trimdac and bootswitch benches reach
 their operating point only through ngspice's transient fallback, for the same
 reason (capacitor plates with no DC path). Neither bench has a latch, and both
 take their figures from later clock cycles, after the plates have been driven.
+
+## First integrator layout
+
+The first DRC run of the drawn integ1 failed three rules, and each was fixed in
+layout/integ1.py. The pmos PCell draws its own pSD 0.18 um beyond the active area,
+so two units 0.6 um apart left a 0.24 um pSD notch (pSD.b, 0.31 um). Every PMOS
+row now gets one pSD rectangle over all of its units. The cmim PCell draws its
+TopMetal1 only 0.02 um beyond the MIM, which for the 1.4 um Cg unit is 1.44 um
+wide, below TM1.a (1.64 um), and the strips that join the dummy ring were as
+narrow. Units under 1.6 um now get TopMetal1 widened to 1.68 um. A Metal4 spine
+was drawn only between its tracks and the highest via, so the lower Via4 of the
+bottom Ci1 group sat on a lone 0.29 um pad (M4.d). The spine now covers every via
+it serves.
+
+The first sign-off run with the bias cell listed as a schematic-only cell
+(`layout = ""`) failed ota1_pm with "bias has no layout yet", although the
+extracted integ1 met the row. The bias generator is now given to the ota1 bench
+through spice.include in signoff/integ1.toml and is not listed as a cell there.
