@@ -134,6 +134,9 @@ class Unit:
     """One PCell instance with the nets of its source/drain strips and its gate."""
 
     def __init__(self, model, finger, length, fingers, strips, gate):
+        # The PCell draws no contacts on a finger that is not a whole number of 10 nm steps
+        if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+            raise SystemExit(f"integ1: finger width {finger} um is not a multiple of 10 nm from 0.3 um")
         self.model, self.finger, self.length, self.fingers = model, finger, length, fingers
         self.strips, self.gate = strips, gate
         self.pitch = length + 0.38
@@ -205,8 +208,8 @@ def switch_units(table, model):
 # Rows and channels
 
 class Row:
-    def __init__(self, name, units, pmos, well, tap_net):
-        self.name, self.units, self.pmos, self.well, self.tap_net = name, units, pmos, well, tap_net
+    def __init__(self, units, pmos, tap_net):
+        self.units, self.pmos, self.tap_net = units, pmos, tap_net
         self.width = sum(u.width for u in units) + UNIT_GAP * (len(units) - 1)
         self.height = max(u.finger for u in units)
 
@@ -233,46 +236,34 @@ class Row:
         return pins
 
 
-def channel_nets(pins):
-    nets = []
-    for _, _, _, net in pins:
-        if net not in nets:
-            nets.append(net)
-    return nets
+def unique(nets):
+    return list(dict.fromkeys(nets))
 
 
 # Floorplan of the rows, bottom to top
 
-def build_rows():
-    rows = []
-    rows.append(Row("sink", paired(SINK, ("VSS", "foldp", "cmctl"), ("VSS", "foldn", "cmctl"),
-                                   "VSS", "nmos"), False, None, "VSS"))
-    rows.append(Row("ncascode", paired(NCASCODE, ("foldp", "OUTP_OTA", "VBNC"),
-                                       ("foldn", "OUTN_OTA", "VBNC"), "VSS", "nmos"),
-                    False, None, "VSS"))
-    rows.append(Row("pcascode", paired(PCASCODE, ("topp", "OUTP_OTA", "VBPC"),
-                                       ("topn", "OUTN_OTA", "VBPC"), "VDD", "pmos"),
-                    True, "VDD", "VDD"))
-    rows.append(Row("psource", paired(PSOURCE, ("VDD", "topp", "VBP"), ("VDD", "topn", "VBP"),
-                                      "VDD", "pmos"), True, "VDD", "VDD"))
-    rows.append(Row("input", paired(INPUT, ("tail", "foldp", "SUMP"), ("tail", "foldn", "SUMN"),
-                                    "tail", "pmos"), True, "tail", "tail"))
-    rows.append(Row("tail", single(TAIL, ("VDD", "tail", "VBP"), "VDD", "pmos"),
-                    True, "VDD", "VDD"))
-    rows.append(Row("nswitch", switch_units(NMOS_SWITCHES, "nmos"), False, None, "VSS"))
-    rows.append(Row("pswitch", switch_units(PMOS_SWITCHES, "pmos"), True, "VDD", "VDD"))
-    return rows
+rows = [
+    Row(paired(SINK, ("VSS", "foldp", "cmctl"), ("VSS", "foldn", "cmctl"), "VSS", "nmos"),
+        False, "VSS"),
+    Row(paired(NCASCODE, ("foldp", "OUTP_OTA", "VBNC"), ("foldn", "OUTN_OTA", "VBNC"), "VSS", "nmos"),
+        False, "VSS"),
+    Row(paired(PCASCODE, ("topp", "OUTP_OTA", "VBPC"), ("topn", "OUTN_OTA", "VBPC"), "VDD", "pmos"),
+        True, "VDD"),
+    Row(paired(PSOURCE, ("VDD", "topp", "VBP"), ("VDD", "topn", "VBP"), "VDD", "pmos"), True, "VDD"),
+    Row(paired(INPUT, ("tail", "foldp", "SUMP"), ("tail", "foldn", "SUMN"), "tail", "pmos"),
+        True, "tail"),
+    Row(single(TAIL, ("VDD", "tail", "VBP"), "VDD", "pmos"), True, "VDD"),
+    Row(switch_units(NMOS_SWITCHES, "nmos"), False, "VSS"),
+    Row(switch_units(PMOS_SWITCHES, "pmos"), True, "VDD"),
+]
 
-
-rows = build_rows()
-
-tracks = []          # (net, y, x list)
+# Each row has its gate channel below and its source/drain channel above, one Metal3
+# track per net, reached by Metal2 stubs.
+tracks = []
 y = 0.0
-row_pins = []
 for row in rows:
-    gate_nets = channel_nets([p for p in (("gate", 0, 0, u.gate) for u in row.units)]
-                             + [("tap", 0, 0, row.tap_net)])
-    sd_nets = channel_nets([("sd", 0, 0, n) for u in row.units for n in u.strips])
+    gate_nets = unique([u.gate for u in row.units] + [row.tap_net])
+    sd_nets = unique([n for u in row.units for n in u.strips])
     gate_base = y + 0.5
     row_y = gate_base + (len(gate_nets) - 1) * TRACK_PITCH + 3.5
     pins = row.draw(row_y)
@@ -295,7 +286,7 @@ rows_half_width = max(row.width for row in rows) / 2 + 2.0
 
 # Capacitor arrays
 
-spines = {}          # net -> list of (x, y_top)
+spines = {}
 
 
 def cap_array(x0, y0, sign, unit, columns, groups, dummies):
@@ -412,11 +403,10 @@ used_x = [x for points in spines.values() for x, _ in points]
 def free_x():
     k = 0
     while True:
-        for xc in ((k // 2 + 1) * SPINE_PITCH * (1 if k % 2 == 0 else -1),):
-            xc = snap(xc)
-            if all(abs(xc - u) >= SPINE_PITCH for u in used_x):
-                used_x.append(xc)
-                return xc
+        xc = snap((k // 2 + 1) * SPINE_PITCH * (1 if k % 2 == 0 else -1))
+        if all(abs(xc - u) >= SPINE_PITCH for u in used_x):
+            used_x.append(xc)
+            return xc
         k += 1
 
 
