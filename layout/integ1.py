@@ -49,6 +49,10 @@ CAP_GAP = 6.0
 PORTS = ("VDD VSS BP BN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN SUMP SUMN V2P V2N "
          "OUTP_OTA OUTN_OTA OUTP OUTN PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD").split()
 PROBED = ["tail", "foldp", "foldn", "topp", "topn", "cmctl"]
+PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("OUTP_OTA", "OUTN_OTA"), ("foldp", "foldn"),
+         ("topp", "topn"), ("tp", "tn"), ("BP", "BN"), ("cmap", "cman"), ("cmbp", "cmbn"),
+         ("gtp", "gtn"), ("gbp", "gbn"), ("V2P", "V2N"), ("VREFP", "VREFN")]
+MIRROR = {**dict(PAIRS), **{n: p for p, n in PAIRS}}
 
 # Routing pitches
 TRACK = 0.3
@@ -240,6 +244,16 @@ def unique(nets):
     return list(dict.fromkeys(nets))
 
 
+def mirrored(nets):
+    """Track order whose reverse is the mirror image, so each P net sees the same
+    neighbours as its N partner."""
+    nets = unique(nets)
+    left = [n for n in nets if n in MIRROR and MIRROR[n] in nets and n < MIRROR[n]]
+    partners = set(left) | {MIRROR[n] for n in left}
+    middle = [n for n in nets if n not in partners]
+    return left + middle + [MIRROR[n] for n in reversed(left)]
+
+
 # Floorplan of the rows, bottom to top
 
 rows = [
@@ -262,8 +276,8 @@ rows = [
 tracks = []
 y = 0.0
 for row in rows:
-    gate_nets = unique([u.gate for u in row.units] + [row.tap_net])
-    sd_nets = unique([n for u in row.units for n in u.strips])
+    gate_nets = mirrored([u.gate for u in row.units] + [row.tap_net])
+    sd_nets = mirrored([n for u in row.units for n in u.strips])
     gate_base = y + 0.5
     row_y = gate_base + (len(gate_nets) - 1) * TRACK_PITCH + 3.5
     pins = row.draw(row_y)
@@ -400,19 +414,29 @@ for net, yt, xs in tracks:
 used_x = [x for points in spines.values() for x, _ in points]
 
 
-def free_x():
+def free_x(pair):
+    """Next free spine position, mirrored about the axis for a P/N pair."""
     k = 0
     while True:
-        xc = snap((k // 2 + 1) * SPINE_PITCH * (1 if k % 2 == 0 else -1))
-        if all(abs(xc - u) >= SPINE_PITCH for u in used_x):
-            used_x.append(xc)
-            return xc
         k += 1
+        xc = snap(k * SPINE_PITCH)
+        sides = (-xc, xc) if pair else (-xc,) if k % 2 else (xc,)
+        if all(abs(side - u) >= SPINE_PITCH for side in sides for u in used_x):
+            used_x.extend(sides)
+            return xc
 
 
 for net, entries in track_by_net.items():
-    if len(entries) > 1 and net not in spines:
-        spines[net] = [(free_x(), min(yt for yt, _ in entries))]
+    if len(entries) < 2 or net in spines:
+        continue
+    partner = MIRROR.get(net)
+    if partner in track_by_net and partner not in spines and len(track_by_net[partner]) > 1:
+        xc = free_x(True)
+        first, second = sorted((net, partner), key=lambda n: n not in dict(PAIRS))
+        spines[first] = [(-xc, min(yt for yt, _ in track_by_net[first]))]
+        spines[second] = [(xc, min(yt for yt, _ in track_by_net[second]))]
+    else:
+        spines[net] = [(free_x(False), min(yt for yt, _ in entries))]
 
 for net, points in spines.items():
     entries = track_by_net.get(net, [])
