@@ -61,6 +61,7 @@ STUB = 0.26
 SPINE = 0.6
 SPINE_PITCH = 1.4
 UNIT_GAP = 0.6
+SEGMENT_GAP = 6.0
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -212,31 +213,39 @@ def switch_units(table, model):
 # Rows and channels
 
 class Row:
-    def __init__(self, units, pmos, tap_net):
-        self.units, self.pmos, self.tap_net = units, pmos, tap_net
-        self.width = sum(u.width for u in units) + UNIT_GAP * (len(units) - 1)
-        self.height = max(u.finger for u in units)
+    """Units side by side, in one or more segments that each have their own tap strip
+    and, for PMOS, their own n-well."""
+
+    def __init__(self, pmos, *segments):
+        self.pmos, self.segments = pmos, segments
+        self.units = [u for units, _ in segments for u in units]
+        self.tap_nets = [net for _, net in segments]
+        self.widths = [sum(u.width for u in units) + UNIT_GAP * (len(units) - 1) for units, _ in segments]
+        self.width = sum(self.widths) + SEGMENT_GAP * (len(segments) - 1)
+        self.height = max(u.finger for u in self.units)
 
     def draw(self, y):
-        x = -self.width / 2
-        pins, gaps = [], []
-        for k, unit in enumerate(self.units):
-            pins += unit.draw(x, y)
-            x += unit.width
-            if k < len(self.units) - 1:
-                gaps.append(x + UNIT_GAP / 2)
-            x += UNIT_GAP
+        pins = []
+        start = -self.width / 2
+        for (units, tap_net), width in zip(self.segments, self.widths):
+            x, gaps = start, []
+            for k, unit in enumerate(units):
+                pins += unit.draw(x, y)
+                x += unit.width
+                if k < len(units) - 1:
+                    gaps.append(x + UNIT_GAP / 2)
+                x += UNIT_GAP
 
-        # tap strip under the gates, with a via at both ends and in every third gap
-        left, right = -self.width / 2 - 1.0, self.width / 2 + 1.0
-        tap = pcell("ntap1" if self.pmos else "ptap1", w=fmt(snap(right - left)), l="1u")
-        place(tap, left, y - 2.2)
-        tap_x = [left + 0.5, right - 0.5] + gaps[1::3]
-        for xt in tap_x:
-            pins.append(("tap", xt, y - 1.7, self.tap_net))
-        if self.pmos:
-            box("NWell", left - 0.5, y - 2.7, right + 0.5, y + self.height + 0.5)
-            box("pSD", -self.width / 2 - 0.18, y - 0.3, self.width / 2 + 0.18, y + self.height + 0.3)
+            # tap strip under the gates, with a via at both ends and in every third gap
+            left, right = start - 1.0, start + width + 1.0
+            tap = pcell("ntap1" if self.pmos else "ptap1", w=fmt(snap(right - left)), l="1u")
+            place(tap, left, y - 2.2)
+            for xt in [left + 0.5, right - 0.5] + gaps[1::3]:
+                pins.append(("tap", xt, y - 1.7, tap_net))
+            if self.pmos:
+                box("NWell", left - 0.5, y - 2.7, right + 0.5, y + self.height + 0.5)
+                box("pSD", start - 0.18, y - 0.3, start + width + 0.18, y + self.height + 0.3)
+            start += width + SEGMENT_GAP
         return pins
 
 
@@ -257,18 +266,16 @@ def mirrored(nets):
 # Floorplan of the rows, bottom to top
 
 rows = [
-    Row(paired(SINK, ("VSS", "foldp", "cmctl"), ("VSS", "foldn", "cmctl"), "VSS", "nmos"),
-        False, "VSS"),
-    Row(paired(NCASCODE, ("foldp", "OUTP_OTA", "VBNC"), ("foldn", "OUTN_OTA", "VBNC"), "VSS", "nmos"),
-        False, "VSS"),
-    Row(paired(PCASCODE, ("topp", "OUTP_OTA", "VBPC"), ("topn", "OUTN_OTA", "VBPC"), "VDD", "pmos"),
-        True, "VDD"),
-    Row(paired(PSOURCE, ("VDD", "topp", "VBP"), ("VDD", "topn", "VBP"), "VDD", "pmos"), True, "VDD"),
-    Row(paired(INPUT, ("tail", "foldp", "SUMP"), ("tail", "foldn", "SUMN"), "tail", "pmos"),
-        True, "tail"),
-    Row(single(TAIL, ("VDD", "tail", "VBP"), "VDD", "pmos"), True, "VDD"),
-    Row(switch_units(NMOS_SWITCHES, "nmos"), False, "VSS"),
-    Row(switch_units(PMOS_SWITCHES, "pmos"), True, "VDD"),
+    Row(False, (paired(SINK, ("VSS", "foldp", "cmctl"), ("VSS", "foldn", "cmctl"), "VSS", "nmos"), "VSS")),
+    Row(False, (paired(NCASCODE, ("foldp", "OUTP_OTA", "VBNC"), ("foldn", "OUTN_OTA", "VBNC"), "VSS",
+                       "nmos"), "VSS")),
+    Row(True, (paired(PCASCODE, ("topp", "OUTP_OTA", "VBPC"), ("topn", "OUTN_OTA", "VBPC"), "VDD",
+                      "pmos"), "VDD")),
+    Row(True, (paired(PSOURCE, ("VDD", "topp", "VBP"), ("VDD", "topn", "VBP"), "VDD", "pmos"), "VDD")),
+    Row(True, (paired(INPUT, ("tail", "foldp", "SUMP"), ("tail", "foldn", "SUMN"), "tail", "pmos"), "tail")),
+    Row(True, (single(TAIL, ("VDD", "tail", "VBP"), "VDD", "pmos"), "VDD")),
+    Row(False, (switch_units(NMOS_SWITCHES, "nmos"), "VSS")),
+    Row(True, (switch_units(PMOS_SWITCHES, "pmos"), "VDD")),
 ]
 
 # Each row has its gate channel below and its source/drain channel above, one Metal3
@@ -276,7 +283,7 @@ rows = [
 tracks = []
 y = 0.0
 for row in rows:
-    gate_nets = mirrored([u.gate for u in row.units] + [row.tap_net])
+    gate_nets = mirrored([u.gate for u in row.units] + row.tap_nets)
     sd_nets = mirrored([n for u in row.units for n in u.strips])
     gate_base = y + 0.5
     row_y = gate_base + (len(gate_nets) - 1) * TRACK_PITCH + 3.5
