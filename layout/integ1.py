@@ -395,20 +395,20 @@ for sign, (sum_net, out_net, bottom_net, top_net) in ((-1, ("SUMP", "OUTP", "BP"
     ], True)
 array_height = 10 * cs_pitch - CAP_GAP
 
-# hold and sample CMFB capacitors and Cg above the rows
+# hold and sample CMFB capacitors and Cg above the rows, each with its own spine lanes
 column = rows_top + 4.0
+cg_pitch = CG_UNIT + CAP_GAP
 for sign, (out_net, sample_top, sample_bottom, gtop, gbottom) in (
         (-1, ("OUTP", "cmbp", "cmap", "gtp", "gbp")), (1, ("OUTN", "cmbn", "cman", "gtn", "gbn"))):
     x0 = sign * 3.5
     cap_array(x0, column, sign, CMFB_HOLD, 1,
-              [(0, 0, 0, 0, "cmctl", out_net, -1, 24.0, 4.0)], False)
+              [(0, 0, 0, 0, "cmctl", out_net, -1, CMFB_HOLD - 1.5, 1.5)], False)
     y_sample = column + CMFB_HOLD + CAP_GAP
-    cap_array(x0 + sign * 11.0, y_sample, sign, CMFB_SAMPLE, 1,
-              [(0, 0, 0, 0, sample_top, sample_bottom, -1, 6.5, 4.0)], False)
+    cap_array(x0 + sign * 2.0, y_sample, sign, CMFB_SAMPLE, 1,
+              [(0, 0, 0, 0, sample_top, sample_bottom, -1, 2.5, 1.0)], False)
     y_g = y_sample + CMFB_SAMPLE + CAP_GAP
-    cg_pitch = CG_UNIT + CAP_GAP
-    cap_array(x0 + sign * 5.0, y_g, sign, CG_UNIT, 4,
-              [(1, 2, 1, 2, gtop, gbottom, -1, 2 * cg_pitch + 0.7, cg_pitch - 0.3)], True)
+    cap_array(x0 + sign * 2.0, y_g, sign, CG_UNIT, 4,
+              [(1, 2, 1, 2, gtop, gbottom, -1, 2 * cg_pitch + 0.4, cg_pitch + 0.5)], True)
 caps_top = max(array_height, y_g + 4 * (CG_UNIT + CAP_GAP))
 
 
@@ -456,6 +456,11 @@ for net, points in spines.items():
 
 for net, yt, xs in tracks:
     box("Metal3", min(xs) - 0.3, yt - TRACK / 2, max(xs) + 0.3, yt + TRACK / 2)
+
+spine_lines = sorted((x, net) for net, points in spines.items() for x in set(p[0] for p in points))
+for (x1, net1), (x2, net2) in zip(spine_lines, spine_lines[1:]):
+    if x2 - x1 < SPINE + 0.21 and net1 != net2:
+        raise SystemExit(f"integ1: spines of {net1} and {net2} are {x2 - x1:.2f} um apart")
 
 
 # Port and probe labels on Metal3
