@@ -141,7 +141,7 @@ class Unit:
     def __init__(self, model, finger, length, fingers, strips, gate):
         # The PCell draws no contacts on a finger that is not a whole number of 10 nm steps
         if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise SystemExit(f"integ1: finger width {finger} um is not a multiple of 10 nm from 0.3 um")
+            raise RuntimeError(f"integ1: finger width {finger} um is not a multiple of 10 nm from 0.3 um")
         self.model, self.finger, self.length, self.fingers = model, finger, length, fingers
         self.strips, self.gate = strips, gate
         self.pitch = length + 0.38
@@ -460,7 +460,7 @@ for net, yt, xs in tracks:
 spine_lines = sorted((x, net) for net, points in spines.items() for x in set(p[0] for p in points))
 for (x1, net1), (x2, net2) in zip(spine_lines, spine_lines[1:]):
     if x2 - x1 < SPINE + 0.21 and net1 != net2:
-        raise SystemExit(f"integ1: spines of {net1} and {net2} are {x2 - x1:.2f} um apart")
+        raise RuntimeError(f"integ1: spines of {net1} and {net2} are {x2 - x1:.2f} um apart")
 
 
 # Port and probe labels on Metal3
@@ -478,7 +478,7 @@ for net, yt, xs in tracks:
         top.shapes(layer["Metal3.text"]).insert(pya.DText(net, snap(x), snap(yt)))
 missing = [net for net in PORTS + PROBED if net not in labelled]
 if missing:
-    raise SystemExit(f"integ1: no track to label for {missing}")
+    raise RuntimeError(f"integ1: no track to label for {missing}")
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
