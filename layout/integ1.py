@@ -470,7 +470,7 @@ for net, yt, xs in tracks:
     if net in labelled or (net not in PORTS and net not in PROBED):
         continue
     labelled.add(net)
-    x = min(xs) + 0.3
+    x = min(xs)
     if net in PORTS:
         box("Metal3.pin", x - 0.15, yt - TRACK / 2, x + 0.15, yt + TRACK / 2)
         top.shapes(layer["Metal3.pin"]).insert(pya.DText(net, snap(x), snap(yt)))
