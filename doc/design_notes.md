@@ -137,3 +137,8 @@ The first sign-off run with the bias cell listed as a schematic-only cell
 (`layout = ""`) failed ota1_pm with "bias has no layout yet", although the
 extracted integ1 met the row. The bias generator is now given to the ota1 bench
 through spice.include in signoff/integ1.toml and is not listed as a cell there.
+
+KLayout ends a script that raises SystemExit with status 0 and prints nothing, so
+`make layout` passed while a size check in the script had stopped it before the
+GDS was written, and the checks ran on the old file. The script now raises
+RuntimeError, which KLayout reports and ends with status 1.
