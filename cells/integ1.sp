@@ -3,28 +3,72 @@
 + OUTP_OTA OUTN_OTA OUTP OUTN PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD
 
 * tail and input pair
-xmtail tail VBP VDD VDD sg13_lv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+* 18 times the VBP diode, 180 uA, for about 40 MHz of loop gain crossover in phase 2
+xmtail tail VBP VDD VDD sg13_lv_pmos w=180u l=1u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u
+* wide for weak inversion and the most gm per microampere, 1u for matching
 xmin1 foldp SUMP tail tail sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 xmin2 foldn SUMN tail tail sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 * folding current sinks under common-mode control
-xmsinkp foldp cmctl VSS VSS sg13_lv_nmos w=150u l=2u ng=10 as=33p ad=28.5p ps=184.4u pd=153.8u
-xmsinkn foldn cmctl VSS VSS sg13_lv_nmos w=150u l=2u ng=10 as=33p ad=28.5p ps=184.4u pd=153.8u
+* 200 uA each, half the tail plus the output branch, at the current density of the VBN
+* diode so that the common-mode loop settles the outputs on vcm
+xmsinkp foldp cmctl VSS VSS sg13_lv_nmos w=208u l=2u ng=16 as=43.42p ad=39.52p ps=240.7u pd=214.1u
+xmsinkn foldn cmctl VSS VSS sg13_lv_nmos w=208u l=2u ng=16 as=43.42p ad=39.52p ps=240.7u pd=214.1u
 
-* NMOS cascodes
-xmncp OUTP_OTA VBNC foldp VSS sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-xmncn OUTN_OTA VBNC foldn VSS sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* NMOS cascodes, gain boosted
+* wide to stay in saturation 0.15 V below the lowest output, and 1u because at 0.5u the
+* threshold is 0.1 V higher, which would push the gate beyond the boost amplifier's range
+xmncp OUTP_OTA bgp foldp VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmncn OUTN_OTA bgn foldn VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * PMOS loads
-xmpcp OUTP_OTA VBPC topp VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmpcn OUTN_OTA VBPC topn VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmpsp topp VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmpsn topn VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* 110 uA per branch, a little over half the tail, so each output slews with half the tail
+* in both directions and the cascodes keep 20 uA when the pair is fully switched. A cascode
+* that turned off would leave its booster at the rail for 20 ns. 440u at a quarter of a
+* microampere per square keeps them in weak inversion, with 0.15 V of saturation voltage
+* at 85 C.
+xmpsp topp vbpl VDD VDD sg13_lv_pmos w=440u l=1u ng=40 as=86.9p ad=83.6p ps=477.8u pd=455.2u
+xmpsn topn vbpl VDD VDD sg13_lv_pmos w=440u l=1u ng=40 as=86.9p ad=83.6p ps=477.8u pd=455.2u
+* low saturation voltage for the top of the swing
+xmpcp OUTP_OTA vbpcl topp VDD sg13_lv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xmpcn OUTN_OTA vbpcl topn VDD sg13_lv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+
+* load biases
+* The shared VBP and VBPC bias the loads at ten times this density, which leaves no room
+* at ss_hot for a 0.2 V swing above vcm, so the loads take their own, each from 5 uA.
+xmlpn vbpl VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmlpd vbpl vbpl VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* cascode bias, the narrow bottom device puts the load drains 0.16 V below VDD at ss_hot
+xmlcn vbpcl VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmlct vbpcl vbpcl pcxl VDD sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmlcb pcxl vbpcl VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* cascode boost amplifiers, one per side
+* The folding node sits near 0.16 V, too low for an NMOS input, so each booster is a PMOS
+* pair that compares its folding node with fref and drives the cascode gate from an NMOS
+* mirror. 8 uA tails keep the booster crossover near 100 MHz on the 160u cascode gate.
+xmbtp btp VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmbip bgp foldp btp btp sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmbrp bdp fref btp btp sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmblp bdp bdp VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmbop bgp bdp VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmbtn btn VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmbin bgn foldn btn btn sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmbrn bdn fref btn btn sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmbln bdn bdn VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmbon bgn bdn VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* folding node reference, a follower from VBNC at about 1 uA
+* 1u/2u puts fref at 0.14 V at ss_cold and 0.19 V at ff_hot, above the sinks' saturation
+* voltage and low enough to leave the cascodes 0.15 V at the bottom of the swing.
+xmrf VDD VBNC fref VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrs fref VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * switched-capacitor common-mode feedback
-* The sampling pair Cs_cm is on the outputs in phase 1, which also loads the holding phase.
-xccp cmctl OUTP cap_cmim w=30u l=30u
-xccn cmctl OUTN cap_cmim w=30u l=30u
+* Cc is 0.6 pF per side because it loads the outputs in phase 2. The sampling pair Cs_cm
+* is on the outputs in phase 1.
+xccp cmctl OUTP cap_cmim w=20u l=20u
+xccn cmctl OUTN cap_cmim w=20u l=20u
 xcmsp cmbp cmap cap_cmim w=8u l=8u
 xcmsn cmbn cman cap_cmim w=8u l=8u
 xmcmopn cmap PH1 OUTP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
