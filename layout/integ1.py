@@ -6,12 +6,22 @@ import pya
 OUTPUT = os.environ.get("INTEG1_GDS", "build/layout/integ1.gds")
 
 # OTA core: total width (um), length (um) and fingers of each device
-TAIL = (200, 1.0, 20)
+TAIL = (180, 1.0, 18)
 INPUT = (240, 1.0, 24)
-SINK = (150, 2.0, 10)
-NCASCODE = (80, 2.0, 8)
-PCASCODE = (20, 1.0, 4)
-PSOURCE = (40, 1.0, 4)
+SINK = (208, 2.0, 16)
+NCASCODE = (160, 1.0, 16)
+PCASCODE = (200, 1.0, 20)
+PSOURCE = (440, 1.0, 40)
+BOOST_TAIL = (8, 1.0, 2)
+BOOST_PAIR = (10, 1.0, 2)
+BOOST_MIRROR = (4, 1.0, 2)
+FREF_FOLLOWER = (1, 2.0, 1)
+FREF_SINK = (2, 2.0, 1)
+LOAD_DIODE = (20, 1.0, 2)
+LOAD_SINK = (6, 2.0, 2)
+CASCODE_BIAS_TOP = (10, 1.0, 2)
+CASCODE_BIAS_BOTTOM = (2, 1.0, 1)
+CASCODE_BIAS_SINK = (6, 2.0, 2)
 UNIT_FINGERS = 2
 
 # Switches: name, model, width (um), P-side drain, gate, source, N-side drain, gate, source
@@ -42,7 +52,7 @@ SWITCH_L = 0.13
 # Capacitors
 CS_UNIT = 20.35
 CG_UNIT = 1.4
-CMFB_HOLD = 30.0
+CMFB_HOLD = 20.0
 CMFB_SAMPLE = 8.0
 CAP_GAP = 6.0
 
@@ -51,7 +61,8 @@ PORTS = ("VDD VSS BP BN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN SUMP SUMN V2P V2N
 PROBED = ["tail", "foldp", "foldn", "topp", "topn", "cmctl"]
 PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("OUTP_OTA", "OUTN_OTA"), ("foldp", "foldn"),
          ("topp", "topn"), ("tp", "tn"), ("BP", "BN"), ("cmap", "cman"), ("cmbp", "cmbn"),
-         ("gtp", "gtn"), ("gbp", "gbn"), ("V2P", "V2N"), ("VREFP", "VREFN")]
+         ("gtp", "gtn"), ("gbp", "gbn"), ("V2P", "V2N"), ("VREFP", "VREFN"), ("bgp", "bgn"),
+         ("bdp", "bdn"), ("btp", "btn")]
 MIRROR = {**dict(PAIRS), **{n: p for p, n in PAIRS}}
 
 # Routing pitches
@@ -187,18 +198,30 @@ def paired(size, nets_a, nets_b, dummy, model):
     return units
 
 
-def single(size, nets, dummy, model):
-    width, length, fingers = size
-    per_unit = UNIT_FINGERS if fingers % UNIT_FINGERS == 0 else 1
-    finger = width / fingers
+def fingers(size, nets, model, per_unit=1):
+    """A device cut into units of per_unit fingers."""
+    width, length, count = size
     source, drain, gate = nets
+    if count % per_unit:
+        raise RuntimeError(f"integ1: {count} fingers do not split into units of {per_unit}")
+    return [Unit(model, width / count, length, per_unit,
+                 [source if k % 2 == 0 else drain for k in range(per_unit + 1)], gate)
+            for _ in range(count // per_unit)]
 
-    def unit(s, d, g):
-        return Unit(model, finger, length, per_unit,
-                    [s if k % 2 == 0 else d for k in range(per_unit + 1)], g)
 
-    return ([unit(dummy, dummy, dummy)] + [unit(source, drain, gate) for _ in range(fingers // per_unit)]
-            + [unit(dummy, dummy, dummy)])
+def interleaved(first, second):
+    """Two lists of units in ABBA order."""
+    units = []
+    for k, pair in enumerate(zip(first, second)):
+        units += list(pair) if k % 2 == 0 else list(pair[::-1])
+    return units
+
+
+def mirror(units):
+    """The N-side copy of P-side units, in mirrored order and with partner nets."""
+    return [Unit(u.model, u.finger, u.length, u.fingers,
+                 [MIRROR.get(n, n) for n in reversed(u.strips)], MIRROR.get(u.gate, u.gate))
+            for u in reversed(units)]
 
 
 def switch_units(table, model):
@@ -265,15 +288,43 @@ def mirrored(nets):
 
 # Floorplan of the rows, bottom to top
 
+# Cascode boosters: P side on the left, N side mirrored, the fref follower and the load
+# bias generators in the middle
+booster_pair = (fingers(BOOST_PAIR, ("btp", "btp", "btp"), "pmos")[:1]
+                + interleaved(fingers(BOOST_PAIR, ("btp", "bgp", "foldp"), "pmos"),
+                              fingers(BOOST_PAIR, ("btp", "bdp", "fref"), "pmos"))
+                + fingers(BOOST_PAIR, ("btp", "btp", "btp"), "pmos")[:1])
+booster_tail = fingers(BOOST_TAIL, ("VDD", "btp", "VBP"), "pmos", 2)
+booster_tails = (booster_tail
+                 + fingers(LOAD_DIODE, ("VDD", "vbpl", "vbpl"), "pmos", 2)
+                 + fingers(CASCODE_BIAS_TOP, ("pcxl", "vbpcl", "vbpcl"), "pmos", 2)
+                 + fingers(CASCODE_BIAS_BOTTOM, ("VDD", "pcxl", "vbpcl"), "pmos")
+                 + mirror(booster_tail))
+booster_left = (fingers(BOOST_MIRROR, ("VSS", "VSS", "VSS"), "nmos")[:1]
+                + interleaved(fingers(BOOST_MIRROR, ("VSS", "bgp", "bdp"), "nmos"),
+                              fingers(BOOST_MIRROR, ("VSS", "bdp", "bdp"), "nmos")))
+booster_nmos = (booster_left
+                + fingers(LOAD_SINK, ("VSS", "vbpl", "VBN"), "nmos", 2)
+                + fingers(FREF_FOLLOWER, ("fref", "VDD", "VBNC"), "nmos")
+                + fingers(FREF_SINK, ("VSS", "fref", "VBN"), "nmos")
+                + fingers(CASCODE_BIAS_SINK, ("VSS", "vbpcl", "VBN"), "nmos", 2)
+                + mirror(booster_left))
+
+tail_dummy = fingers((TAIL[0] / TAIL[2] * UNIT_FINGERS, TAIL[1], UNIT_FINGERS), ("VDD", "VDD", "VDD"),
+                     "pmos", UNIT_FINGERS)
+
 rows = [
     Row(False, (paired(SINK, ("VSS", "foldp", "cmctl"), ("VSS", "foldn", "cmctl"), "VSS", "nmos"), "VSS")),
-    Row(False, (paired(NCASCODE, ("foldp", "OUTP_OTA", "VBNC"), ("foldn", "OUTN_OTA", "VBNC"), "VSS",
+    Row(False, (paired(NCASCODE, ("foldp", "OUTP_OTA", "bgp"), ("foldn", "OUTN_OTA", "bgn"), "VSS",
                        "nmos"), "VSS")),
-    Row(True, (paired(PCASCODE, ("topp", "OUTP_OTA", "VBPC"), ("topn", "OUTN_OTA", "VBPC"), "VDD",
+    Row(False, (booster_nmos, "VSS")),
+    Row(True, (booster_pair, "btp"), (booster_tails, "VDD"), (mirror(booster_pair), "btn")),
+    Row(True, (paired(PCASCODE, ("topp", "OUTP_OTA", "vbpcl"), ("topn", "OUTN_OTA", "vbpcl"), "VDD",
                       "pmos"), "VDD")),
-    Row(True, (paired(PSOURCE, ("VDD", "topp", "VBP"), ("VDD", "topn", "VBP"), "VDD", "pmos"), "VDD")),
+    Row(True, (paired(PSOURCE, ("VDD", "topp", "vbpl"), ("VDD", "topn", "vbpl"), "VDD", "pmos"), "VDD")),
     Row(True, (paired(INPUT, ("tail", "foldp", "SUMP"), ("tail", "foldn", "SUMN"), "tail", "pmos"), "tail")),
-    Row(True, (single(TAIL, ("VDD", "tail", "VBP"), "VDD", "pmos"), "VDD")),
+    Row(True, (tail_dummy + fingers(TAIL, ("VDD", "tail", "VBP"), "pmos", UNIT_FINGERS) + tail_dummy,
+               "VDD")),
     Row(False, (switch_units(NMOS_SWITCHES, "nmos"), "VSS")),
     Row(True, (switch_units(PMOS_SWITCHES, "pmos"), "VDD")),
 ]
@@ -476,6 +527,15 @@ for net, yt, xs in tracks:
         top.shapes(layer["Metal3.pin"]).insert(pya.DText(net, snap(x), snap(yt)))
     else:
         top.shapes(layer["Metal3.text"]).insert(pya.DText(net, snap(x), snap(yt)))
+
+# ports that no device uses get a pin of their own below the rows
+unused = [net for net in PORTS if net not in labelled and net not in spines]
+for k, net in enumerate(unused):
+    x = -rows_half_width + 2.0 * k
+    box("Metal3", x - 0.5, -1.3, x + 0.5, -0.7)
+    box("Metal3.pin", x - 0.15, -1.15, x + 0.15, -0.85)
+    top.shapes(layer["Metal3.pin"]).insert(pya.DText(net, snap(x), -1.0))
+    labelled.add(net)
 missing = [net for net in PORTS + PROBED if net not in labelled]
 if missing:
     raise RuntimeError(f"integ1: no track to label for {missing}")
