@@ -142,3 +142,9 @@ KLayout ends a script that raises SystemExit with status 0 and prints nothing, s
 `make layout` passed while a size check in the script had stopped it before the
 GDS was written, and the checks ran on the old file. The script now raises
 RuntimeError, which KLayout reports and ends with status 1.
+
+With the final OTA sizes the fref follower's gate (VBNC) has a single pin, and its
+port pin, drawn 0.3 um right of the first stub, stuck out of a track that ended at
+that stub (Pin.f_M3). Port pins now sit on the first stub itself. The final
+schematic also leaves VBPC unconnected, so a port that no device uses gets a
+labelled Metal3 pin of its own below the rows.
