@@ -24,7 +24,7 @@ CASCODE_BIAS_BOTTOM = (2, 1.0, 1)
 CASCODE_BIAS_SINK = (6, 2.0, 2)
 UNIT_FINGERS = 2
 
-# Switches: name, model, width (um), P-side drain, gate, source, N-side drain, gate, source
+# Switches: name, width (um), then drain, gate and source on the P side and on the N side
 NMOS_SWITCHES = [
     ("cmo", 1.0, "cmap", "PH1", "OUTP", "cman", "PH1", "OUTN"),
     ("cmc", 1.0, "cmbp", "PH1", "cmctl", "cmbn", "PH1", "cmctl"),
