@@ -268,3 +268,31 @@ by 0.005 mV rms in the update of v1, a tenth of the row, and runs in half the ti
 The comparator, which was on v2 as a load, was dropped, because integ1 does not see
 it and its regeneration forced short steps. A whole run still takes 15 to 20
 minutes per corner on a loaded machine.
+## First integrator layout
+
+The first DRC run of the drawn integ1 failed three rules, and each was fixed in
+layout/integ1.py. The pmos PCell draws its own pSD 0.18 um beyond the active area,
+so two units 0.6 um apart left a 0.24 um pSD notch (pSD.b, 0.31 um). Every PMOS
+row now gets one pSD rectangle over all of its units. The cmim PCell draws its
+TopMetal1 only 0.02 um beyond the MIM, which for the 1.4 um Cg unit is 1.44 um
+wide, below TM1.a (1.64 um), and the strips that join the dummy ring were as
+narrow. Units under 1.6 um now get TopMetal1 widened to 1.68 um. A Metal4 spine
+was drawn only between its tracks and the highest via, so the lower Via4 of the
+bottom Ci1 group sat on a lone 0.29 um pad (M4.d). The spine now covers every via
+it serves.
+
+The first sign-off run with the bias cell listed as a schematic-only cell
+(`layout = ""`) failed ota1_pm with "bias has no layout yet", although the
+extracted integ1 met the row. The bias generator is now given to the ota1 bench
+through spice.include in signoff/integ1.toml and is not listed as a cell there.
+
+KLayout ends a script that raises SystemExit with status 0 and prints nothing, so
+`make layout` passed while a size check in the script had stopped it before the
+GDS was written, and the checks ran on the old file. The script now raises
+RuntimeError, which KLayout reports and ends with status 1.
+
+With the final OTA sizes the fref follower's gate (VBNC) has a single pin, and its
+port pin, drawn 0.3 um right of the first stub, stuck out of a track that ended at
+that stub (Pin.f_M3). Port pins now sit on the first stub itself. The final
+schematic also leaves VBPC unconnected, so a port that no device uses gets a
+labelled Metal3 pin of its own below the rows.
