@@ -49,17 +49,144 @@ X3 VDD VSS T3 LA LB BP3 BN3 trimbit
 X4 VDD VSS T4 LA LB BP4 BN4 trimbit
 X5 VDD VSS T5 LA LB BP5 BN5 trimbit
 
-* binary unit groups, 1.4 um squares of 3.16 fF with their perimeter term
-XCP0 TOPP BP0 cap_cmim w=1.4u l=1.4u m=1
-XCN0 TOPN BN0 cap_cmim w=1.4u l=1.4u m=1
-XCP1 TOPP BP1 cap_cmim w=1.4u l=1.4u m=2
-XCN1 TOPN BN1 cap_cmim w=1.4u l=1.4u m=2
-XCP2 TOPP BP2 cap_cmim w=1.4u l=1.4u m=4
-XCN2 TOPN BN2 cap_cmim w=1.4u l=1.4u m=4
-XCP3 TOPP BP3 cap_cmim w=1.4u l=1.4u m=8
-XCN3 TOPN BN3 cap_cmim w=1.4u l=1.4u m=8
-XCP4 TOPP BP4 cap_cmim w=1.4u l=1.4u m=16
-XCN4 TOPN BN4 cap_cmim w=1.4u l=1.4u m=16
-XCP5 TOPP BP5 cap_cmim w=1.4u l=1.4u m=32
-XCN5 TOPN BN5 cap_cmim w=1.4u l=1.4u m=32
+* Unit groups, 1.4 um squares of 3.16 fF with their perimeter term. Every unit is its
+* own instance because the kit draws cmim mismatch once per instance.
+
+* bit 0, 1 unit per side
+XCP0_0 TOPP BP0 cap_cmim w=1.4u l=1.4u
+XCN0_0 TOPN BN0 cap_cmim w=1.4u l=1.4u
+
+* bit 1, 2 units per side
+XCP1_0 TOPP BP1 cap_cmim w=1.4u l=1.4u
+XCP1_1 TOPP BP1 cap_cmim w=1.4u l=1.4u
+XCN1_0 TOPN BN1 cap_cmim w=1.4u l=1.4u
+XCN1_1 TOPN BN1 cap_cmim w=1.4u l=1.4u
+
+* bit 2, 4 units per side
+XCP2_0 TOPP BP2 cap_cmim w=1.4u l=1.4u
+XCP2_1 TOPP BP2 cap_cmim w=1.4u l=1.4u
+XCP2_2 TOPP BP2 cap_cmim w=1.4u l=1.4u
+XCP2_3 TOPP BP2 cap_cmim w=1.4u l=1.4u
+XCN2_0 TOPN BN2 cap_cmim w=1.4u l=1.4u
+XCN2_1 TOPN BN2 cap_cmim w=1.4u l=1.4u
+XCN2_2 TOPN BN2 cap_cmim w=1.4u l=1.4u
+XCN2_3 TOPN BN2 cap_cmim w=1.4u l=1.4u
+
+* bit 3, 8 units per side
+XCP3_0 TOPP BP3 cap_cmim w=1.4u l=1.4u
+XCP3_1 TOPP BP3 cap_cmim w=1.4u l=1.4u
+XCP3_2 TOPP BP3 cap_cmim w=1.4u l=1.4u
+XCP3_3 TOPP BP3 cap_cmim w=1.4u l=1.4u
+XCP3_4 TOPP BP3 cap_cmim w=1.4u l=1.4u
+XCP3_5 TOPP BP3 cap_cmim w=1.4u l=1.4u
+XCP3_6 TOPP BP3 cap_cmim w=1.4u l=1.4u
+XCP3_7 TOPP BP3 cap_cmim w=1.4u l=1.4u
+XCN3_0 TOPN BN3 cap_cmim w=1.4u l=1.4u
+XCN3_1 TOPN BN3 cap_cmim w=1.4u l=1.4u
+XCN3_2 TOPN BN3 cap_cmim w=1.4u l=1.4u
+XCN3_3 TOPN BN3 cap_cmim w=1.4u l=1.4u
+XCN3_4 TOPN BN3 cap_cmim w=1.4u l=1.4u
+XCN3_5 TOPN BN3 cap_cmim w=1.4u l=1.4u
+XCN3_6 TOPN BN3 cap_cmim w=1.4u l=1.4u
+XCN3_7 TOPN BN3 cap_cmim w=1.4u l=1.4u
+
+* bit 4, 16 units per side
+XCP4_0 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_1 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_2 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_3 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_4 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_5 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_6 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_7 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_8 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_9 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_10 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_11 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_12 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_13 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_14 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCP4_15 TOPP BP4 cap_cmim w=1.4u l=1.4u
+XCN4_0 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_1 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_2 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_3 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_4 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_5 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_6 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_7 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_8 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_9 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_10 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_11 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_12 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_13 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_14 TOPN BN4 cap_cmim w=1.4u l=1.4u
+XCN4_15 TOPN BN4 cap_cmim w=1.4u l=1.4u
+
+* bit 5, 32 units per side
+XCP5_0 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_1 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_2 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_3 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_4 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_5 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_6 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_7 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_8 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_9 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_10 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_11 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_12 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_13 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_14 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_15 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_16 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_17 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_18 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_19 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_20 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_21 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_22 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_23 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_24 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_25 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_26 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_27 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_28 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_29 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_30 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCP5_31 TOPP BP5 cap_cmim w=1.4u l=1.4u
+XCN5_0 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_1 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_2 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_3 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_4 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_5 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_6 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_7 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_8 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_9 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_10 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_11 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_12 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_13 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_14 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_15 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_16 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_17 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_18 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_19 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_20 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_21 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_22 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_23 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_24 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_25 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_26 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_27 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_28 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_29 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_30 TOPN BN5 cap_cmim w=1.4u l=1.4u
+XCN5_31 TOPN BN5 cap_cmim w=1.4u l=1.4u
 .ends trimdac
