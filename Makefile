@@ -5,8 +5,10 @@ COSIM    := $(BUILD)/cosim
 RTL      := rtl/yards_cal.sv
 WRAPPER  := rtl/yards_cal_cosim.sv
 PYTHON   ?= python3
+VENV     := $(BUILD)/venv
+VPYTHON  := $(VENV)/bin/python3
 
-.PHONY: all cosim test reset clean
+.PHONY: all cosim python convert test reset cross clean
 
 all: cosim
 
@@ -23,8 +25,26 @@ $(COSIM)/yards_cal_cosim.so: $(RTL) $(WRAPPER)
 		yards_cal_cosim.v $(abspath $(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { cat $(COSIM)/vlnggen.log; exit 1; }
 
-test:
-	$(PYTHON) -m pytest -q tests
+# Python environment for the post scripts and the tests. The venv sees the system
+# packages, and numpy or pytest is installed into it only when missing there.
+python: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	for package in numpy pytest; do \
+		$(VPYTHON) -c "import $$package" 2>/dev/null && continue; \
+		$(VPYTHON) -m pip install --quiet $$package || exit 1; \
+		$(VPYTHON) -c "import $$package" || exit 1; \
+	done
+	touch $@
+
+# The post scripts run as python3 from PATH, so the venv goes first there
+convert: cosim python
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/yards.toml convert --corner tt --samples 0
+
+test: python
+	$(VPYTHON) -m pytest -q tests
 
 reset:
 	SIGNOFF_DIR=$(BUILD)/reset sh tests/reset_test.sh

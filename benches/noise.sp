@@ -26,16 +26,21 @@ xdut2 vdd 0 bp2 bn2 vrefp2 vrefn2 vcm2 vcmi2 vbp2 vbpc2 vbnc2 vbn2 sump2 sumn2 v
 vv22 v22 0 {vcm}
 rv2p2 v22 v2p2 100
 rv2n2 v22 v2n2 100
-* trim array top plates on the summing nodes
-xtrp2 sump2 vcm2 cap_cmim w=11.5u l=11.5u
-xtrn2 sumn2 vcm2 cap_cmim w=11.5u l=11.5u
 xwp2 outp2 0 cap_cmim w=4.4u l=4.4u
 xwn2 outn2 0 cap_cmim w=4.4u l=4.4u
+
+* trim array on the summing nodes, mid code
+vtlo tlo 0 0
+vthi thi 0 {vdd}
+xtrim2 vdd 0 tlo tlo tlo tlo tlo thi vrefp2 vrefn2 vcmi2 sump2 sumn2
++ ph12 ph1b2 ph1e2 ph22 ph2b2 ph2e2 trimdac
+
 * Tian probes
 vtp2 outp2 outpo2 dc 0 ac 0
 vtn2 outn2 outno2 dc 0 ac 0
 itp2 0 outpo2 dc 0 ac 0
 itn2 0 outno2 dc 0 ac 0
+
 * Operating point only: the summing nodes and the CMFB gate node hold charge, so
 * large inductors pin them to their settled values at DC and are open in the ac runs.
 lsp2 sump2 vcmi2 1e12
@@ -45,10 +50,20 @@ lon2 outn2 cma2 1e12
 vcma2 cma2 cmb2 0.2
 lcm2 cmb2 xdut2.cmctl 1e12
 
-* replica of Cs1 to read its value at this corner
+* Cs1 replica, the four unit drawings of integ1
 vcsr csr 0 dc 0 ac 1
-xcsr csr 0 cap_cmim w=40.7u l=40.7u
-* corner temperature for the kT/C term
+xcsr1 csr 0 cap_cmim w=20.35u l=20.35u
+xcsr2 csr 0 cap_cmim w=20.35u l=20.35u
+xcsr3 csr 0 cap_cmim w=20.35u l=20.35u
+xcsr4 csr 0 cap_cmim w=20.35u l=20.35u
+
+* A second trim array, read as the capacitance at its P summing node in phase 2
+vtrr trr 0 dc 0.3 ac 1
+vtrn trn 0 0.3
+xtrimr vdd 0 tlo tlo tlo tlo tlo thi vrefp2 vrefn2 vcmi2 trr trn
++ ph12 ph1b2 ph1e2 ph22 ph2b2 ph2e2 trimdac
+
+* corner temperature for the kT/C terms
 btemp tk 0 v=temper+273.15
 rtemp tk 0 1meg
 
@@ -61,40 +76,65 @@ op
 let tkel = v(tk)
 set tkel = $&tkel
 alter vrp2 ac = 1
+
+* per-source totals in band, then over 2 to 3 MHz where the OTA noise is white
 noise v(outpo2,outno2) vrp2 dec 20 10 100k 1
-* Gate tunnelling current noise is left out of the OTA figure: on the virtual ground it is
-* a charge noise that the switched integrator samples once a cycle, far below the band floor.
-let chan = sqrt(onoise_total_n.xdut2.xmin1.nsg13_lv_pmos_idid^2 + onoise_total_n.xdut2.xmin2.nsg13_lv_pmos_idid^2 + onoise_total_n.xdut2.xmsinkp.nsg13_lv_nmos_idid^2 + onoise_total_n.xdut2.xmsinkn.nsg13_lv_nmos_idid^2 + onoise_total_n.xdut2.xmncp.nsg13_lv_nmos_idid^2 + onoise_total_n.xdut2.xmncn.nsg13_lv_nmos_idid^2 + onoise_total_n.xdut2.xmpcp.nsg13_lv_pmos_idid^2 + onoise_total_n.xdut2.xmpcn.nsg13_lv_pmos_idid^2 + onoise_total_n.xdut2.xmpsp.nsg13_lv_pmos_idid^2 + onoise_total_n.xdut2.xmpsn.nsg13_lv_pmos_idid^2 + onoise_total_n.xdut2.xmtail.nsg13_lv_pmos_idid^2 + onoise_total_n.xdut2.xmtsp.nsg13_lv_nmos_idid^2 + onoise_total_n.xdut2.xmtsn.nsg13_lv_nmos_idid^2)
-let gate = sqrt(onoise_total_n.xdut2.xmin1.nsg13_lv_pmos_igs^2 + onoise_total_n.xdut2.xmin1.nsg13_lv_pmos_igd^2 + onoise_total_n.xdut2.xmin2.nsg13_lv_pmos_igs^2 + onoise_total_n.xdut2.xmin2.nsg13_lv_pmos_igd^2 + onoise_total_n.xdut2.xmsinkp.nsg13_lv_nmos_igs^2 + onoise_total_n.xdut2.xmsinkp.nsg13_lv_nmos_igd^2 + onoise_total_n.xdut2.xmsinkn.nsg13_lv_nmos_igs^2 + onoise_total_n.xdut2.xmsinkn.nsg13_lv_nmos_igd^2 + onoise_total_n.xdut2.xmncp.nsg13_lv_nmos_igs^2 + onoise_total_n.xdut2.xmncp.nsg13_lv_nmos_igd^2 + onoise_total_n.xdut2.xmncn.nsg13_lv_nmos_igs^2 + onoise_total_n.xdut2.xmncn.nsg13_lv_nmos_igd^2 + onoise_total_n.xdut2.xmpcp.nsg13_lv_pmos_igs^2 + onoise_total_n.xdut2.xmpcp.nsg13_lv_pmos_igd^2 + onoise_total_n.xdut2.xmpcn.nsg13_lv_pmos_igs^2 + onoise_total_n.xdut2.xmpcn.nsg13_lv_pmos_igd^2 + onoise_total_n.xdut2.xmpsp.nsg13_lv_pmos_igs^2 + onoise_total_n.xdut2.xmpsp.nsg13_lv_pmos_igd^2 + onoise_total_n.xdut2.xmpsn.nsg13_lv_pmos_igs^2 + onoise_total_n.xdut2.xmpsn.nsg13_lv_pmos_igd^2 + onoise_total_n.xdut2.xmtail.nsg13_lv_pmos_igs^2 + onoise_total_n.xdut2.xmtail.nsg13_lv_pmos_igd^2 + onoise_total_n.xdut2.xmtsp.nsg13_lv_nmos_igs^2 + onoise_total_n.xdut2.xmtsp.nsg13_lv_nmos_igd^2 + onoise_total_n.xdut2.xmtsn.nsg13_lv_nmos_igs^2 + onoise_total_n.xdut2.xmtsn.nsg13_lv_nmos_igd^2)
-set chan = $&chan
-set gate = $&gate
-* OTA noise referred to its own input: divide by the closed-loop noise gain A/(1+A*beta)
+print all > noise_band.txt
+let band_total = onoise_total
+set band_total = $&band_total
+noise v(outpo2,outno2) vrp2 lin 21 2meg 3meg 1
+print all > noise_white.txt
+
+* closed-loop noise gain A/(1+A*beta) of the OTA input, from the Tian probes
 alter vrp2 ac = 0
 alter @vtp2[acmag] = 1
 alter @vtn2[acmag] = 1
 alter @vtn2[acphase] = 180
-ac dec 20 10 100k
+ac dec 20 10 1g
+set p_v = $curplot
 let vsum = v(sump2) - v(sumn2)
 let gain = (v(outpo2) - v(outno2)) / vsum
 let beta = -vsum / (v(outp2) - v(outn2))
-let ngain = gain / (1 + gain*beta)
-let nmid = mag(ngain[60])
-let ota_uvrms = $chan / nmid * 1e6
-let gate_ct_uvrms = $gate / nmid * 1e6
-echo gate_ct_uvrms = $&gate_ct_uvrms
-set ota_uvrms = $&ota_uvrms
-let nb = nmid
-echo noise_gain = $&nb
+let ngain = mag(gain / (1 + gain*beta))
+let nmid = ngain[60]
+meas ac nwhite find ngain at = 2.5meg
+set nmid = $&nmid
+set nwhite = $&nwhite
+let tv = -v(outpo2) / v(outp2)
+
+* loop gain by Middlebrook's method, f_cl at its unity crossing
+alter @vtp2[acmag] = 0
+alter @vtn2[acmag] = 0
+alter @itp2[acmag] = 1
+alter @itn2[acmag] = 1
+alter @itn2[acphase] = 180
+ac dec 20 10 1g
+let ti = (1 + i(vtp2)) / (-i(vtp2))
+let tv = {$p_v}.tv
+let loop = mag((tv*ti - 1) / (tv + ti + 2))
+meas ac fcl when loop = 1 fall = 1
+let fcl_mhz = fcl / 1e6
+set fcl_mhz = $&fcl_mhz
+
+* Cs1 and the trim array at this corner
+alter @itp2[acmag] = 0
+alter @itn2[acmag] = 0
 ac lin 1 1meg 1meg
 let cs1 = mag(i(vcsr)) / (2*pi*1e6)
-let ktc_uvrms = sqrt(4 * 1.380649e-23 * $tkel / (cs1 * 64)) * 1e6
-let ota_uvrms = $ota_uvrms
-let input_uvrms = sqrt(ota_uvrms^2 + ktc_uvrms^2)
+let ctrim = mag(i(vtrr)) / (2*pi*1e6)
 let cs1_pf = cs1 * 1e12
+let ctrim_pf = ctrim * 1e12
+let temp_k = $tkel
+let band_out_uvrms = $band_total * 1e6
 echo note: estimate from .noise and kT/C, ngspice has no periodic noise analysis
-echo input_uvrms = $&input_uvrms
-echo ota_uvrms = $&ota_uvrms
-echo ktc_uvrms = $&ktc_uvrms
+echo noise_gain = $nmid
+echo white_noise_gain = $nwhite
+echo white_band_hz = 1e6
+echo fcl_mhz = $fcl_mhz
 echo cs1_pf = $&cs1_pf
+echo ctrim_pf = $&ctrim_pf
+echo temp_k = $&temp_k
+echo band_out_uvrms = $&band_out_uvrms
+quit
 .endc
 .end
