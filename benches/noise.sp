@@ -77,11 +77,27 @@ let tkel = v(tk)
 set tkel = $&tkel
 alter vrp2 ac = 1
 
-* per-source totals in band, then over 2 to 3 MHz where the OTA noise is white
-noise v(outpo2,outno2) vrp2 dec 20 10 100k 1
-print all > noise_band.txt
-let band_total = onoise_total
-set band_total = $&band_total
+* Per-source totals in half-decade bands. Gate leakage at the summing node makes the
+* continuous-time noise gain rise below about 1 kHz, which a switched integrator does
+* not have, so each band is referred to the input with its own noise gain.
+noise v(outpo2,outno2) vrp2 dec 20 10 31.62 1
+print all > noise_band1.txt
+noise v(outpo2,outno2) vrp2 dec 20 31.62 100 1
+print all > noise_band2.txt
+noise v(outpo2,outno2) vrp2 dec 20 100 316.2 1
+print all > noise_band3.txt
+noise v(outpo2,outno2) vrp2 dec 20 316.2 1k 1
+print all > noise_band4.txt
+noise v(outpo2,outno2) vrp2 dec 20 1k 3.162k 1
+print all > noise_band5.txt
+noise v(outpo2,outno2) vrp2 dec 20 3.162k 10k 1
+print all > noise_band6.txt
+noise v(outpo2,outno2) vrp2 dec 20 10k 31.62k 1
+print all > noise_band7.txt
+noise v(outpo2,outno2) vrp2 dec 20 31.62k 100k 1
+print all > noise_band8.txt
+
+* white band of the OTA noise
 noise v(outpo2,outno2) vrp2 lin 21 2meg 3meg 1
 print all > noise_white.txt
 
@@ -100,6 +116,23 @@ let nmid = ngain[60]
 meas ac nwhite find ngain at = 2.5meg
 set nmid = $&nmid
 set nwhite = $&nwhite
+let gain2 = ngain^2
+let g2b1 = mean(gain2[0,10])
+set g2b1 = $&g2b1
+let g2b2 = mean(gain2[10,20])
+set g2b2 = $&g2b2
+let g2b3 = mean(gain2[20,30])
+set g2b3 = $&g2b3
+let g2b4 = mean(gain2[30,40])
+set g2b4 = $&g2b4
+let g2b5 = mean(gain2[40,50])
+set g2b5 = $&g2b5
+let g2b6 = mean(gain2[50,60])
+set g2b6 = $&g2b6
+let g2b7 = mean(gain2[60,70])
+set g2b7 = $&g2b7
+let g2b8 = mean(gain2[70,80])
+set g2b8 = $&g2b8
 let tv = -v(outpo2) / v(outp2)
 
 * loop gain by Middlebrook's method, f_cl at its unity crossing
@@ -125,16 +158,23 @@ let ctrim = mag(i(vtrr)) / (2*pi*1e6)
 let cs1_pf = cs1 * 1e12
 let ctrim_pf = ctrim * 1e12
 let temp_k = $tkel
-let band_out_uvrms = $band_total * 1e6
 echo note: estimate from .noise and kT/C, ngspice has no periodic noise analysis
 echo noise_gain = $nmid
+echo bands = 8
+echo band1_gain2 = $g2b1
+echo band2_gain2 = $g2b2
+echo band3_gain2 = $g2b3
+echo band4_gain2 = $g2b4
+echo band5_gain2 = $g2b5
+echo band6_gain2 = $g2b6
+echo band7_gain2 = $g2b7
+echo band8_gain2 = $g2b8
 echo white_noise_gain = $nwhite
 echo white_band_hz = 1e6
 echo fcl_mhz = $fcl_mhz
 echo cs1_pf = $&cs1_pf
 echo ctrim_pf = $&ctrim_pf
 echo temp_k = $&temp_k
-echo band_out_uvrms = $&band_out_uvrms
 quit
 .endc
 .end

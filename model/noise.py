@@ -9,10 +9,10 @@ import sys
 BOLTZMANN = 1.380649e-23
 OSR = 64
 INSTANCE = "xdut2"
-BAND_FILE = "noise_band.txt"
+BAND_FILE = "noise_band{}.txt"
 WHITE_FILE = "noise_white.txt"
 LOG_FILE = "run.log"
-PARAMETERS = ("noise_gain", "white_noise_gain", "white_band_hz", "fcl_mhz", "cs1_pf", "ctrim_pf", "temp_k")
+PARAMETERS = ("bands", "white_noise_gain", "white_band_hz", "fcl_mhz", "cs1_pf", "ctrim_pf", "temp_k")
 
 # PSP103 source names: channel thermal and its induced gate part, channel flicker
 # (the main and the edge source share the name "flicker"), and gate tunnelling.
@@ -124,13 +124,19 @@ def read_parameters(path, names=PARAMETERS):
         raise NoiseError(f"{path}: no such file")
     values = {}
     with open(path, encoding="utf-8", errors="replace") as handle:
-        for line in handle:
-            match = _LINE.match(line.strip())
-            if match and match.group(1) in names:
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise NoiseError(f"{path}: non-numeric {match.group(1)} in '{line.strip()}'") from None
+        lines = [line.strip() for line in handle]
+    for line in lines:
+        match = _LINE.match(line)
+        if match and match.group(1) == "bands":
+            names = names + tuple(f"band{k}_gain2" for k in range(1, int(float(match.group(2))) + 1))
+            break
+    for line in lines:
+        match = _LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise NoiseError(f"{path}: non-numeric {match.group(1)} in '{line}'") from None
     missing = [name for name in names if name not in values]
     if missing:
         raise NoiseError(f"{path}: the deck printed no {', '.join(missing)}")
@@ -142,12 +148,20 @@ def read_parameters(path, names=PARAMETERS):
 
 # Estimate
 
-def estimate(band, white, parameters, osr=OSR):
+def band_gains(parameters):
+    """Mean squared noise gain of each sub-band, band1_gain2 and on."""
+    return [parameters[f"band{k}_gain2"] for k in range(1, int(parameters["bands"]) + 1)]
+
+
+def estimate(bands, white, parameters, osr=OSR):
     """Input-referred in-band noise terms in V rms.
 
-    band and white are sum_by_kind results at the integrator output, over the
-    signal band and over the white band of the parameters.
+    bands holds a sum_by_kind result at the integrator output for each sub-band
+    of the signal band, and white one over the white band of the parameters.
     """
+    gains = band_gains(parameters)
+    if len(bands) != len(gains):
+        raise NoiseError(f"{len(bands)} sub-bands of totals but {len(gains)} noise gains")
     cs1 = parameters["cs1_pf"] * 1e-12
     ctrim = parameters["ctrim_pf"] * 1e-12
     kt = BOLTZMANN * parameters["temp_k"]
@@ -156,9 +170,11 @@ def estimate(band, white, parameters, osr=OSR):
     # in phase 2, so it reaches the input scaled by (Cs1 + Ctrim)/Cs1.
     input_factor = (cs1 + ctrim) / cs1
 
-    gain = parameters["noise_gain"]
-    ota_band = math.hypot(band["thermal"], band["flicker"], band["other"]) / gain * input_factor
-    gate_band = band["gate"] / gain * input_factor
+    ota_power = sum((band["thermal"] ** 2 + band["flicker"] ** 2 + band["other"] ** 2) / gain2
+                    for band, gain2 in zip(bands, gains))
+    gate_power = sum(band["gate"] ** 2 / gain2 for band, gain2 in zip(bands, gains))
+    ota_band = math.sqrt(ota_power) * input_factor
+    gate_band = math.sqrt(gate_power) * input_factor
 
     density = (white["thermal"] ** 2 + white["other"] ** 2) / parameters["white_band_hz"]
     density /= parameters["white_noise_gain"] ** 2
@@ -192,20 +208,21 @@ def main(argv=None):
         parser.error("no folder given and SIGNOFF_DIR is not set")
 
     try:
-        band_entries = read_totals(os.path.join(folder, BAND_FILE))
-        white_entries = read_totals(os.path.join(folder, WHITE_FILE))
-        band = sum_by_kind(band_entries, arguments.instance)
-        white = sum_by_kind(white_entries, arguments.instance)
         parameters = read_parameters(os.path.join(folder, LOG_FILE))
-        terms = estimate(band, white, parameters)
-        largest, largest_value = largest_source(band_entries, arguments.instance)
+        band_entries = [read_totals(os.path.join(folder, BAND_FILE.format(k)))
+                        for k in range(1, int(parameters["bands"]) + 1)]
+        white_entries = read_totals(os.path.join(folder, WHITE_FILE))
+        bands = [sum_by_kind(entries, arguments.instance) for entries in band_entries]
+        white = sum_by_kind(white_entries, arguments.instance)
+        terms = estimate(bands, white, parameters)
+        largest, largest_value = largest_source(band_entries[-1], arguments.instance)
     except NoiseError as error:
         print(f"model.noise: {error}", file=sys.stderr)
         return 1
 
     micro = {name: value * 1e6 for name, value in terms.items() if name != "input_factor"}
-    print("note: OTA1 in band, .noise of its channel, flicker and other sources from 10 Hz to 100 kHz, "
-          "divided by the phase 2 noise gain")
+    print("note: OTA1 in band, .noise of its channel, flicker and other sources from 10 Hz to 100 kHz "
+          "in half-decade bands, each divided by its own phase 2 noise gain")
     print(f"ota_band_uvrms = {micro['ota_band']:.4g}")
     print("note: OTA1 sampled white noise, its density from .noise over 2 to 3 MHz times (pi/2) f_cl / OSR, "
           "f_cl the unity crossing of the phase 2 loop gain")
@@ -219,7 +236,8 @@ def main(argv=None):
           "and is printed but left out of the sum")
     print(f"gate_band_uvrms = {micro['gate_band']:.4g}")
     print(f"ota_input_factor = {terms['input_factor']:.4g}")
-    print(f"note: largest OTA1 source in band is {largest} at {largest_value * 1e6:.3g} uVrms at the output")
+    print(f"note: largest OTA1 source from 31.6 to 100 kHz is {largest} at {largest_value * 1e6:.3g} uVrms "
+          "at the output")
     print(f"input_uvrms = {micro['total']:.4g}")
     return 0
 

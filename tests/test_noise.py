@@ -44,7 +44,9 @@ def totals_text(sources, duplicate_flicker=True):
 
 
 PARAMETERS = {
-    "noise_gain": 2.0,
+    "bands": 2,
+    "band1_gain2": 16.0,
+    "band2_gain2": 4.0,
     "white_noise_gain": 2.0,
     "white_band_hz": 1e6,
     "fcl_mhz": 40.0,
@@ -55,7 +57,8 @@ PARAMETERS = {
 
 
 def write_run(folder, band=BAND, white=BAND, parameters=PARAMETERS):
-    (folder / "noise_band.txt").write_text(totals_text(band))
+    (folder / "noise_band1.txt").write_text(totals_text(band))
+    (folder / "noise_band2.txt").write_text(totals_text(band))
     (folder / "noise_white.txt").write_text(totals_text(white))
     log = ["note: estimate from .noise and kT/C"]
     log += [f"{name} = {value}" for name, value in parameters.items()]
@@ -120,12 +123,16 @@ def test_largest_source_in_both_orders(tmp_path, order):
 # Estimate
 
 def test_estimate_terms():
-    band = {"thermal": 4e-6, "flicker": 3e-6, "gate": 10e-6, "other": 0.0}
+    low = {"thermal": 4e-6, "flicker": 12e-6, "gate": 40e-6, "other": 0.0}
+    high = {"thermal": 4e-6, "flicker": 3e-6, "gate": 10e-6, "other": 0.0}
     white = {"thermal": 20e-6, "flicker": 5e-6, "gate": 1e-6, "other": 0.0}
-    terms = noise.estimate(band, white, PARAMETERS)
+    terms = noise.estimate([low, high], white, PARAMETERS)
 
+    # each sub-band divided by its own noise gain, 4 and 2
     factor = 2.75 / 2.5
-    assert terms["ota_band"] == pytest.approx(5e-6 / 2.0 * factor)
+    expected = math.sqrt((16e-6 + 144e-6) * 1e-6 / 16 + 25e-12 / 4) * factor
+    assert terms["ota_band"] == pytest.approx(expected)
+    assert terms["gate_band"] == pytest.approx(math.sqrt(1600e-12 / 16 + 100e-12 / 4) * factor)
     density = (20e-6 / 2.0) ** 2 / 1e6
     assert terms["ota_sampled"] == pytest.approx(math.sqrt(density * math.pi / 2 * 40e6 / 64) * factor)
     kt = 1.380649e-23 * 300.0
@@ -185,6 +192,19 @@ def test_instance_without_sources_fails(tmp_path):
     path.write_text(totals_text(BAND))
     with pytest.raises(noise.NoiseError, match="no noise source of instance xdut1"):
         noise.sum_by_kind(noise.read_totals(path), "xdut1")
+
+
+def test_band_count_mismatch_fails():
+    band = {"thermal": 4e-6, "flicker": 3e-6, "gate": 10e-6, "other": 0.0}
+    with pytest.raises(noise.NoiseError, match="sub-bands"):
+        noise.estimate([band], band, PARAMETERS)
+
+
+def test_missing_band_gain_fails(tmp_path):
+    parameters = dict(PARAMETERS)
+    del parameters["band2_gain2"]
+    write_run(tmp_path, parameters=parameters)
+    assert noise.main([str(tmp_path)]) == 1
 
 
 def test_missing_parameter_fails(tmp_path):
