@@ -1,105 +1,159 @@
 Yards trim DAC step of each bit
-* Each summing node is the virtual ground of an ideal charge amplifier (2 pF),
-* so charge is read as a voltage and needs no current integration. The charge of
-* each code over one cycle is compared with that of a Cs1-sized cmim stepped by 0.1 V.
+* The trim array is clocked by the clock generator and its charge lands on the first
+* integrator, so each step is read as the change of the integrator's differential
+* output over one cycle, times Ci1/Cs1. The input is held at vcm through 1.2 kohm and
+* both decisions are held low, so the DAC switches stay open and only the trim moves charge.
+* The switched-capacitor nodes have no DC path, so the run starts from zero (uic) with
+* the supply ramped in 100 ns and the clock started after it.
 .option warn=1
 
-vdd vdd 0 {vdd}
-vrp vrefp 0 {vcm+vref/2}
-vrn vrefn 0 {vcm-vref/2}
-vci vcmi 0 0.3
-* charge amplifiers, bench instruments only
-ep outp vcmi vcmi sump 1e5
-cfp sump outp 2p
-rfp sump outp 1g
-en outn vcmi vcmi sumn 1e5
-cfn sumn outn 2p
-rfn sumn outn 1g
+.param tclk=78.125n
+.param tramp=100n
 
-* phases with 2 ns non-overlap, early phases 1 ns ahead, 100 ps edges
-vp1  ph1  0 pulse(0 {vdd} 1n   0.1n 0.1n 36.9n 78.125n)
-vp1b ph1b 0 pulse({vdd} 0 1n   0.1n 0.1n 36.9n 78.125n)
-vp1e ph1e 0 pulse(0 {vdd} 1n   0.1n 0.1n 35.9n 78.125n)
-vp2  ph2  0 pulse(0 {vdd} 40.1n 0.1n 0.1n 35.9n 78.125n)
-vp2b ph2b 0 pulse({vdd} 0 40.1n 0.1n 0.1n 35.9n 78.125n)
-vp2e ph2e 0 pulse(0 {vdd} 40.1n 0.1n 0.1n 34.9n 78.125n)
+* supply, bias current and clock
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+ibias vdd ibias pwl(0 0 {tramp} 10u)
+vclock clk_s 0 pulse(0 {vdd} 156.250n 100p 100p 38.9625n {tclk})
+rclock clk_s clk 50
+vres res_en 0 0
+vq q 0 0
+vqb qb 0 0
 
-* codes 0, 1, 2, 4, 8, 16, 32, 63, two cycles each, changed at the start of phase 1
-vt0 t0 0 pwl(0 {vdd*0} 156.150n {vdd*0} 156.250n {vdd*1} 312.400n {vdd*1} 312.500n {vdd*0} 1093.650n {vdd*0} 1093.750n {vdd*1})
-vt1 t1 0 pwl(0 {vdd*0} 312.400n {vdd*0} 312.500n {vdd*1} 468.650n {vdd*1} 468.750n {vdd*0} 1093.650n {vdd*0} 1093.750n {vdd*1})
-vt2 t2 0 pwl(0 {vdd*0} 468.650n {vdd*0} 468.750n {vdd*1} 624.900n {vdd*1} 625.000n {vdd*0} 1093.650n {vdd*0} 1093.750n {vdd*1})
-vt3 t3 0 pwl(0 {vdd*0} 624.900n {vdd*0} 625.000n {vdd*1} 781.150n {vdd*1} 781.250n {vdd*0} 1093.650n {vdd*0} 1093.750n {vdd*1})
-vt4 t4 0 pwl(0 {vdd*0} 781.150n {vdd*0} 781.250n {vdd*1} 937.400n {vdd*1} 937.500n {vdd*0} 1093.650n {vdd*0} 1093.750n {vdd*1})
-vt5 t5 0 pwl(0 {vdd*0} 937.400n {vdd*0} 937.500n {vdd*1})
+* references, 10 ohm per line and 10 nF across them
+vrp vrefp_s 0 pwl(0 0 {tramp} {vcm+vref/2})
+vrn vrefn_s 0 pwl(0 0 {tramp} {vcm-vref/2})
+rrp vrefp_s vrefp 10
+rrn vrefn_s vrefn 10
+cref vrefp vrefn 10n
 
-xdut vdd 0 t0 t1 t2 t3 t4 t5 vrefp vrefn vcmi sump sumn ph1 ph1b ph1e ph2 ph2b ph2e trimdac
+* input at vcm through the source and the closed bootstrapped switch
+rinp vcm bp 1.2k
+rinn vcm bn 1.2k
 
-* Cs1 reference, the same drawing as in integ1, bottom plate stepped down 0.1 V
-vref0 cref_bot 0 pwl(0 0.6 100n 0.6 100.1n 0.5)
-xcref cref_top cref_bot cap_cmim w=40.7u l=40.7u
-er outr vcmi vcmi cref_top 1e5
-cfr cref_top outr 2p
-rfr cref_top outr 1g
+xbias vdd 0 ibias vrefp vrefn vcm vcmi vbp vbpc vbnc vbn bias
+xclk vdd 0 clk q qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
+xint1 vdd 0 bp bn vrefp vrefn vcm vcmi vbp vbpc vbnc vbn sump sumn v2p v2n v1p v1n v1p v1n
++ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd integ1
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 vrefp vrefn vcmi sump sumn ph1 ph1b ph1e ph2 ph2b ph2e trimdac
+
+* second integrator input held at vcm for the resonator, and its Cs2 as the load
+rv2p vcm v2p 100
+rv2n vcm v2n 100
+xldp vcmi v1p cap_cmim w=18.2u l=18.2u
+xldn vcmi v1n cap_cmim w=18.2u l=18.2u
+
+* wire loads as in the modulator
+xw_ph1 ph1 0 cparasitic c=30f
+xw_ph1b ph1b 0 cparasitic c=30f
+xw_ph1e ph1e 0 cparasitic c=30f
+xw_ph2 ph2 0 cparasitic c=30f
+xw_ph2b ph2b 0 cparasitic c=30f
+xw_ph2e ph2e 0 cparasitic c=30f
+xw_sump sump 0 cparasitic c=4f
+xw_sumn sumn 0 cparasitic c=4f
+xw_v1p v1p 0 cparasitic c=6f
+xw_v1n v1n 0 cparasitic c=6f
+
+* Code 32 to settle, then for each bit the codes 0, 63, 2^b and 63 - 2^b, one cycle each,
+* changed 1 ns after the rising CLK edge. Each group brings the output back to where it
+* started, and code 2^b starts from the same output as code 0. The integrator's finite gain
+* makes the charge of a cycle depend slightly on its output, so comparing the two codes
+* at one output level keeps that out of the step.
+vt0 t0 0 pwl(0.000n {vdd*0} 1485.375n {vdd*0} 1485.475n {vdd*1} 1641.625n {vdd*1} 1641.725n {vdd*0} 1797.875n {vdd*0} 1797.975n {vdd*1} 1876.000n {vdd*1} 1876.100n {vdd*0} 1954.125n {vdd*0} 1954.225n {vdd*1} 2032.250n {vdd*1} 2032.350n {vdd*0} 2110.375n {vdd*0} 2110.475n {vdd*1} 2188.500n {vdd*1} 2188.600n {vdd*0} 2266.625n {vdd*0} 2266.725n {vdd*1} 2344.750n {vdd*1} 2344.850n {vdd*0} 2422.875n {vdd*0} 2422.975n {vdd*1} 2501.000n {vdd*1} 2501.100n {vdd*0} 2579.125n {vdd*0} 2579.225n {vdd*1} 2657.250n {vdd*1} 2657.350n {vdd*0} 2735.375n {vdd*0} 2735.475n {vdd*1} 2813.500n {vdd*1} 2813.600n {vdd*0} 2891.625n {vdd*0} 2891.725n {vdd*1} 2969.750n {vdd*1} 2969.850n {vdd*0} 3047.875n {vdd*0} 3047.975n {vdd*1} 3126.000n {vdd*1} 3126.100n {vdd*0} 3204.125n {vdd*0} 3204.225n {vdd*1})
+vt1 t1 0 pwl(0.000n {vdd*0} 1485.375n {vdd*0} 1485.475n {vdd*1} 1563.500n {vdd*1} 1563.600n {vdd*0} 1641.625n {vdd*0} 1641.725n {vdd*1} 1719.750n {vdd*1} 1719.850n {vdd*0} 1797.875n {vdd*0} 1797.975n {vdd*1} 1954.125n {vdd*1} 1954.225n {vdd*0} 2110.375n {vdd*0} 2110.475n {vdd*1} 2188.500n {vdd*1} 2188.600n {vdd*0} 2266.625n {vdd*0} 2266.725n {vdd*1} 2344.750n {vdd*1} 2344.850n {vdd*0} 2422.875n {vdd*0} 2422.975n {vdd*1} 2501.000n {vdd*1} 2501.100n {vdd*0} 2579.125n {vdd*0} 2579.225n {vdd*1} 2657.250n {vdd*1} 2657.350n {vdd*0} 2735.375n {vdd*0} 2735.475n {vdd*1} 2813.500n {vdd*1} 2813.600n {vdd*0} 2891.625n {vdd*0} 2891.725n {vdd*1} 2969.750n {vdd*1} 2969.850n {vdd*0} 3047.875n {vdd*0} 3047.975n {vdd*1} 3126.000n {vdd*1} 3126.100n {vdd*0} 3204.125n {vdd*0} 3204.225n {vdd*1})
+vt2 t2 0 pwl(0.000n {vdd*0} 1485.375n {vdd*0} 1485.475n {vdd*1} 1563.500n {vdd*1} 1563.600n {vdd*0} 1641.625n {vdd*0} 1641.725n {vdd*1} 1719.750n {vdd*1} 1719.850n {vdd*0} 1797.875n {vdd*0} 1797.975n {vdd*1} 1876.000n {vdd*1} 1876.100n {vdd*0} 1954.125n {vdd*0} 1954.225n {vdd*1} 2032.250n {vdd*1} 2032.350n {vdd*0} 2110.375n {vdd*0} 2110.475n {vdd*1} 2266.625n {vdd*1} 2266.725n {vdd*0} 2422.875n {vdd*0} 2422.975n {vdd*1} 2501.000n {vdd*1} 2501.100n {vdd*0} 2579.125n {vdd*0} 2579.225n {vdd*1} 2657.250n {vdd*1} 2657.350n {vdd*0} 2735.375n {vdd*0} 2735.475n {vdd*1} 2813.500n {vdd*1} 2813.600n {vdd*0} 2891.625n {vdd*0} 2891.725n {vdd*1} 2969.750n {vdd*1} 2969.850n {vdd*0} 3047.875n {vdd*0} 3047.975n {vdd*1} 3126.000n {vdd*1} 3126.100n {vdd*0} 3204.125n {vdd*0} 3204.225n {vdd*1})
+vt3 t3 0 pwl(0.000n {vdd*0} 1485.375n {vdd*0} 1485.475n {vdd*1} 1563.500n {vdd*1} 1563.600n {vdd*0} 1641.625n {vdd*0} 1641.725n {vdd*1} 1719.750n {vdd*1} 1719.850n {vdd*0} 1797.875n {vdd*0} 1797.975n {vdd*1} 1876.000n {vdd*1} 1876.100n {vdd*0} 1954.125n {vdd*0} 1954.225n {vdd*1} 2032.250n {vdd*1} 2032.350n {vdd*0} 2110.375n {vdd*0} 2110.475n {vdd*1} 2188.500n {vdd*1} 2188.600n {vdd*0} 2266.625n {vdd*0} 2266.725n {vdd*1} 2344.750n {vdd*1} 2344.850n {vdd*0} 2422.875n {vdd*0} 2422.975n {vdd*1} 2579.125n {vdd*1} 2579.225n {vdd*0} 2735.375n {vdd*0} 2735.475n {vdd*1} 2813.500n {vdd*1} 2813.600n {vdd*0} 2891.625n {vdd*0} 2891.725n {vdd*1} 2969.750n {vdd*1} 2969.850n {vdd*0} 3047.875n {vdd*0} 3047.975n {vdd*1} 3126.000n {vdd*1} 3126.100n {vdd*0} 3204.125n {vdd*0} 3204.225n {vdd*1})
+vt4 t4 0 pwl(0.000n {vdd*0} 1485.375n {vdd*0} 1485.475n {vdd*1} 1563.500n {vdd*1} 1563.600n {vdd*0} 1641.625n {vdd*0} 1641.725n {vdd*1} 1719.750n {vdd*1} 1719.850n {vdd*0} 1797.875n {vdd*0} 1797.975n {vdd*1} 1876.000n {vdd*1} 1876.100n {vdd*0} 1954.125n {vdd*0} 1954.225n {vdd*1} 2032.250n {vdd*1} 2032.350n {vdd*0} 2110.375n {vdd*0} 2110.475n {vdd*1} 2188.500n {vdd*1} 2188.600n {vdd*0} 2266.625n {vdd*0} 2266.725n {vdd*1} 2344.750n {vdd*1} 2344.850n {vdd*0} 2422.875n {vdd*0} 2422.975n {vdd*1} 2501.000n {vdd*1} 2501.100n {vdd*0} 2579.125n {vdd*0} 2579.225n {vdd*1} 2657.250n {vdd*1} 2657.350n {vdd*0} 2735.375n {vdd*0} 2735.475n {vdd*1} 2891.625n {vdd*1} 2891.725n {vdd*0} 3047.875n {vdd*0} 3047.975n {vdd*1} 3126.000n {vdd*1} 3126.100n {vdd*0} 3204.125n {vdd*0} 3204.225n {vdd*1})
+vt5 t5 0 pwl(0.000n {vdd*1} 1407.250n {vdd*1} 1407.350n {vdd*0} 1485.375n {vdd*0} 1485.475n {vdd*1} 1563.500n {vdd*1} 1563.600n {vdd*0} 1641.625n {vdd*0} 1641.725n {vdd*1} 1719.750n {vdd*1} 1719.850n {vdd*0} 1797.875n {vdd*0} 1797.975n {vdd*1} 1876.000n {vdd*1} 1876.100n {vdd*0} 1954.125n {vdd*0} 1954.225n {vdd*1} 2032.250n {vdd*1} 2032.350n {vdd*0} 2110.375n {vdd*0} 2110.475n {vdd*1} 2188.500n {vdd*1} 2188.600n {vdd*0} 2266.625n {vdd*0} 2266.725n {vdd*1} 2344.750n {vdd*1} 2344.850n {vdd*0} 2422.875n {vdd*0} 2422.975n {vdd*1} 2501.000n {vdd*1} 2501.100n {vdd*0} 2579.125n {vdd*0} 2579.225n {vdd*1} 2657.250n {vdd*1} 2657.350n {vdd*0} 2735.375n {vdd*0} 2735.475n {vdd*1} 2813.500n {vdd*1} 2813.600n {vdd*0} 2891.625n {vdd*0} 2891.725n {vdd*1} 2969.750n {vdd*1} 2969.850n {vdd*0} 3047.875n {vdd*0} 3047.975n {vdd*1} 3204.125n {vdd*1} 3204.225n {vdd*0})
+
+* Cs1 and Ci1 replicas from their unit drawings, read by the current of a slow ramp
+vcr cr 0 pwl(0 0 {tramp} 0 {2*tramp} 0.1)
+xcs1 cr 0 cap_cmim w=20.35u l=20.35u
+xcs2 cr 0 cap_cmim w=20.35u l=20.35u
+xcs3 cr 0 cap_cmim w=20.35u l=20.35u
+xcs4 cr 0 cap_cmim w=20.35u l=20.35u
+vir ir 0 pwl(0 0 {tramp} 0 {2*tramp} 0.1)
+xci1 ir 0 cap_cmim w=20.35u l=20.35u
+xci2 ir 0 cap_cmim w=20.35u l=20.35u
+xci3 ir 0 cap_cmim w=20.35u l=20.35u
+xci4 ir 0 cap_cmim w=20.35u l=20.35u
+xci5 ir 0 cap_cmim w=20.35u l=20.35u
+xci6 ir 0 cap_cmim w=20.35u l=20.35u
+xci7 ir 0 cap_cmim w=20.35u l=20.35u
+xci8 ir 0 cap_cmim w=20.35u l=20.35u
+xci9 ir 0 cap_cmim w=20.35u l=20.35u
+xci10 ir 0 cap_cmim w=20.35u l=20.35u
+xci11 ir 0 cap_cmim w=20.35u l=20.35u
+xci12 ir 0 cap_cmim w=20.35u l=20.35u
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(outr)
-tran 1n 1260n
+save v1p v1n i(vcr) i(vir)
+tran 1n 3283.250n uic
+let vd = v(v1p) - v(v1n)
 
-* charge amplifier steps over the second cycle of each code
-meas tran pa0 find v(outp) at=78.625n
-meas tran pb0 find v(outp) at=156.750n
-meas tran na0 find v(outn) at=78.625n
-meas tran nb0 find v(outn) at=156.750n
-let q0 = (pb0 - pa0) - (nb0 - na0)
-meas tran pa1 find v(outp) at=234.875n
-meas tran pb1 find v(outp) at=313.000n
-meas tran na1 find v(outn) at=234.875n
-meas tran nb1 find v(outn) at=313.000n
-let q1 = (pb1 - pa1) - (nb1 - na1)
-meas tran pa2 find v(outp) at=391.125n
-meas tran pb2 find v(outp) at=469.250n
-meas tran na2 find v(outn) at=391.125n
-meas tran nb2 find v(outn) at=469.250n
-let q2 = (pb2 - pa2) - (nb2 - na2)
-meas tran pa4 find v(outp) at=547.375n
-meas tran pb4 find v(outp) at=625.500n
-meas tran na4 find v(outn) at=547.375n
-meas tran nb4 find v(outn) at=625.500n
-let q4 = (pb4 - pa4) - (nb4 - na4)
-meas tran pa8 find v(outp) at=703.625n
-meas tran pb8 find v(outp) at=781.750n
-meas tran na8 find v(outn) at=703.625n
-meas tran nb8 find v(outn) at=781.750n
-let q8 = (pb8 - pa8) - (nb8 - na8)
-meas tran pa16 find v(outp) at=859.875n
-meas tran pb16 find v(outp) at=938.000n
-meas tran na16 find v(outn) at=859.875n
-meas tran nb16 find v(outn) at=938.000n
-let q16 = (pb16 - pa16) - (nb16 - na16)
-meas tran pa32 find v(outp) at=1016.125n
-meas tran pb32 find v(outp) at=1094.250n
-meas tran na32 find v(outn) at=1016.125n
-meas tran nb32 find v(outn) at=1094.250n
-let q32 = (pb32 - pa32) - (nb32 - na32)
-meas tran pa63 find v(outp) at=1172.375n
-meas tran pb63 find v(outp) at=1250.500n
-meas tran na63 find v(outn) at=1172.375n
-meas tran nb63 find v(outn) at=1250.500n
-let q63 = (pb63 - pa63) - (nb63 - na63)
-meas tran ra find v(outr) at=95n
-meas tran rb find v(outr) at=150n
-let qref = rb - ra
+* Ci1/Cs1 from the replica currents over the ramp
+meas tran ics avg i(vcr) from=120n to=180n
+meas tran ici avg i(vir) from=120n to=180n
+let ratio = ici / ics
+let cs1_pf = -ics / (0.1/100n) * 1e12
 
-* input-referred offset of each code, from the Cs1 reference
-let cs1 = qref*2p/0.1
-let e0 = q0/qref*0.1
-let lsb0 = (q1/qref*0.1 - e0)*1e3
-let lsb1 = (q2/qref*0.1 - e0)/2*1e3
-let lsb2 = (q4/qref*0.1 - e0)/4*1e3
-let lsb3 = (q8/qref*0.1 - e0)/8*1e3
-let lsb4 = (q16/qref*0.1 - e0)/16*1e3
-let lsb5 = (q32/qref*0.1 - e0)/32*1e3
+* output change over one cycle of each code
+meas tran za0 find vd at=1405.950n
+meas tran zb0 find vd at=1484.075n
+meas tran fa0 find vd at=1484.075n
+meas tran fb0 find vd at=1562.200n
+meas tran ua0 find vd at=1562.200n
+meas tran ub0 find vd at=1640.325n
+let lsb0 = ((ub0 - ua0) - (zb0 - za0)) * ratio / 1 * 1e3
+let e0_0 = (zb0 - za0) * ratio * 1e3
+let e63_0 = (fb0 - fa0) * ratio * 1e3
+meas tran za1 find vd at=1718.450n
+meas tran zb1 find vd at=1796.575n
+meas tran fa1 find vd at=1796.575n
+meas tran fb1 find vd at=1874.700n
+meas tran ua1 find vd at=1874.700n
+meas tran ub1 find vd at=1952.825n
+let lsb1 = ((ub1 - ua1) - (zb1 - za1)) * ratio / 2 * 1e3
+let e0_1 = (zb1 - za1) * ratio * 1e3
+let e63_1 = (fb1 - fa1) * ratio * 1e3
+meas tran za2 find vd at=2030.950n
+meas tran zb2 find vd at=2109.075n
+meas tran fa2 find vd at=2109.075n
+meas tran fb2 find vd at=2187.200n
+meas tran ua2 find vd at=2187.200n
+meas tran ub2 find vd at=2265.325n
+let lsb2 = ((ub2 - ua2) - (zb2 - za2)) * ratio / 4 * 1e3
+let e0_2 = (zb2 - za2) * ratio * 1e3
+let e63_2 = (fb2 - fa2) * ratio * 1e3
+meas tran za3 find vd at=2343.450n
+meas tran zb3 find vd at=2421.575n
+meas tran fa3 find vd at=2421.575n
+meas tran fb3 find vd at=2499.700n
+meas tran ua3 find vd at=2499.700n
+meas tran ub3 find vd at=2577.825n
+let lsb3 = ((ub3 - ua3) - (zb3 - za3)) * ratio / 8 * 1e3
+let e0_3 = (zb3 - za3) * ratio * 1e3
+let e63_3 = (fb3 - fa3) * ratio * 1e3
+meas tran za4 find vd at=2655.950n
+meas tran zb4 find vd at=2734.075n
+meas tran fa4 find vd at=2734.075n
+meas tran fb4 find vd at=2812.200n
+meas tran ua4 find vd at=2812.200n
+meas tran ub4 find vd at=2890.325n
+let lsb4 = ((ub4 - ua4) - (zb4 - za4)) * ratio / 16 * 1e3
+let e0_4 = (zb4 - za4) * ratio * 1e3
+let e63_4 = (fb4 - fa4) * ratio * 1e3
+meas tran za5 find vd at=2968.450n
+meas tran zb5 find vd at=3046.575n
+meas tran fa5 find vd at=3046.575n
+meas tran fb5 find vd at=3124.700n
+meas tran ua5 find vd at=3124.700n
+meas tran ub5 find vd at=3202.825n
+let lsb5 = ((ub5 - ua5) - (zb5 - za5)) * ratio / 32 * 1e3
+let e0_5 = (zb5 - za5) * ratio * 1e3
+let e63_5 = (fb5 - fa5) * ratio * 1e3
+
 let lsbs = vector(6)
 let lsbs[0] = lsb0
 let lsbs[1] = lsb1
@@ -109,10 +163,11 @@ let lsbs[4] = lsb4
 let lsbs[5] = lsb5
 let lsb_min = vecmin(lsbs)
 let lsb_max = vecmax(lsbs)
-let tmin = e0*1e3
-let tmax = q63/qref*0.1*1e3
-let cs1_pf = cs1*1e12
+let tmin = e0_0
+let tmax = e63_0
+let v1_peak = vecmax(abs(vd))
 echo "cs1_pf = $&cs1_pf"
+echo "ci1_cs1 = $&ratio"
 echo "lsb0_mv = $&lsb0"
 echo "lsb1_mv = $&lsb1"
 echo "lsb2_mv = $&lsb2"
@@ -123,6 +178,7 @@ echo "lsb_min_mv = $&lsb_min"
 echo "lsb_max_mv = $&lsb_max"
 echo "trim_min_mv = $&tmin"
 echo "trim_max_mv = $&tmax"
+echo "v1_peak_v = $&v1_peak"
 quit
 .endc
 .end
