@@ -1,44 +1,75 @@
-* clocks: clock generator with estimated switch loads, comparator at 1 mV
+* clocks: clock generator driving the modulator's switches, comparator at 1 mV
 .option warn=1
 
 * The supply ramps from zero because the operating point of the cross-coupled phase loop
 * at full supply diverges in Newton at ss_cold.
 Vdd vdd 0 PWL(0 0 5n {vdd})
+Vddg vddg 0 PWL(0 0 5n {vdd})
 Vddc vddc 0 PWL(0 0 5n {vdd})
-Vclk clk 0 PULSE(0 {vdd} 10n 0.1n 0.1n 38.9625n 78.125n)
+Vclk clk_s 0 PULSE(0 {vdd} 10n 0.1n 0.1n 38.9625n 78.125n)
+Rclk clk_s clk 50
 Vres res_en 0 PWL(0 0 5n {vdd})
 
-xcg vdd 0 clk q qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
+xcg vddg 0 clk q qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
 
-* switch gate and wire loads of the two integrators and the trim array
-Cph1 ph1 0 1p
-Cph1b ph1b 0 1p
-Cph1e ph1e 0 1p
-Cph2 ph2 0 1p
-Cph2b ph2b 0 1p
-Cph2e ph2e 0 1p
-Cyp yp 0 0.2p
-Cypb ypb 0 0.2p
-Cyn yn 0 0.2p
-Cynb ynb 0 0.2p
-Cgd gd 0 0.1p
-Cq q 0 20f
-Cqb qb 0 20f
+* Phase loads: the blocks each line drives, wired as in the modulator. The loop runs
+* on its own decisions from the comparator below, with the input at vcm through 1 kohm.
+vrp vrefp_s 0 PWL(0 0 5n {vcm+vref/2})
+vrn vrefn_s 0 PWL(0 0 5n {vcm-vref/2})
+rrp vrefp_s vrefp 10
+rrn vrefn_s vrefn 10
+cref vrefp vrefn 10n
+ibias vdd ibias PWL(0 0 5n 10u)
+vin in_s 0 PWL(0 0 5n {vcm})
+rmp in_s inp_m 1k
+rmn in_s inn_m 1k
+xbias vdd 0 ibias vrefp vrefn vcm vcmi vbp vbpc vbnc vbn bias
+xswp vdd 0 inp_m bp ph1 ph1b bootswitch
+xswn vdd 0 inn_m bn ph1 ph1b bootswitch
+xint1 vdd 0 bp bn vrefp vrefn vcm vcmi vbp vbpc vbnc vbn sump sumn v2p v2n v1p v1n v1p v1n
++ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd integ1
+xint2 vdd 0 v1p v1n vrefp vrefn vcm vcmi vbp vbpc vbnc vbn v2p v2n v2p v2n
++ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb integ2
+vtrim tmid 0 PWL(0 0 5n {vdd})
+xtrim vdd 0 0 0 0 0 0 tmid vrefp vrefn vcmi sump sumn
++ ph1 ph1b ph1e ph2 ph2b ph2e trimdac
+
+* wire loads as in the modulator
+xw_ph1 ph1 0 cparasitic c=30f
+xw_ph1b ph1b 0 cparasitic c=30f
+xw_ph1e ph1e 0 cparasitic c=30f
+xw_ph2 ph2 0 cparasitic c=30f
+xw_ph2b ph2b 0 cparasitic c=30f
+xw_ph2e ph2e 0 cparasitic c=30f
+xw_yp yp 0 cparasitic c=15f
+xw_ypb ypb 0 cparasitic c=15f
+xw_yn yn 0 cparasitic c=15f
+xw_ynb ynb 0 cparasitic c=15f
+xw_gd gd 0 cparasitic c=10f
+xw_ck ck 0 cparasitic c=8f
+xw_q q 0 cparasitic c=8f
+xw_qb qb 0 cparasitic c=8f
+xw_sump sump 0 cparasitic c=4f
+xw_sumn sumn 0 cparasitic c=4f
+xw_v1p v1p 0 cparasitic c=6f
+xw_v1n v1n 0 cparasitic c=6f
+xw_v2p v2p 0 cparasitic c=8f
+xw_v2n v2n 0 cparasitic c=8f
 
 * second integrator output seen through its output resistance, 1 mV alternating each cycle
 Vinp sp 0 PULSE(0.5505 0.5495 68.5n 0.1n 0.1n 78.025n 156.25n)
 Vinn sn 0 PULSE(0.5495 0.5505 68.5n 0.1n 0.1n 78.025n 156.25n)
 Rinp sp inp 1k
 Rinn sn inn 1k
-Cinp inp 0 0.3p
-Cinn inn 0 0.3p
+xcinp inp 0 cap_cmim w=14u l=14u
+xcinn inn 0 cap_cmim w=14u l=14u
 xcmp vddc 0 inp inn ck q qb comparator
 
 .tran 0.02n 330n
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(ph1) v(ph2) v(ph1e) v(ph2e) v(yp) v(ck) v(q) i(vddc) i(vdd)
+save v(vdd) v(clk) v(ph1) v(ph2) v(ph1e) v(ph2e) v(yp) v(ck) v(q) i(vddc) i(vddg)
 run
 let vh = vecmax(v(vdd))/2
 let vlo = vecmax(v(vdd))*0.1
@@ -69,7 +100,7 @@ meas tran tclkb when v(clk)=$&vh rise=1 td=240n
 meas tran tckb when v(ck)=$&vh rise=1 td=240n
 meas tran tqb when v(q)=$&vh fall=1 td=240n
 meas tran icmp avg i(vddc) from=166.25n to=322.5n
-meas tran icg avg i(vdd) from=166.25n to=322.5n
+meas tran icg avg i(vddg) from=166.25n to=322.5n
 
 let g1 = t1r - t2f
 let g2 = t2r - t1f
