@@ -34,7 +34,7 @@ $(VENV)/ready:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	for package in numpy pytest; do \
 		$(VPYTHON) -c "import $$package" 2>/dev/null && continue; \
-		$(VPYTHON) -m pip install --quiet $$package || exit 1; \
+		$(VPYTHON) -m pip install --quiet --disable-pip-version-check $$package || exit 1; \
 		$(VPYTHON) -c "import $$package" || exit 1; \
 	done
 	touch $@
@@ -45,6 +45,25 @@ convert: cosim python
 
 test: python
 	$(VPYTHON) -m pytest -q tests
+
+# Crossed corners, outside CI. ff_wcs and ss_bcs cross the MOS process against
+# capacitors and resistors and exist only in corners/cross.toml. One run at a time.
+CROSSINGS      := ss_cold:vdd=1.32 ff_hot:vdd=1.08 ff_wcs:temp=85 ff_wcs:temp=-20 ss_bcs:temp=-20 ss_bcs:temp=85
+CROSS_BENCHES  := ota2 trimdac bootswitch clocks ota1 noise
+
+cross: cosim python
+	mkdir -p $(BUILD)/cross
+	status=0; \
+	for bench in $(CROSS_BENCHES); do \
+		for crossing in $(CROSSINGS); do \
+			corner=$${crossing%%:*}; at=$${crossing#*:}; \
+			log=$(BUILD)/cross/$$bench.$$corner.$$at.log; \
+			PATH=$(abspath $(VENV))/bin:$$PATH signoff sim corners/cross.toml $$bench \
+				--corner $$corner --at $$at > $$log 2>&1 || status=1; \
+			echo "== $$bench $$corner $$at"; grep -E "^(row|$$bench )" $$log || status=1; \
+		done; \
+	done; \
+	exit $$status
 
 reset:
 	SIGNOFF_DIR=$(BUILD)/reset sh tests/reset_test.sh
