@@ -119,3 +119,46 @@ In the sign-off run, signoff notes that the trimdac and bootswitch benches reach
 their operating point only through ngspice's transient fallback, for the same
 reason (capacitor plates with no DC path). Neither bench has a latch, and both
 take their figures from later clock cycles, after the plates have been driven.
+
+## Noise estimate left out flicker and the sampled white noise
+
+The noise bench summed only the `_idid` source of each device. In the kit's PSP
+model that is channel thermal noise alone, and channel flicker comes as two
+further sources that share the name `flicker` (the main and the edge term), so
+the OTA figure of 1.9 uVrms at ff_hot had no 1/f noise in it. The bench also took
+OTA1 as a continuous-time amplifier, while the integrator samples its white noise
+over the closed-loop bandwidth of phase 2 (38 MHz at tt), which puts about 9.5
+times more white-noise power in band, and the trim array's kT/C was missing.
+
+The deck now writes every source's total to a file and model/noise.py sums them
+by kind for the integ1 instance only, so it names no device and also works on the
+extracted netlist. It adds the sampled white noise, density times (pi/2) f_cl/OSR,
+and the trim array's kT/C, 4kT Ctrim/(Cs1^2 OSR), with Ctrim read from a trim array
+instance. With flicker counted, a first run read 39 uVrms at ff_hot. That figure
+was wrong too: gate leakage on the summing node makes the continuous-time noise
+gain rise below about 1 kHz (1.9 at 10 kHz, 50 at 10 Hz at ff_hot), which a
+switched integrator does not have. The deck now runs .noise in eight half-decade
+bands and each band is referred to the input with its own mean squared noise
+gain. The result is 14.4 to 17.2 uVrms over the four corners, with OTA1's
+in-band noise (mostly flicker of the input pair) at 9 to 11 uVrms.
+
+## Trim steps on the real integrator
+
+With the trimdac bench clocked by the clock generator and read on integ1, the
+single-unit step of bit 0 came out 2 to 4% away from the other bits (2.10 mV at
+tt on the first version, 1.95 mV at ss_cold on a later one), which is enough to
+cross the 1.97 and 2.10 mV rows. One unit moves the integrator output by only
+0.68 mV, and each step is the difference of two cycles that each move it by about
+21 mV, so anything that scales the transfer by 0.1% between those cycles shows up
+as a few percent of bit 0. Two such effects were found. The integrator's finite
+gain makes the charge of a cycle depend on its output level, and a first sequence
+that walked the output down by 0.2 V read bit 0 at 2.10 mV. The transfer also
+drifted by about 0.1% every four cycles during the first microseconds at ss_cold
+after power-up, with the cause not traced further.
+
+The bench now uses groups of codes 0, 63, 2^b and 63 - 2^b, which bring the output
+back to where it started, takes each step both from code 0 up and from code 63
+down, and reads codes 0 and 63 on both sides of the group so that a linear drift
+cancels. The codes change 10 ns after the rising CLK edge, once phase 2 has
+opened, so each step is the static one. The calibration logic changes them just
+after the edge, which the architecture accepts for the first cycle of a trial.
