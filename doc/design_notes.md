@@ -159,6 +159,7 @@ after power-up, with the cause not traced further.
 The bench now uses groups of codes 0, 63, 2^b and 63 - 2^b, which bring the output
 back to where it started, takes each step both from code 0 up and from code 63
 down, and reads codes 0 and 63 on both sides of the group so that a linear drift
-cancels. The codes change 10 ns after the rising CLK edge, once phase 2 has
+cancels. The drift decays over the first tens of cycles and is not linear at the
+start, so the groups run from the MSB down and the single-unit bit comes last. The codes change 10 ns after the rising CLK edge, once phase 2 has
 opened, so each step is the static one. The calibration logic changes them just
 after the edge, which the architecture accepts for the first cycle of a trial.
