@@ -163,3 +163,12 @@ cancels. The drift decays over the first tens of cycles and is not linear at the
 start, so the groups run from the MSB down and the single-unit bit comes last. The codes change 10 ns after the rising CLK edge, once phase 2 has
 opened, so each step is the static one. The calibration logic changes them just
 after the edge, which the architecture accepts for the first cycle of a trial.
+
+At ss_hot the bench still reads bit 5 at 1.969 mV against 1.982 mV for bits 0 to 4
+(3ea0d55), just under the 1.97 mV row. Longer settling (12 to 16 cycles and a
+second warm-up group) moved it by only 0.005 mV, so it is not the start-up drift.
+Bit 5 is the only step whose two codes sit on opposite sides of zero charge (code 0
+moves the integrator output by 21 mV a cycle, code 32 by almost nothing), so any
+error that grows with the size of the output step, such as the slewing of integ1
+at ss_hot, falls on it in full and cancels for the other bits. This is not
+confirmed and stays open.
