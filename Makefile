@@ -5,8 +5,10 @@ COSIM    := $(BUILD)/cosim
 RTL      := rtl/yards_cal.sv
 WRAPPER  := rtl/yards_cal_cosim.sv
 PYTHON   ?= python3
+VENV     := $(BUILD)/venv
+VPYTHON  := $(VENV)/bin/python3
 
-.PHONY: all cosim test reset clean layout
+.PHONY: all cosim layout python convert test reset cross clean
 
 all: cosim
 
@@ -29,8 +31,45 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout INTEG1_GDS=$(BUILD)/layout/integ1.gds \
 		klayout -zz -r layout/integ1.py
 
-test:
-	$(PYTHON) -m pytest -q tests
+# Python environment for the post scripts and the tests. The venv sees the system
+# packages, and numpy or pytest is installed into it only when missing there.
+python: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	for package in numpy pytest; do \
+		$(VPYTHON) -c "import $$package" 2>/dev/null && continue; \
+		$(VPYTHON) -m pip install --quiet --disable-pip-version-check $$package || exit 1; \
+		$(VPYTHON) -c "import $$package" || exit 1; \
+	done
+	touch $@
+
+# The post scripts run as python3 from PATH, so the venv goes first there
+convert: cosim python
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/yards.toml convert --corner tt --samples 0
+
+test: python
+	$(VPYTHON) -m pytest -q tests
+
+# Crossed corners, outside CI. ff_wcs and ss_bcs cross the MOS process against
+# capacitors and resistors and exist only in corners/cross.toml. One run at a time.
+CROSSINGS      := ss_cold:vdd=1.32 ff_hot:vdd=1.08 ff_wcs:temp=85 ff_wcs:temp=-20 ss_bcs:temp=-20 ss_bcs:temp=85
+CROSS_BENCHES  := ota2 trimdac bootswitch clocks ota1 noise
+
+cross: cosim python
+	mkdir -p $(BUILD)/cross
+	status=0; \
+	for bench in $(CROSS_BENCHES); do \
+		for crossing in $(CROSSINGS); do \
+			corner=$${crossing%%:*}; at=$${crossing#*:}; \
+			log=$(BUILD)/cross/$$bench.$$corner.$$at.log; \
+			PATH=$(abspath $(VENV))/bin:$$PATH signoff sim corners/cross.toml $$bench \
+				--corner $$corner --at $$at > $$log 2>&1 || status=1; \
+			echo "== $$bench $$corner $$at"; grep -E "^(row|$$bench )" $$log || status=1; \
+		done; \
+	done; \
+	exit $$status
 
 reset:
 	SIGNOFF_DIR=$(BUILD)/reset sh tests/reset_test.sh
