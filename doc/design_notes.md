@@ -205,6 +205,9 @@ term does not enter the update.
 | Design | Run | Corner | Residual (mV) | With v1 as an input (mV) | Summing-node error (mV) |
 |---|---|---|---|---|---|
 | attempt 6 | 120 cycles | tt | 0.030 | | 0.146 |
+| attempt 10 | 120 cycles | tt | 0.036 | 0.025 | 0.160 |
+| attempt 10 | 120 cycles | ss_hot | 0.216 | 0.167 | 0.264 |
+| attempt 10 | 120 cycles | ss_cold | 0.402 | 0.348 | 0.783 |
 | attempt 9 | 120 cycles | ss_hot | 0.506 | 0.392 | 0.935 |
 | attempt 9 | 120 cycles | ss_cold | 5.69 | 4.93 | 14.7 |
 | landed design | first 40 cycles | ss_hot | 0.795 | 0.685 | 2.28 |
@@ -259,3 +262,11 @@ by 0.005 mV rms in the update of v1, a tenth of the row, and runs in half the ti
 The comparator, which was on v2 as a load, was dropped, because integ1 does not see
 it and its regeneration forced short steps. A whole run still takes 15 to 20
 minutes per corner on a loaded machine.
+
+## Settle run stopped at ff_hot
+
+The whole settle run of the kept design at ff_hot stopped on "timestep too small"
+at 10.16 us, 0.4 us before its end, with ngspice pointing at node ibias. The
+other three corners ran through. No fix has been tried yet. The deck runs at
+reltol 1e-3 with Gear; the notes above on the long decks suggest trying trtol and
+the bias current's ramp first.
