@@ -1,7 +1,7 @@
 Yards trim DAC step of each bit
 * The trim array is clocked by the clock generator and its charge lands on the first
 * integrator, so each step is read as the change of the integrator's differential
-* output over one cycle, times Ci1/Cs1. The input is held at vcm through 1.2 kohm and
+* output over one cycle, times the Ci1/Cs1 that a known input step gives. The input is held at vcm through 1.2 kohm and
 * both decisions are held low, so the DAC switches stay open and only the trim moves charge.
 * The switched-capacitor nodes have no DC path, so the run starts from zero (uic) with
 * the supply ramped in 100 ns and the clock started after it.
@@ -26,9 +26,13 @@ rrp vrefp_s vrefp 10
 rrn vrefn_s vrefn 10
 cref vrefp vrefn 10n
 
-* input at vcm through the source and the closed bootstrapped switch
-rinp vcm bp 1.2k
-rinn vcm bn 1.2k
+* Input at vcm through the source and the closed bootstrapped switch. Early in the
+* phase 2 of the last reference cycle the input steps by 20 mV differential, so Cs1
+* moves a known charge through the same integrator as the trim.
+vinp inp_s vcm pwl(0 0 4184n 0 4185n 10m)
+vinn inn_s vcm pwl(0 0 4184n 0 4185n -10m)
+rinp inp_s bp 1.2k
+rinn inn_s bn 1.2k
 
 xbias vdd 0 ibias vrefp vrefn vcm vcmi vbp vbpc vbnc vbn bias
 xclk vdd 0 clk q qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
@@ -92,14 +96,24 @@ xci12 ir 0 cap_cmim w=20.35u l=20.35u
 .control
 set num_threads=1
 save v1p v1n i(vcr) i(vir)
-tran 1n 4064.500n uic
+tran 1n 4300n uic
 let vd = v(v1p) - v(v1n)
 
-* Ci1/Cs1 from the replica currents over the ramp
+* Ci1/Cs1 from the replica currents over the ramp, for reference only
 meas tran ics avg i(vcr) from=120n to=180n
 meas tran ici avg i(vir) from=120n to=180n
-let ratio = ici / ics
+let ratio_replica = ici / ics
 let cs1_pf = -ics / (0.1/100n) * 1e12
+
+* Effective Ci1/Cs1 from the 20 mV input step at code 63, less the drift of the
+* cycles on either side. It includes the wiring that the extracted integrator adds
+* across Ci1, which the replicas leave out.
+meas tran ra find vd at=4062.200n
+meas tran rb find vd at=4140.325n
+meas tran rc find vd at=4218.450n
+meas tran rd find vd at=4296.575n
+let ref_step = (rc - rb) - ((rb - ra) + (rd - rc)) / 2
+let ratio = 20m / abs(ref_step)
 
 * Output change over one cycle of each code. Codes 0 and 63 are read on both sides of
 * 2^b and 63 - 2^b and averaged, which takes out a slow drift of the transfer.
@@ -208,6 +222,7 @@ let tmax = e63_0*ratio*1e3
 let v1_peak = vecmax(abs(vd))
 echo "cs1_pf = $&cs1_pf"
 echo "ci1_cs1 = $&ratio"
+echo "ci1_cs1_replica = $&ratio_replica"
 echo "lsb0_mv = $&lsb0"
 echo "lsb1_mv = $&lsb1"
 echo "lsb2_mv = $&lsb2"
