@@ -228,6 +228,14 @@ def startup_figures(table, supply_level=1.0, tolerance=0.03, hold=8):
 
 # Command line
 
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.measure", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -254,11 +262,7 @@ def main(argv=None):
         print(f"measure: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from model.measure import MeasureError, read_table, sample
+from model.measure import MeasureError, print_figures, read_table, sample
 
 SETTLE_COLUMNS = ("time", "clk", "q", "vin", "v1", "vsum")
 SKIP_CYCLES = 22
@@ -131,11 +131,7 @@ def main(argv=None):
         print(f"settle: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
