@@ -349,8 +349,22 @@ second warm-up group) moved it by only 0.005 mV, so it is not the start-up drift
 Bit 5 is the only step whose two codes sit on opposite sides of zero charge (code 0
 moves the integrator output by 21 mV a cycle, code 32 by almost nothing), so any
 error that grows with the size of the output step, such as the slewing of integ1
-at ss_hot, falls on it in full and cancels for the other bits. This is not
-confirmed and stays open.
+at ss_hot, falls on it in full and cancels for the other bits. That reading was on
+the landed first OTA and is superseded by the next note.
+
+## Trim steps read low through the extracted integrator
+
+With the redesigned first OTA drawn and extracted, the trimdac bench read every
+step about 1% lower than on the schematic (1.991 mV against 2.013 mV at tt). The
+bench scaled the output change by Ci1/Cs1 taken from replicas of the unit
+capacitors, but the extracted integrator carries about 0.1 pF of wiring across
+Ci1, so the real feedback capacitance is larger and the replica ratio reads every
+step low. The input-referred step depends on the trim and Cs1 charges alone, so
+the bench now steps the input by 20 mV differential early in phase 2 of one cycle
+at the end of the run and takes Ci1/Cs1 from that output change, less the drift
+of the cycles on either side. The replica ratio is still printed for reference.
+With that reading the steps lie between 1.993 and 2.005 mV at tt and ss_hot on the
+extracted integrator (trimdac bench at ff9e75f).
 
 ## Settle run stopped at ff_hot
 
@@ -359,3 +373,18 @@ at 10.16 us, 0.4 us before its end, with ngspice pointing at node ibias. The
 other three corners ran through. No fix has been tried yet. The deck runs at
 reltol 1e-3 with Gear; the notes above on the long decks suggest trying trtol and
 the bias current's ramp first.
+
+## Extracted first integrator too slow for the long decks
+
+Magic extracts every finger of a multi-finger PCell as its own device, so the
+extracted first integrator holds 463 instances (with dummies and unit
+capacitors) where the schematic has 64. On 13-cycle slices of the convert deck at
+tt, run side by side on a loaded machine, the whole modulator with the extracted
+integrator took about 1.4 times as long per cycle as with the schematic one, and
+the new first OTA already costs about 11 s of CPU per cycle against 6 to 9 s for
+the landed design. At that rate the seven convert runs and the four startup runs
+would take CI past its 120-minute limit. The yards configuration therefore
+simulates the schematic first integrator, and signoff/integ1.toml judges the
+extracted one on the ota1 and noise benches, with the locked limits of those
+rows. The way out is a layout with fewer, wider fingers, so that the extracted
+netlist has about as many devices as the schematic.
