@@ -150,11 +150,15 @@ on its own at each corner. The cases below held for that schematic.
        per-cycle update of v1 left 0.138 mV rms after a linear fit, odd in
        the step, worth 68 dB in the loop equations.
      - serious
-     - The first OTA was redesigned for linear settling before it was drawn
-       (see the design notes on the first OTA redesign).
-     - settle bench at every corner, own row settle_residual (0.05 mV rms).
-       The model's sndr row, which takes its slewing parameters from the
-       same bench, is pending with the model.
+     - The first OTA was redesigned before it was drawn. Its output branches
+       carry 110 uA each against a 180 uA tail, so slewing is symmetric and
+       no cascode turns off on a large step, and the CMFB capacitors went
+       from 1.35 to 0.6 pF per side. On the settle bench the residual fell
+       about threefold at ss_hot, but the 0.05 mV own row is met only at tt.
+     - settle bench at every corner, own row settle_residual (0.05 mV rms),
+       which is on the pending list with its attempts and best figures. The
+       model's sndr row, which takes its slewing parameters from the same
+       bench, is pending with the model.
    * - R12
      - The noise bench integrated OTA1's noise as if continuous-time and
        left out the trim array's kT/C, so 11.9 uVrms read low by about
@@ -177,7 +181,9 @@ on its own at each corner. The cases below held for that schematic.
        to 54.6 dB at the other corners, with the PMOS current source at
        0.16 V of drain-source voltage at ss_cold.
      - moderate
-     - The PMOS load stack was rebalanced in the OTA redesign.
+     - The NMOS cascodes are gain boosted, and the PMOS loads and their
+       cascodes run from their own low-density biases inside integ1, which
+       leaves them in saturation 0.2 V above vcm at ss_hot.
      - ota1 bench at every corner, with the locked row at ss_cold and the
        own row ota1_gain_corners (55 dB) at every corner.
    * - R15

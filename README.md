@@ -27,96 +27,132 @@ designing are in [doc/design_notes.md](doc/design_notes.md).
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and comes
-from the full `signoff run` that .ci/run made on a clean clone at commit 990fbf4
-(SIGNOFF OPEN, with only the rows of parts not yet built open). Convert at tt also
-ran on its three mismatch samples. The worst corner is named where a row holds at
-every corner.
+The first integrator is drawn (layout/integ1.py) and signed off extracted in
+signoff/integ1.toml: zero DRC errors, an LVS match of 108 devices and 31 ports,
+capacitance-only extraction, and its phase margin, gain, common-mode margin and
+noise on the extracted netlist. The long decks of signoff/yards.toml (convert,
+startup, settle, trimdac, clocks) still simulate its schematic, because the
+extracted netlist has a device for every finger and slowed the convert run about
+1.4 times, beyond what CI allows (see doc/design_notes.md). The other blocks are
+schematics with estimated wire loads.
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| convert_tt | at most 1% of span | 0.095% | tt | convert |
-| convert | at most 1% of span | 0.28% | ff_hot (tt 0.095, ss_cold 0.0, ss_hot 0.19) | convert |
-| convert_mismatch | at most 1% of span | 0 to 0.19% | tt, 3 samples | convert |
-| supply_current | at most 1.0 mA | 0.579 mA | tt | convert |
-| startup | at most 32 cycles | 20.1 cycles | ff_hot (tt 14.2, ss_cold 8.8, ss_hot 12.8) | startup |
-| ota1_gain | at least 55 dB | 55.15 dB | ss_cold | ota1 |
-| ota1_pm | at least 60 deg | 61.5 deg | ff_hot, phase 1 | ota1 |
-| ota1_cm_pm | at least 45 deg | 57.5 deg | ss_cold | ota1 |
-| ota2_pm | at least 60 deg | 62.1 deg | ff_hot, phase 1 | ota2 |
-| ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | ota2 |
-| noise | at most 30 uVrms | 11.9 uVrms (estimate from .noise and kT/C) | ff_hot | noise |
-| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | reset |
-| sndr, offset, offset_mismatch | 72 dB, 3 mV, 3 mV | not built | | model |
-| model_agreement | at most 1% of span | not built | | agree |
-| logic_failures, logic_checks | 0, at least 100 | not built | | logic |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | flow |
+No full CI run of this version has finished. `signoff run signoff/integ1.toml`
+ended SIGNOFF PASS at c0d6e8a, layout fault caught. The figures below come from
+that run and from single benches run with `signoff sim` while designing, each named by its
+bench, corners and commit. The worst corner is named where a row holds at every
+corner.
+
+| Row | Limit | Figure | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| ota1_pm | at least 60 deg | 66.5 deg | ss_cold, phase 1 (tt 72.5, ss_hot 73.4, ff_hot 70.5) | extracted | signoff run signoff/integ1.toml, c0d6e8a |
+| ota1_gain | at least 55 dB | 68.2 dB | ss_cold | extracted | signoff run signoff/integ1.toml, c0d6e8a |
+| ota1_cm_pm | at least 45 deg | 81.1 deg | ff_hot | extracted | signoff run signoff/integ1.toml, c0d6e8a |
+| noise | at most 30 uVrms | 23.6 uVrms (estimate from .noise and kT/C) | ff_hot (tt 20.2, ss_cold 17.5, ss_hot 22.6) | extracted | signoff run signoff/integ1.toml, c0d6e8a |
+| ota2_pm | at least 60 deg | 62.1 deg | ff_hot, phase 1 | schematic | ota2, CI at 990fbf4 (integ2 unchanged since) |
+| ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | schematic | ota2, CI at 990fbf4 |
+| convert_tt, convert | at most 1% of span | 0.095% at tt | tt | schematic | convert, tt, c2af89d, with the landed first OTA |
+| supply_current | at most 1.0 mA | 0.573 mA, about 0.72 mA expected with the new first OTA | tt | schematic | convert, tt, c2af89d |
+| convert_mismatch | at most 1% of span | 0 to 0.19% | tt, 3 samples | schematic | CI at 990fbf4, landed first OTA |
+| startup | at most 32 cycles | see below | | schematic | startup |
+| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | reset, CI at 990fbf4 |
+| sndr, offset, offset_mismatch | 72 dB, 3 mV, 3 mV | not built | | | model |
+| model_agreement | at most 1% of span | not built | | | agree |
+| logic_failures, logic_checks | 0, at least 100 | not built | | | logic |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow |
+
+The convert and startup decks have not completed on the redesigned first OTA
+within this version's work. A convert run at all four corners on its schematic
+was stopped unfinished after 80 minutes on a loaded machine, and the startup
+figures are listed below as far as they were run.
 
 The project's own rows:
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| trim_lsb_min | at least 1.97 mV | 2.020 mV | ss_hot | trimdac |
-| trim_lsb_max | at most 2.10 mV | 2.052 mV | ff_hot | trimdac |
-| bootswitch_vmax | at most 1.6 V | 1.517 V | ff_hot, overload input | bootswitch |
-| bootswitch_track | at most 0.1 mV | 0.017 mV | ss_hot | bootswitch |
-| clock_hold | at least 1 ns | 3.54 ns | ff_hot | clocks |
+| Row | Limit | Figure | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| ota1_gain_corners | at least 55 dB | 62.7 dB | ff_hot (tt 66.3, ss_cold 68.2, ss_hot 63.1) | extracted | ota1, four corners, c35539b (same integ1 as c0d6e8a) |
+| settle_residual | at most 0.05 mV | 0.036 mV at tt, 0.216 at ss_hot, 0.402 at ss_cold, ff_hot stopped | | schematic | settle, 0d18aaa; unmet, on the pending list |
+| trim_lsb_min | at least 1.97 mV | 1.993 mV | tt (ss_hot 1.999) | extracted | trimdac, tt and ss_hot, ff9e75f |
+| trim_lsb_max | at most 2.10 mV | 2.005 mV | ss_hot | extracted | trimdac, tt and ss_hot, ff9e75f |
+| bootswitch_vmax | at most 1.6 V | 1.517 V | ff_hot, overload input | schematic | bootswitch, CI at 990fbf4 (bootswitch unchanged since) |
+| bootswitch_track | at most 0.1 mV | 0.017 mV | ss_hot | schematic | bootswitch, CI at 990fbf4 |
+| clock_hold | at least 1 ns | 3.37 ns | ff_hot (tt 3.96, ss_cold 5.75, ss_hot 6.01) | schematic | clocks, four corners, 441084f, landed first OTA as load |
 
-At typical the calibration against +40 mV ends on trim code 11 (-41.7 mV), so the
-circuit's own offset before trim is about +1.7 mV, to within one trim step. The three mismatch samples end
-on codes 11 and 12. The ota1 gain row is met with only 0.15 dB to spare.
-Everything not yet built is listed, with its reason, in signoff/pending.
+The settle row is met only at tt. Driven by a -3 dBFS loop sequence, the
+redesigned first integrator leaves about a third of the landed design's residual
+at ss_hot and a tenth of its summing-node error, but what remains is a memory of
+the previous large step, and the row stays open with its attempts in the design
+notes. Everything not yet built or not met is listed, with its reason, in
+signoff/pending.
 
-![Trim search and bitstream average of the convert bench at tt](doc/convert_tt.png)
+## First integrator layout
 
-The plot is written by scripts/plot_convert.py from the convert run at tt at
-commit 69a5883, whose circuit and convert deck are those of 990fbf4.
+![First integrator layout](doc/integ1_layout.png)
+
+The drawn first integrator is 365.1 x 303.1 um (0.111 mm2), of which the two
+unit-capacitor arrays with their dummy rings take most. Its wiring adds 2.38 pF
+of extracted capacitance in all, 0.11 pF of it across Ci1. The picture is written
+by scripts/plot_layout.py from build/layout/integ1.gds.
 
 ## Running it
 
-A conversion at typical (about 30 minutes on one core):
+A conversion at typical (about an hour on one core):
 
-    make cosim
-    signoff sim signoff/yards.toml convert --corner tt --samples 0
+    make convert
 
 The tests of the project's own measurement code:
 
     make test
 
-`bash .ci/run` builds the co-simulation library, runs `signoff run` on every
-configuration in signoff/, prints signoff/pending and runs the tests.
+Both set themselves up on a fresh machine: they build a Python environment in
+build/venv that sees the system's packages and installs numpy and pytest from
+PyPI only where they are missing, and `make convert` builds the co-simulation
+library first. `make layout` draws the first integrator into
+build/layout/integ1.gds, and `bash .ci/run` builds all three, runs
+`signoff run` on every configuration in signoff/, prints signoff/pending and
+runs the tests. `make cross` reruns the short benches at the crossed corners
+of corners/cross.toml, which CI does not run.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
-machines. It judges every bench against signoff/yards.limits.toml, and only a run
-whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list, which is the state of this version.
+machines. It judges every bench against signoff/yards.limits.toml and the drawn
+first integrator against signoff/integ1.limits.toml, and only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is on the pending list, which is the state of this version.
 
 It also needs ngspice 45 with XSPICE and d_cosim, Verilator (through
-`ngspice vlnggen`), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with numpy and pytest. scripts/plot_convert.py needs matplotlib.
+`ngspice vlnggen`), Icarus Verilog, KLayout with the kit's PCell library,
+Magic and Netgen (which signoff runs for LVS and extraction), the IHP SG13G2
+kit under `$PDK_ROOT`, and Python 3 with venv. scripts/plot_convert.py needs
+matplotlib, and scripts/plot_layout.py the klayout Python module.
 
 ## Simulation time
 
-A 20-cycle slice of the convert deck (Gear, reltol 1e-3, trtol held at 7)
-took 114 s at tt and 117 s at ss_cold, which is about 5 s per clock cycle after
-the 12 s model load. The full convert run is 350 cycles: 36 to 37 minutes per
-corner when eight runs share the eight cores, as they do in CI. The startup deck
-(86 cycles) takes about 14 minutes under the same load, and every other bench
-under a minute per corner. The
-convert bench is given 90 minutes. CI runs the seven convert runs (four corners
-and three mismatch samples) side by side, and the whole of .ci/run took 47
-minutes at commit 990fbf4, above the 30 minutes aimed at.
+With the redesigned first OTA a 13-cycle slice of the convert deck (Gear, reltol
+1e-3, trtol held at 3) took about 11 s of CPU per clock cycle on the schematic
+and about 1.4 times that with the extracted first integrator, against 5 to 9 s for
+the landed design. The full convert run is 350 cycles, so about 65 minutes on one
+core with the schematic, and the convert bench is given 100 minutes. The other
+benches, measured on a loaded machine: startup (86 cycles, trtol 1) more than 30
+minutes per corner with the extracted integrator, settle 15 to 20 minutes,
+trimdac 8 to 23 minutes, clocks about 4 minutes, and ota1, ota2, noise and
+bootswitch a few minutes each. `signoff run signoff/integ1.toml` took 7 minutes.
+CI runs the seven convert runs side by side with the other benches on the eighth
+core. No CI run of this version has finished, and by these figures it will take
+well over the 60 minutes aimed at and may come near the 120-minute limit; the
+previous version's CI took 47 minutes at 990fbf4.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; modulator.sp wires them and is only included by the decks |
+| layout/ | the KLayout script that draws the first integrator from the kit's PCells |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks, one per bench |
+| benches/ | ngspice decks, one per bench, and the settle bench's generated stimulus |
 | model/ | measurement code read by the bench post steps (the behavioural model is still to come) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| corners/ | the crossed-corner configuration, run by `make cross` and not by CI |
+| scripts/ | the settle stimulus generator and the plot scripts |
 | tests/ | pytest tests, the Icarus reset test and the planted faults |
 | doc/ | datasheet, review table, design notes and plots |

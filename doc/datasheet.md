@@ -21,11 +21,32 @@ transfer zeros off DC.
 
 | Coefficient | Value | Set by |
 |---|---|---|
-| a1 | 1/3 | Cs1 = 2.49 pF, Ci1 = 7.47 pF (per side) |
+| a1 | 1/3 | Cs1 = 2.50 pF (4 units), Ci1 = 7.49 pF (12 units of the same 20.35 um square), per side |
 | a2 | 0.5 | Cs2 = 0.5 pF, Ci2 = 1.0 pF |
 | b2 | 0.75 | Cd2 = 0.375 pF |
-| g | 1.6e-3 | Cg = 11.8 fF, switched in by RES_EN |
+| g | 1.7e-3 | Cg = 12.6 fF (4 units of the trim unit), switched in by RES_EN |
 | trim step | 2.03 mV | unit 3.16 fF (1.4 um cmim square), 4·Cu·Vref/Cs1 |
+
+## First integrator
+
+The first OTA is a PMOS-input folded cascode with a 180 uA tail. Each output
+branch carries 110 uA, a little over half the tail, so the output slews with half
+the tail in both directions and neither NMOS cascode turns off when the pair is
+fully switched. The NMOS cascodes are gain boosted by small PMOS-input amplifiers,
+which hold each folding node on a reference near 0.15 V, and the PMOS loads and
+their cascodes run from their own low-density biases, so the outputs can swing
+0.2 V above vcm at ss_hot. Switched-capacitor common-mode feedback with 0.6 pF per
+side holds both outputs on vcm. The OTA and bias cell draw 0.55 mA at typical on
+the ota1 bench.
+
+The first integrator is drawn from the kit's PCells by layout/integ1.py. The input
+pair, the folding sinks, both cascode pairs and the PMOS loads sit in rows in ABBA
+order with dummies, and the boost amplifiers in the same way. Cs1 and Ci1 of each
+side share a 2 x 8 array of unit capacitors (rows of Ci1, Cs1 and Ci1, which puts
+both on one centroid) inside a ring of dummy units, Cg is a 2 x 2 array in its own
+dummy ring, and the P and N halves mirror about the vertical axis.
+
+![First integrator layout](integ1_layout.png)
 
 ## Calibration
 
@@ -57,36 +78,66 @@ minimum reset time leaves the logic's own 32 settle cycles for the loop.
 ## Performance
 
 The rows of the specification and their figures are in the README, each with the
-bench, corner and commit that produced it. In short, in the sign-off run at
-commit 990fbf4 on the schematic: the calibrated conversion of a 0.1 V step lies within 0.28% of span at
-every corner and within 0.19% on three mismatch samples (limit 1%), the supply
-current is 0.58 mA at typical (limit 1.0 mA), start-up takes at most 20.1
-cycles (limit 32), and the first integrator's noise estimate is 11.9 uVrms at
-ff_hot (limit 30 uVrms).
+bench, corners, netlist and commit that produced it. In short, on the extracted
+first integrator the first OTA has 62.7 to 68.2 dB of DC gain, at least 66.5
+degrees of phase margin and 81 degrees of common-mode margin over the four corners,
+and the in-band noise estimate is at most 23.6 uVrms (ff_hot, limit 30 uVrms). The
+trim step lies between 1.993 and 2.005 mV at tt and ss_hot. The calibrated
+conversion and the supply current were last measured with the landed first OTA
+(0.095% of span and 0.573 mA at tt); the redesigned OTA is expected to raise the
+supply current to about 0.72 mA at typical, which has not been measured on the
+whole modulator yet.
+
+![Trim search and bitstream average of the convert bench at tt, landed first OTA](convert_tt.png)
+
+The plot is written by scripts/plot_convert.py from the convert run at tt at commit
+69a5883, with the landed first OTA.
 
 ## Area
 
-No block is drawn yet. The capacitors add up to about 26,000 um² of cmim
-(integ1 15,200, bias decoupling 7,000, integ2 3,100, the two bootstrap
-capacitors 510, the trim array 250). With devices and routing at roughly 1.6 times
-that, the modulator is estimated at 0.045 mm², without the calibration logic.
+The first integrator is drawn: 365.1 x 303.1 um, 0.111 mm2, most of it the two
+unit-capacitor arrays of Cs1 and Ci1 with their dummy rings. Nothing else is
+drawn yet. The other blocks' capacitors add up to about 11,000 um2 of cmim (bias
+decoupling 7,000, integ2 3,100, the two bootstrap capacitors 510, the trim array
+250), and with devices and routing at roughly 1.6 times that they are estimated at
+0.018 mm2, so the modulator is estimated at about 0.13 mm2 without the calibration
+logic.
 
 ## What was run and what was not
 
-Run on the schematic with estimated wire loads, at tt, ss_cold, ss_hot and
-ff_hot: the whole modulator converting with the logic in co-simulation (convert,
-also on three mismatch samples at tt), start-up from a supply ramp, both
-integrators' loop gain in both phase configurations, the first integrator's noise
-estimate, the bootstrapped switch's terminal voltages and tracking, the clock and
-comparator timing, and the trim step of every bit. The logic's reset behaviour
-was run in Icarus.
+Run on the drawn and extracted first integrator, at tt, ss_cold, ss_hot and ff_hot:
+DRC, LVS and extraction, both phase configurations of its loop gain (ota1), its
+noise estimate, and the trim step read through it. Run on the schematic with
+estimated wire loads, at the same corners: the settle bench of the first
+integrator, the second integrator's loop gain, the bootstrapped switch, and the
+clock and comparator timing with the real blocks as loads. The crossed corners
+(slow and cold at 1.32 V, fast and hot at 1.08 V, fast MOS against slow
+capacitors and resistors and the reverse, at -20 and 85 C) were run outside CI
+on the short benches with `make cross` and corners/cross.toml, and every row held
+where they ran:
 
-Not run yet: the behavioural model and every row that rests on it (SNDR, residual
-offset over the input range, offset under mismatch, agreement with the
-transistors), the logic bench against the model, the OpenROAD flow of the logic,
-and the drawn and extracted first integrator. Distortion was not measured on
-transistors. Mismatch was run only on the convert bench. The noise figure is an
-estimate from .noise and kT/C, since ngspice has no periodic noise analysis, and
-it leaves out the rppd resistors' noise and the gate-current shot noise, which is
-sampled once a cycle and estimated at about 0.2 uVrms. signoff/pending lists
-each open item with its reason.
+| Bench | Crossings run | Worst figures | Run |
+|---|---|---|---|
+| ota1 | all six | gain 61.2 dB and margin 71.2 deg at ff_hot with 1.08 V, margin 65.6 deg at ss_bcs -20 C | redesigned OTA (integ1 of 0d18aaa), schematic |
+| noise | all six | 24.0 uVrms at ff_hot with 1.08 V | redesigned OTA (integ1 of 0d18aaa), schematic |
+| ota2 | all six | margin 63.0 deg at ff_hot with 1.08 V | 254a748 |
+| bootswitch | all six | 1.592 V across a device at ss_cold with 1.32 V (limit 1.6 V) | 254a748 |
+| clocks | all six | hold margin 2.81 ns at ff_wcs -20 C | 254a748, landed first OTA as load |
+| trimdac | ff_hot with 1.08 V, ss_cold with 1.32 V, ff_wcs 85 C | steps 1.997 to 2.029 mV | 32e8518 and 3ea0d55, landed first OTA |
+
+The trim bench was not run at ff_wcs -20 C and ss_bcs 85 C, and its run at
+ss_bcs -20 C did not finish, and it ran on the landed first OTA only. The
+bootswitch's 1.592 V at ss_cold with 1.32 V is the closest approach to a limit.
+
+Not run on this version: the whole modulator converting with the logic in
+co-simulation, and start-up from a supply ramp, beyond what the README lists. The
+behavioural model and every row that rests on it (SNDR, residual offset over the
+input range, offset under mismatch, agreement with the transistors), the logic
+bench against the model and the OpenROAD flow of the logic are not built.
+Distortion is not measured on transistors beyond the settle bench. Mismatch was
+run only on the convert bench, with the landed first OTA. The noise figure is an
+estimate from .noise and kT/C, since ngspice has no periodic noise analysis: it
+adds OTA1's in-band noise, its white noise sampled over the closed-loop bandwidth,
+and the kT/C of Cs1 and of the trim array, and leaves out the gate-current noise,
+which is sampled once a cycle. signoff/pending lists each open item with its
+reason.
