@@ -53,17 +53,17 @@ corner.
 | convert_tt, convert | at most 1% of span | 0.095% at tt | tt | schematic | convert, tt, c2af89d, with the landed first OTA |
 | supply_current | at most 1.0 mA | 0.573 mA, about 0.72 mA expected with the new first OTA | tt | schematic | convert, tt, c2af89d |
 | convert_mismatch | at most 1% of span | 0 to 0.19% | tt, 3 samples | schematic | CI at 990fbf4, landed first OTA |
-| startup | at most 32 cycles | see below | | schematic | startup |
+| startup | at most 32 cycles | 19.1 cycles | ff_hot (tt 16.2, ss_cold 16.8, ss_hot 15.8) | schematic | startup, four corners, c0d6e8a |
 | logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | reset, CI at 990fbf4 |
 | sndr, offset, offset_mismatch | 72 dB, 3 mV, 3 mV | not built | | | model |
 | model_agreement | at most 1% of span | not built | | | agree |
 | logic_failures, logic_checks | 0, at least 100 | not built | | | logic |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow |
 
-The convert and startup decks have not completed on the redesigned first OTA
-within this version's work. A convert run at all four corners on its schematic
-was stopped unfinished after 80 minutes on a loaded machine, and the startup
-figures are listed below as far as they were run.
+The convert deck has not completed on the redesigned first OTA within this
+version's work. A convert run at all four corners on its schematic was stopped
+unfinished after 80 minutes on a loaded machine, and the convert figures above
+are those of the landed first OTA.
 
 The project's own rows:
 
@@ -72,7 +72,9 @@ The project's own rows:
 | ota1_gain_corners | at least 55 dB | 62.7 dB | ff_hot (tt 66.3, ss_cold 68.2, ss_hot 63.1) | extracted | ota1, four corners, c35539b (same integ1 as c0d6e8a) |
 | settle_residual | at most 0.05 mV | 0.036 mV at tt, 0.216 at ss_hot, 0.402 at ss_cold, ff_hot stopped | | schematic | settle, 0d18aaa; unmet, on the pending list |
 | trim_lsb_min | at least 1.97 mV | 1.993 mV | tt (ss_hot 1.999) | extracted | trimdac, tt and ss_hot, ff9e75f |
+| trim_lsb_min | at least 1.97 mV | 2.025 mV | ss_cold (ff_hot 2.041) | schematic | trimdac, ss_cold and ff_hot, c0d6e8a |
 | trim_lsb_max | at most 2.10 mV | 2.005 mV | ss_hot | extracted | trimdac, tt and ss_hot, ff9e75f |
+| trim_lsb_max | at most 2.10 mV | 2.041 mV | ff_hot (ss_cold 2.029) | schematic | trimdac, ss_cold and ff_hot, c0d6e8a |
 | bootswitch_vmax | at most 1.6 V | 1.517 V | ff_hot, overload input | schematic | bootswitch, CI at 990fbf4 (bootswitch unchanged since) |
 | bootswitch_track | at most 0.1 mV | 0.017 mV | ss_hot | schematic | bootswitch, CI at 990fbf4 |
 | clock_hold | at least 1 ns | 3.37 ns | ff_hot (tt 3.96, ss_cold 5.75, ss_hot 6.01) | schematic | clocks, four corners, 441084f, landed first OTA as load |
@@ -133,8 +135,8 @@ With the redesigned first OTA a 13-cycle slice of the convert deck (Gear, reltol
 and about 1.4 times that with the extracted first integrator, against 5 to 9 s for
 the landed design. The full convert run is 350 cycles, so about 65 minutes on one
 core with the schematic, and the convert bench is given 100 minutes. The other
-benches, measured on a loaded machine: startup (86 cycles, trtol 1) more than 30
-minutes per corner with the extracted integrator, settle 15 to 20 minutes,
+benches, measured on a loaded machine: startup (86 cycles, trtol 1) 16.5 minutes
+per corner on the schematic and more than 30 with the extracted integrator, settle 15 to 20 minutes,
 trimdac 8 to 23 minutes, clocks about 4 minutes, and ota1, ota2, noise and
 bootswitch a few minutes each. `signoff run signoff/integ1.toml` took 7 minutes.
 CI runs the seven convert runs side by side with the other benches on the eighth

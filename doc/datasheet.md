@@ -82,7 +82,9 @@ bench, corners, netlist and commit that produced it. In short, on the extracted
 first integrator the first OTA has 62.7 to 68.2 dB of DC gain, at least 66.5
 degrees of phase margin and 81 degrees of common-mode margin over the four corners,
 and the in-band noise estimate is at most 23.6 uVrms (ff_hot, limit 30 uVrms). The
-trim step lies between 1.993 and 2.005 mV at tt and ss_hot. The calibrated
+trim step lies between 1.993 and 2.005 mV at tt and ss_hot, and start-up
+from a supply ramp settles both integrators' common modes within 19.1 cycles
+(schematic, ff_hot). The calibrated
 conversion and the supply current were last measured with the landed first OTA
 (0.095% of span and 0.573 mA at tt); the redesigned OTA is expected to raise the
 supply current to about 0.72 mA at typical, which has not been measured on the
@@ -107,9 +109,10 @@ logic.
 
 Run on the drawn and extracted first integrator, at tt, ss_cold, ss_hot and ff_hot:
 DRC, LVS and extraction, both phase configurations of its loop gain (ota1), its
-noise estimate, and the trim step read through it. Run on the schematic with
-estimated wire loads, at the same corners: the settle bench of the first
-integrator, the second integrator's loop gain, the bootstrapped switch, and the
+noise estimate, and the trim step read through it (the trim step at tt and ss_hot
+only). Run on the schematic with estimated wire loads, at the same corners:
+start-up from a supply ramp, the settle bench of the first integrator (three
+corners, the ff_hot run stopped), the trim step at ss_cold and ff_hot, the second integrator's loop gain, the bootstrapped switch, and the
 clock and comparator timing with the real blocks as loads. The crossed corners
 (slow and cold at 1.32 V, fast and hot at 1.08 V, fast MOS against slow
 capacitors and resistors and the reverse, at -20 and 85 C) were run outside CI
@@ -130,7 +133,7 @@ ss_bcs -20 C did not finish, and it ran on the landed first OTA only. The
 bootswitch's 1.592 V at ss_cold with 1.32 V is the closest approach to a limit.
 
 Not run on this version: the whole modulator converting with the logic in
-co-simulation, and start-up from a supply ramp, beyond what the README lists. The
+co-simulation, which has not completed with the redesigned first OTA. The
 behavioural model and every row that rests on it (SNDR, residual offset over the
 input range, offset under mismatch, agreement with the transistors), the logic
 bench against the model and the OpenROAD flow of the logic are not built.
