@@ -50,8 +50,9 @@ corner.
 | noise | at most 30 uVrms | 23.6 uVrms (estimate from .noise and kT/C) | ff_hot (tt 20.2, ss_cold 17.5, ss_hot 22.6) | extracted | signoff run signoff/integ1.toml, c0d6e8a |
 | ota2_pm | at least 60 deg | 62.1 deg | ff_hot, phase 1 | schematic | ota2, CI at 990fbf4 (integ2 unchanged since) |
 | ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | schematic | ota2, CI at 990fbf4 |
-| convert_tt, convert | at most 1% of span | 0.095% at tt | tt | schematic | convert, tt, c2af89d, with the landed first OTA |
-| supply_current | at most 1.0 mA | 0.573 mA, about 0.72 mA expected with the new first OTA | tt | schematic | convert, tt, c2af89d |
+| convert_tt | at most 1% of span | 0.473% | tt | schematic | convert, tt, c0d6e8a |
+| convert | at most 1% of span | 0.473% at tt, other corners not run on this version | tt | schematic | convert, tt, c0d6e8a |
+| supply_current | at most 1.0 mA | 0.711 mA | tt | schematic | convert, tt, c0d6e8a |
 | convert_mismatch | at most 1% of span | 0 to 0.19% | tt, 3 samples | schematic | CI at 990fbf4, landed first OTA |
 | startup | at most 32 cycles | 19.1 cycles | ff_hot (tt 16.2, ss_cold 16.8, ss_hot 15.8) | schematic | startup, four corners, c0d6e8a |
 | logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | reset, CI at 990fbf4 |
@@ -60,10 +61,12 @@ corner.
 | logic_failures, logic_checks | 0, at least 100 | not built | | | logic |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow |
 
-The convert deck has not completed on the redesigned first OTA within this
-version's work. A convert run at all four corners on its schematic was stopped
-unfinished after 80 minutes on a loaded machine, and the convert figures above
-are those of the landed first OTA.
+With the redesigned first OTA the convert run has been made at tt only (42
+minutes on a free core). The calibration against +40 mV ended on trim code 10
+(-43.7 mV) and the 64-cycle sinc2 mean read 96.2 mV for the 0.1 V step, 0.47% of
+span off, against 0.095% with the landed first OTA. The other corners and the
+mismatch samples are first run by CI; the mismatch figure above is the landed
+design's.
 
 The project's own rows:
 
@@ -134,7 +137,8 @@ With the redesigned first OTA a 13-cycle slice of the convert deck (Gear, reltol
 1e-3, trtol held at 3) took about 11 s of CPU per clock cycle on the schematic
 and about 1.4 times that with the extracted first integrator, against 5 to 9 s for
 the landed design. The full convert run is 350 cycles, so about 65 minutes on one
-core with the schematic, and the convert bench is given 100 minutes. The other
+core with the schematic by that rate, though the whole run at tt took 42 minutes on a
+free core. The convert bench is given 100 minutes. The other
 benches, measured on a loaded machine: startup (86 cycles, trtol 1) 16.5 minutes
 per corner on the schematic and more than 30 with the extracted integrator, settle 15 to 20 minutes,
 trimdac 8 to 23 minutes, clocks about 4 minutes, and ota1, ota2, noise and

@@ -85,10 +85,9 @@ and the in-band noise estimate is at most 23.6 uVrms (ff_hot, limit 30 uVrms). T
 trim step lies between 1.993 and 2.005 mV at tt and ss_hot, and start-up
 from a supply ramp settles both integrators' common modes within 19.1 cycles
 (schematic, ff_hot). The calibrated
-conversion and the supply current were last measured with the landed first OTA
-(0.095% of span and 0.573 mA at tt); the redesigned OTA is expected to raise the
-supply current to about 0.72 mA at typical, which has not been measured on the
-whole modulator yet.
+conversion of a 0.1 V step after calibrating against +40 mV lies 0.47% of span off
+at tt (limit 1%), and the modulator draws 0.711 mA at typical (convert bench, tt,
+c0d6e8a). The other corners of the conversion have not been run on this version.
 
 ![Trim search and bitstream average of the convert bench at tt, landed first OTA](convert_tt.png)
 
@@ -133,7 +132,7 @@ ss_bcs -20 C did not finish, and it ran on the landed first OTA only. The
 bootswitch's 1.592 V at ss_cold with 1.32 V is the closest approach to a limit.
 
 Not run on this version: the whole modulator converting with the logic in
-co-simulation, which has not completed with the redesigned first OTA. The
+co-simulation at ss_cold, ss_hot and ff_hot and on mismatch samples (it ran at tt). The
 behavioural model and every row that rests on it (SNDR, residual offset over the
 input range, offset under mismatch, agreement with the transistors), the logic
 bench against the model and the OpenROAD flow of the logic are not built.
