@@ -88,15 +88,22 @@ def read_table(path, columns=CONVERT_COLUMNS, min_rows=MIN_ROWS):
 
 # Clock edges and sampling
 
-def falling_edges(time, clock):
-    """Times where the clock falls through half its high level, interpolated."""
+def clock_edges(time, clock):
+    """Rising and falling crossings of half the clock's high level, interpolated."""
     threshold = 0.5 * float(np.max(clock))
     if threshold <= 0:
         raise MeasureError("clock never goes high")
     above = clock >= threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    edges = {}
+    for name, index in (("rising", np.nonzero(~above[:-1] & above[1:])[0]),
+                        ("falling", np.nonzero(above[:-1] & ~above[1:])[0])):
+        fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+        edges[name] = time[index] + fraction * (time[index + 1] - time[index])
+    return edges["rising"], edges["falling"]
+
+
+def falling_edges(time, clock):
+    return clock_edges(time, clock)[1]
 
 
 def sample(time, values, instants):

@@ -6,25 +6,11 @@ import sys
 
 import numpy as np
 
-from model.measure import MeasureError, print_figures, read_table, sample
+from model.measure import MeasureError, clock_edges, print_figures, read_table, sample
 
 SETTLE_COLUMNS = ("time", "clk", "q", "vin", "v1", "vsum")
 SKIP_CYCLES = 22
 MIN_CYCLES = 20
-
-
-def clock_edges(time, clock):
-    """Rising and falling crossings of half the clock's high level, interpolated."""
-    threshold = 0.5 * float(np.max(clock))
-    if threshold <= 0:
-        raise MeasureError("clock never goes high")
-    above = clock >= threshold
-    edges = {}
-    for name, index in (("rising", np.nonzero(~above[:-1] & above[1:])[0]),
-                        ("falling", np.nonzero(above[:-1] & ~above[1:])[0])):
-        fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
-        edges[name] = time[index] + fraction * (time[index + 1] - time[index])
-    return edges["rising"], edges["falling"]
 
 
 def cycle_samples(table):
