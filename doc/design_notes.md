@@ -386,5 +386,76 @@ the landed design. At that rate the seven convert runs and the four startup runs
 would take CI past its 120-minute limit. The yards configuration therefore
 simulates the schematic first integrator, and signoff/integ1.toml judges the
 extracted one on the ota1 and noise benches, with the locked limits of those
-rows. The way out is a layout with fewer, wider fingers, so that the extracted
-netlist has about as many devices as the schematic.
+rows. The way out tried first was a layout with fewer, wider fingers, so that the
+extracted netlist has about as many devices as the schematic (next note).
+
+## Wider fingers leave the PMOS model's range
+
+We redrew the OTA core with long fingers: two for the tail and each cascode, four
+for each input device and each sink, and eight for each load, so from 52 to 100 um
+wide, with one-finger dummies. The sinks sat interdigitated between the NMOS
+cascodes in one row, and the loads between the PMOS cascodes in another, with the
+input pair in its own n-well on the axis between the two halves of the tail. Once
+each tall PMOS segment had n-well ties up both sides (LU.a wants every p+ area
+within 20 um of a tie), it passed DRC and LVS at 301.9 x 329.0 um, and its
+extracted netlist held 121 MOS and 116 cmim against 347 and 116. It was not
+kept, because the OTA stopped working in simulation.
+
+In `signoff run signoff/integ1.toml` (work tree at 7741fee plus the wider fingers
+in layout/integ1.py and cells/integ1.sp, not committed) the noise row missed at
+ss_cold with 30.19 uVrms (17.5 uVrms before), and the ota1 bench found a wrong
+operating point at every corner. At tt the outputs sat at 0.32 V instead of
+0.55 V, the sink gates at 0.07 V, each OTA drew 0.10 mA with its bias instead of
+0.55 mA, and the phase 2 loop gain crossed unity at 1.3 MHz instead of 39 MHz.
+The schematic with the same finger counts gave the same operating point, so the
+drawing was not the cause.
+
+The cause is the kit's PSP model, which takes the width of one finger as the
+device width and shifts the PMOS threshold steeply beyond about 15 um. Single
+devices at tt, 27 C, l = 1 um and 0.6 V across drain and source, one finger each
+(current per um of width):
+
+| Finger width | PMOS at 0.45 V gate | PMOS at 0.8 V gate | NMOS at 0.45 V gate |
+|---|---|---|---|
+| 10 um | 0.551 uA | 7.86 uA | 9.36 uA |
+| 13 um | 0.546 uA | 7.81 uA | 9.91 uA |
+| 15 um | 0.536 uA | 7.75 uA | 10.22 uA |
+| 20 um | 0.406 uA | 6.96 uA | 10.88 uA |
+| 30 um | 0.089 uA | 4.24 uA | 11.83 uA |
+| 55 um | 0.008 uA | 2.11 uA | 13.19 uA |
+
+A 55 um load finger therefore carries about 1/70 of the current of five 11 um
+fingers at the same gate voltage. The NMOS drifts the other way, by 16% from 10
+to 20 um. We can't tell from the kit whether silicon does this, but sign-off runs
+on these models, so every finger must stay within about 13 um, as in the landed
+layout (10 to 13 um). A layout that the models describe faithfully therefore has
+nearly as many fingers as today's, and Magic still extracts each as a device.
+
+What cuts the run time is to merge, in the extracted netlist, the fingers that
+share all four nets, model and size into one device whose ng is their count, the
+way the schematic describes them. The model then sees the same finger width. We
+tried this outside the project's files on Magic's netlist of the layout at
+7741fee (72 devices after merging, 8 of them the shorted dummies). At tt the
+ota1 deck gave the same operating point as the per-finger netlist to six digits,
+and through scratch copies of signoff/yards.toml the ota1 and noise benches gave
+66.32 dB of gain, 71.9 deg of phase margin and 20.15 uVrms, against 66.32 dB,
+72.5 deg and 20.21 uVrms for the per-finger netlist. The slices below are
+benches/convert.sp ended at 1.171875 us (the two periods before the clock starts,
+then 13 clock cycles), run at tt with `--samples 0` as two pairs, each pair side by
+side on the shared machine with a load of about 8. The time is ngspice's total
+analysis time.
+
+| Pair | integ1 netlist | MOS in integ1 | Analysis time | Per clock cycle |
+|---|---|---|---|---|
+| 1 | schematic | 64 | 123.4 s | 9.5 s |
+| 1 | extracted, one device per finger | 347 | 208.1 s | 16.0 s |
+| 2 | schematic | 64 | 112.3 s | 8.6 s |
+| 2 | extracted, fingers merged | 72 | 120.5 s | 9.3 s |
+
+The merged netlist costs 7% over the schematic where the per-finger one costs
+69%. Using it needs a configuration choice that is not made here: the netlist key
+for integ1 in signoff/yards.toml, fed by a step that merges Magic's netlist, or
+`extracted` in signoff/integ1.toml, which signoff matches against the schematic.
+A scratch copy of signoff/integ1.toml with `extracted` set to the merged netlist
+passed lvs and pex (`--only lvs,pex`). The layout, the schematic and both
+configurations are unchanged.
