@@ -8,7 +8,7 @@ PYTHON   ?= python3
 VENV     := $(BUILD)/venv
 VPYTHON  := $(VENV)/bin/python3
 
-.PHONY: all cosim layout python convert test reset cross clean
+.PHONY: all cosim layout extract python convert test reset cross clean
 
 all: cosim
 
@@ -31,6 +31,13 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout INTEG1_GDS=$(BUILD)/layout/integ1.gds \
 		klayout -zz -r layout/integ1.py
 
+# Magic's netlist of the drawn first integrator has a device for every finger,
+# which slows the long decks about 1.7 times. The merged copy, with parallel
+# fingers joined as the schematic draws them, is the one the configurations simulate.
+extract: layout
+	signoff extract signoff/integ1.toml integ1 -D integ1_merged= --to $(BUILD)/extracted/magic
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/magic/integ1.spice $(BUILD)/extracted/integ1_merged.spice
+
 # Python environment for the post scripts and the tests. The venv sees the system
 # packages, and numpy or pytest is installed into it only when missing there.
 python: $(VENV)/ready
@@ -46,7 +53,7 @@ $(VENV)/ready:
 	touch $@
 
 # The post scripts run as python3 from PATH, so the venv goes first there
-convert: cosim python
+convert: cosim python extract
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/yards.toml convert --corner tt --samples 0
 
 test: python
