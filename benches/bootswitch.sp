@@ -1,211 +1,191 @@
-* bootswitch: sampling switch on Cs1 with overload inputs, tracking and on-resistance
-.option warn=1
+* bootswitch: input sampling switches in the running modulator, tracking, overload and on-resistance
+* The blocks are wired as in cells/modulator.sp, so the switches see their own
+* phase lines, Cs1 and its top-plate switches, and the clock generator sees all
+* of its loads. The input sits at mid scale for 28 cycles, then at full-scale
+* overload (0.9 V and 0.2 V) for 8 cycles.
+.option warn=1 method=gear reltol=1e-4
+* reltol stays at 1e-4. At 1e-3 the largest device voltage read up to 42 mV low,
+* because the peaks fall between time points, and the run at ff_hot stopped on
+* "timestep too small".
 
-* supply ramps from zero so that the operating point of the phase loop is trivial
-Vdd vdd 0 PWL(0 0 5n {vdd})
-Vclk clk 0 PULSE(0 {vdd} 10n 0.1n 0.1n 38.9625n 78.125n)
-Vq q 0 PWL(0 0 5n {vdd})
-xcg vdd 0 clk q 0 0 ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
-Cph1 ph1 0 0.5p
-Cph1b ph1b 0 0.5p
-Cph1e ph1e 0 0.5p
-Cph2 ph2 0 0.5p
-Cph2b ph2b 0 0.5p
-Cph2e ph2e 0 0.5p
+.param tclk=78.125n
+.param tramp=100n
+.param tclock={2*tclk}
+.param toverload={tclock+28*tclk+40n}
 
-* top plate at vcmi in phase 1, at the virtual ground in phase 2
-Vcmi vcmi 0 0.3
-Vsum vsum 0 0.3
+* supply, bias current with its pad capacitance, and clock, which starts once the supply is up
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vbsup bsup 0 pwl(0 0 {tramp} {vdd})
+ibias bsup ibias pwl(0 0 {tramp} 10u)
+cpad ibias 0 1p
+vclock clk_s 0 pulse(0 {vdd} {tclock} 100p 100p 38.9625n {tclk})
+rclock clk_s clk 50
 
-* bottom plate to VREFN and VREFP in alternate phase 2 intervals, through the reference line
-Vref vrefs 0 PULSE(0.35 0.75 30n 0.1n 0.1n 78.025n 156.25n)
-Rref vrefs vref 50
+* references, 10 ohm per line and 10 nF across them off chip
+vrp vrefp_s 0 pwl(0 0 {tramp} {vcm+vref/2})
+vrn vrefn_s 0 pwl(0 0 {tramp} {vcm-vref/2})
+rrp vrefp_s vrefp 10
+rrn vrefn_s vrefn 10
+cref vrefp vrefn 10n
 
-* full-scale overload on xdut and xlow, mid scale on xmid, each through 1 kohm
-Vsrc_xdut src_xdut 0 0.9
-Rsrc_xdut src_xdut in_xdut 1k
-xdut vdd 0 in_xdut out_xdut ph1 ph1b bootswitch
-XCs_xdut top_xdut out_xdut cap_cmim w=40.7u l=40.7u
-XMtr_xdut top_xdut ph1e vcmi 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMti_xdut top_xdut ph2e vsum 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMrn_xdut out_xdut ph2 vref 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMrp_xdut out_xdut ph2b vref vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Vsrc_xlow src_xlow 0 0.2
-Rsrc_xlow src_xlow in_xlow 1k
-xlow vdd 0 in_xlow out_xlow ph1 ph1b bootswitch
-XCs_xlow top_xlow out_xlow cap_cmim w=40.7u l=40.7u
-XMtr_xlow top_xlow ph1e vcmi 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMti_xlow top_xlow ph2e vsum 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMrn_xlow out_xlow ph2 vref 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMrp_xlow out_xlow ph2b vref vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Vsrc_xmid src_xmid 0 0.55
-Rsrc_xmid src_xmid in_xmid 1k
-xmid vdd 0 in_xmid out_xmid ph1 ph1b bootswitch
-XCs_xmid top_xmid out_xmid cap_cmim w=40.7u l=40.7u
-XMtr_xmid top_xmid ph1e vcmi 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMti_xmid top_xmid ph2e vsum 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMrn_xmid out_xmid ph2 vref 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMrp_xmid out_xmid ph2b vref vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* input through 1 kohm per side, mid scale and then overload
+vinp inp_s 0 pwl(0 0 {tramp} 0.55 {toverload} 0.55 {toverload+1n} 0.9)
+vinn inn_s 0 pwl(0 0 {tramp} 0.55 {toverload} 0.55 {toverload+1n} 0.2)
+rinp inp_s inp 1k
+rinn inn_s inn 1k
 
-* on-resistance at mid input: 0.1 mA drawn through 1 kohm to 0.45 V
-Vron ron_in 0 0.55
+* trim at mid code, resonator off
+vt5 t5 0 pwl(0 0 {tramp} {vdd})
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vres res_en 0 0
+
+* blocks as cells/modulator.sp wires them
+xbias vdd 0 ibias vrefp vrefn vcm vcmi vbp vbpc vbnc vbn bias
+xclk vdd 0 clk bit qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
+xswp vdd 0 inp bp ph1 ph1b bootswitch
+xswn vdd 0 inn bn ph1 ph1b bootswitch
+xint1 vdd 0 bp bn vrefp vrefn vcm vcmi vbp vbpc vbnc vbn sump sumn v2p v2n v1p v1n v1p v1n
++ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd integ1
+xint2 vdd 0 v1p v1n vrefp vrefn vcm vcmi vbp vbpc vbnc vbn v2p v2n v2p v2n
++ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb integ2
+xcmp vdd 0 v2p v2n ck bit qb comparator
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 vrefp vrefn vcmi sump sumn
++ ph1 ph1b ph1e ph2 ph2b ph2e trimdac
+
+* on-resistance: a third switch on the same phases draws 0.1 mA through 1 kohm
+* to 0.45 V. It adds one switch's load to PH1 and PH1B, which only slows their edges.
+vron ron_in 0 pwl(0 0 {tramp} 0.55)
 xron vdd 0 ron_in ron_out ph1 ph1b bootswitch
-Rron ron_out ron_ret 1k
-Vret ron_ret 0 0.45
+rron ron_out ron_ret 1k
+vret ron_ret 0 pwl(0 0 {tramp} 0.45)
 
-.tran 0.05n 610n
+* wire loads from cells/modulator.sp
+xw_ph1 ph1 0 cparasitic c=30f
+xw_ph1b ph1b 0 cparasitic c=30f
+xw_ph1e ph1e 0 cparasitic c=30f
+xw_ph2 ph2 0 cparasitic c=30f
+xw_ph2b ph2b 0 cparasitic c=30f
+xw_ph2e ph2e 0 cparasitic c=30f
+xw_yp yp 0 cparasitic c=15f
+xw_ypb ypb 0 cparasitic c=15f
+xw_yn yn 0 cparasitic c=15f
+xw_ynb ynb 0 cparasitic c=15f
+xw_gd gd 0 cparasitic c=10f
+xw_ck ck 0 cparasitic c=8f
+xw_q bit 0 cparasitic c=8f
+xw_qb qb 0 cparasitic c=8f
+xw_bp bp 0 cparasitic c=5f
+xw_bn bn 0 cparasitic c=5f
+xw_sump sump 0 cparasitic c=4f
+xw_sumn sumn 0 cparasitic c=4f
+xw_v1p v1p 0 cparasitic c=6f
+xw_v1n v1n 0 cparasitic c=6f
+xw_v2p v2p 0 cparasitic c=8f
+xw_v2n v2n 0 cparasitic c=8f
+xw_vcm vcm 0 cparasitic c=15f
+xw_vcmi vcmi 0 cparasitic c=15f
+xw_vbp vbp 0 cparasitic c=10f
+xw_vbpc vbpc 0 cparasitic c=10f
+xw_vbnc vbnc 0 cparasitic c=10f
+xw_vbn vbn 0 cparasitic c=10f
+xw_inp inp 0 cparasitic c=5f
+xw_inn inn 0 cparasitic c=5f
+xw_vrefp vrefp 0 cparasitic c=20f
+xw_vrefn vrefn 0 cparasitic c=20f
+xw_ibias ibias 0 cparasitic c=5f
+xw_clk clk 0 cparasitic c=5f
+xw_t0 t0 0 cparasitic c=5f
+xw_t1 t1 0 cparasitic c=5f
+xw_t2 t2 0 cparasitic c=5f
+xw_t3 t3 0 cparasitic c=5f
+xw_t4 t4 0 cparasitic c=5f
+xw_t5 t5 0 cparasitic c=5f
+xw_res res_en 0 cparasitic c=5f
 
 .control
 set num_threads=1
-save v(vdd) v(ph1) v(ph1b) v(ph1e) v(ron_out) v(vcmi) v(src_xmid) v(top_xmid)
-foreach inst xdut xlow xmid
-  save v(in_$inst) v(out_$inst) v({$inst}.gate) v({$inst}.top) v({$inst}.bot) v({$inst}.pg) v({$inst}.mid)
+save xint1.tp xint1.tn vcmi vdd ph1 ph1b ph1e bit inp_s inn_s inp inn bp bn ron_out
+foreach side p n
+  save v(xsw{$side}.gate) v(xsw{$side}.top) v(xsw{$side}.bot) v(xsw{$side}.pg) v(xsw{$side}.mid)
 end
-run
+tran 0.5n 2.97u uic
 let vh = vecmax(v(vdd))/2
 
-* largest voltage across any two terminals of one device
+* Largest voltage across any two terminals of one device, over both sides and
+* the whole run. The larger of a and b is written (a + b + |a - b|)/2.
 let vmax_v = 0
-foreach inst xdut xlow xmid
-  let d = vecmax(abs(v(out_$inst) - v({$inst}.gate)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(in_$inst) - v(out_$inst)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(out_$inst) - v({$inst}.bot)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(in_$inst) - v({$inst}.gate)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.bot) - v({$inst}.gate)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(in_$inst) - v({$inst}.bot)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.gate) - v({$inst}.top)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(vdd) - v({$inst}.top)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(vdd) - v({$inst}.gate)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(ph1b) - v({$inst}.bot)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.bot)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(ph1b)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.gate) - v({$inst}.mid)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(vdd) - v({$inst}.mid)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(vdd) - v({$inst}.bot)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.bot) - v({$inst}.mid)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(ph1b) - v({$inst}.mid)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.mid)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.gate) - v({$inst}.pg)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.pg) - v({$inst}.top)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(ph1) - v({$inst}.pg)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(vdd) - v({$inst}.pg)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(ph1) - v(vdd)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.bot) - v({$inst}.pg)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.pg)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(ph1) - v({$inst}.bot)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v(ph1)))
-  if d > vmax_v
-    let vmax_v = d
-  end
-  let d = vecmax(abs(v({$inst}.bot) - v({$inst}.top)))
-  if d > vmax_v
-    let vmax_v = d
+foreach side p n
+  let in = v(in{$side})
+  let out = v(b{$side})
+  let gate = v(xsw{$side}.gate)
+  let top = v(xsw{$side}.top)
+  let bot = v(xsw{$side}.bot)
+  let pg = v(xsw{$side}.pg)
+  let mid = v(xsw{$side}.mid)
+  let vdd = v(vdd)
+  let ph = v(ph1)
+  let phb = v(ph1b)
+  foreach pair out-gate in-out out-bot in-gate bot-gate in-bot gate-top vdd-top vdd-gate phb-bot bot phb gate-mid vdd-mid vdd-bot bot-mid phb-mid mid gate-pg pg-top ph-pg vdd-pg ph-vdd bot-pg pg ph-bot ph bot-top
+    let d = vecmax(abs($pair))
+    let vmax_v = (vmax_v + d + abs(vmax_v - d))/2
   end
 end
 
-* Voltage on Cs1 0.5 ns before the top plate starts to open, after each reference level.
-* The early phase edge itself moves the top plate, which belongs to the top-plate switch.
+* Tracking: the voltage held on Cs1 against the source less vcmi, 0.5 ns before
+* the top plate starts to open, over the last four mid-scale cycles. The row takes
+* the differential error. Each side also carries a common-mode error of up to
+* 0.13 mV at the slow corners, because vcmi is still recovering from the kick of
+* the top plates, and the fully differential integrator rejects it.
 let vopen = vecmax(v(vdd))*0.95
-meas tran ta when v(ph1e)=$&vopen fall=1 td=470n
-meas tran tb when v(ph1e)=$&vopen fall=1 td=548n
-let ta = ta - 0.5e-9
-let tb = tb - 0.5e-9
-let ideal = v(src_xmid) - v(vcmi)
-let held = v(out_xmid) - v(top_xmid)
-meas tran sa find held at=$&ta
-meas tran sb find held at=$&tb
-meas tran ia find ideal at=$&ta
-meas tran ib find ideal at=$&tb
-let ea = abs(sa - ia)
-let eb = abs(sb - ib)
-let track_err_mv = 1000*ea
-if eb > ea
-  let track_err_mv = 1000*eb
+let errp = v(bp) - v(xint1.tp) - v(inp_s) + v(vcmi)
+let errn = v(bn) - v(xint1.tn) - v(inn_s) + v(vcmi)
+let track_err_mv = 0
+let track_cm_mv = 0
+let high = 0
+let tfrom = 156.25e-9 + 24*78.125e-9
+let tlast = tfrom + 4*78.125e-9
+let tsample = 0
+while tfrom < tlast
+  let tprevious = tsample
+  meas tran topen when v(ph1e)=$&vopen fall=1 td=$&tfrom
+  let tsample = topen - 0.5e-9
+  if tsample <= tprevious
+    echo "error: no phase 1 edge after $&tfrom s"
+    quit 1
+  end
+  meas tran ep find errp at=$&tsample
+  meas tran en find errn at=$&tsample
+  meas tran q find v(bit) at=$&tsample
+  let e = 1000*abs(ep - en)
+  let track_err_mv = (track_err_mv + e + abs(track_err_mv - e))/2
+  let e = 1000*abs(ep + en)/2
+  let track_cm_mv = (track_cm_mv + e + abs(track_cm_mv - e))/2
+  if q > vh
+    let high = high + 1
+  end
+  let tfrom = tfrom + 78.125e-9
 end
 
-meas tran vr find v(ron_out) at=$&tb
+* both references must have come before the tracking cycles
+if high = 0
+  echo "error: every tracking cycle followed the same decision"
+  quit 1
+end
+if high = 4
+  echo "error: every tracking cycle followed the same decision"
+  quit 1
+end
+
+meas tran vr find v(ron_out) at=$&tsample
 let ron_ohm = (0.55 - vr)*1000/(vr - 0.45)
 
 echo "vmax_v = $&vmax_v"
 echo "track_err_mv = $&track_err_mv"
+echo "track_cm_mv = $&track_cm_mv"
 echo "ron_ohm = $&ron_ohm"
 quit
 .endc

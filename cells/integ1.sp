@@ -129,8 +129,9 @@ xmrnpn BN YN VREFP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68
 xmrnpp BN YNB VREFP VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * top-plate switches
-xmtrp tp PH1E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtrn tn PH1E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 12u to vcmi: at 4u they held a third of the 1 kohm tracking time constant at ss_hot
+xmtrp tp PH1E VCMI VSS sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmtrn tn PH1E VCMI VSS sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmtsp tp PH2E SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmtsn tn PH2E SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 

@@ -193,5 +193,7 @@ on its own at each corner. The cases below held for that schematic.
        its switch.
      - moderate
      - Each of those benches now takes its drive and load from the real
-       neighbouring blocks.
-     - trimdac, clocks and ota1 benches at every corner.
+       neighbouring blocks. The bootswitch bench, which held Cs1's top plate
+       on an ideal vcmi and summing node, now runs the switches inside the
+       whole modulator, and the top-plate switch to vcmi was widened after it.
+     - trimdac, clocks, ota1 and bootswitch benches at every corner.

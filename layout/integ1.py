@@ -32,7 +32,7 @@ NMOS_SWITCHES = [
     ("cmb", 1.0, "cmbp", "PH2", "VBN", "cmbn", "PH2", "VBN"),
     ("rp", 8.0, "BP", "YP", "VREFP", "BN", "YP", "VREFN"),
     ("rn", 8.0, "BP", "YN", "VREFN", "BN", "YN", "VREFP"),
-    ("tr", 4.0, "tp", "PH1E", "VCMI", "tn", "PH1E", "VCMI"),
+    ("tr", 12.0, "tp", "PH1E", "VCMI", "tn", "PH1E", "VCMI"),
     ("ts", 10.0, "tp", "PH2E", "SUMP", "tn", "PH2E", "SUMN"),
     ("gs", 0.5, "gbp", "PH1", "V2P", "gbn", "PH1", "V2N"),
     ("gc", 0.5, "gbp", "PH2", "VCM", "gbn", "PH2", "VCM"),

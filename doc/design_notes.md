@@ -453,9 +453,47 @@ analysis time.
 | 2 | extracted, fingers merged | 72 | 120.5 s | 9.3 s |
 
 The merged netlist costs 7% over the schematic where the per-finger one costs
-69%. Using it needs a configuration choice that is not made here: the netlist key
-for integ1 in signoff/yards.toml, fed by a step that merges Magic's netlist, or
-`extracted` in signoff/integ1.toml, which signoff matches against the schematic.
-A scratch copy of signoff/integ1.toml with `extracted` set to the merged netlist
-passed lvs and pex (`--only lvs,pex`). The layout, the schematic and both
-configurations are unchanged.
+69%, so both configurations now simulate it. `make extract` has signoff write
+Magic's netlist of the layout and scripts/merge_fingers.py joins its parallel
+fingers into build/extracted/integ1_merged.spice. signoff/integ1.toml names that
+file as integ1's `extracted` netlist, so signoff matches it against the schematic
+and checks that it holds Magic's capacitance before any bench runs on it, and
+signoff/yards.toml gives integ1 its layout and the same netlist.
+
+## Input tracking in the running modulator
+
+The bootswitch bench used to drive copies of Cs1 and its switches from an ideal
+vcmi and an ideal summing node, with 0.5 pF on each phase line. It now runs the
+switches inside the whole modulator, wired as in cells/modulator.sp, so Cs1's top
+plate goes to the real vcmi and summing node and the clock generator drives all
+of its loads. The run holds the input at mid scale for 28 cycles and then at
+full-scale overload for 8.
+
+The first run at ss_hot (integ1 schematic, top-plate switch 4u) read 0.31 mV of
+tracking error against 0.1 mV, and the error followed the previous decision. The
+waveforms showed a single time constant of 4.2 ns in phase 1, against 2.7 ns for
+the 1 kohm source, the 95 ohm input switch and Cs1. The rest was the 4u switch that
+takes the top plate to vcmi, about 550 ohm at ss_hot. It is now 12u, and the
+error fell to 0.038 mV at ss_hot (extracted integ1).
+
+Each side also holds a common-mode error of up to 0.13 mV at ss_cold, which
+decays over the cycles and moves both sides alike. vcmi is still recovering from
+the charge of the top plates at the end of phase 1, and the voltage on Cs1 follows
+it. The fully differential integrator rejects that part, so the row now takes the
+differential error and the common-mode part is printed as track_cm_mv. The first
+cycles after start-up read up to 2.6 mV per side, which is why the bench waits 24
+cycles before it measures.
+
+The bench runs at reltol 1e-4. At 1e-3 the largest device voltage read 1.427 to
+1.469 V at ss_cold depending on the time step, against 1.502 V at 1e-4, because
+the peaks fell between time points, and the run at ff_hot stopped on "timestep
+too small". With the bias current's 1 pF of pad capacitance and reltol 1e-4 the
+four corners ran through (extracted integ1, schematic elsewhere, work tree at
+338b6e3 plus the 12u switch):
+
+| Corner | Largest device voltage (V) | Tracking error, differential (mV) | Common mode (mV) |
+|---|---|---|---|
+| tt | 1.501 | 0.004 | 0.035 |
+| ss_cold | 1.502 | 0.027 | 0.134 |
+| ss_hot | 1.469 | 0.037 | 0.109 |
+| ff_hot | 1.524 | 0.001 | 0.077 |
