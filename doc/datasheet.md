@@ -123,13 +123,14 @@ where they ran:
 | ota1 | all six | gain 61.2 dB and margin 71.2 deg at ff_hot with 1.08 V, margin 65.6 deg at ss_bcs -20 C | redesigned OTA (integ1 of 0d18aaa), schematic |
 | noise | all six | 24.0 uVrms at ff_hot with 1.08 V | redesigned OTA (integ1 of 0d18aaa), schematic |
 | ota2 | all six | margin 63.0 deg at ff_hot with 1.08 V | 254a748 |
-| bootswitch | all six | 1.592 V across a device at ss_cold with 1.32 V (limit 1.6 V) | 254a748 |
+| bootswitch | all six, then ss_cold with 1.32 V again on the new bench | 1.592 V across a device at ss_cold with 1.32 V (limit 1.6 V), 1.619 V on the bench that runs the whole modulator | 254a748, then 1df6b52 |
 | clocks | all six | hold margin 2.81 ns at ff_wcs -20 C | 254a748, landed first OTA as load |
 | trimdac | ff_hot with 1.08 V, ss_cold with 1.32 V, ff_wcs 85 C | steps 1.997 to 2.029 mV | 32e8518 and 3ea0d55, landed first OTA |
 
 The trim bench was not run at ff_wcs -20 C and ss_bcs 85 C, and its run at
 ss_bcs -20 C did not finish, and it ran on the landed first OTA only. The
-bootswitch's 1.592 V at ss_cold with 1.32 V is the closest approach to a limit.
+bootswitch at ss_cold with 1.32 V read 1.592 V on the old bench and 1.619 V once the
+switches ran inside the whole modulator at reltol 1e-4, a miss that is on the pending list.
 
 Not run on this version: the whole modulator converting with the logic in
 co-simulation at ss_cold, ss_hot and ff_hot and on mismatch samples (it ran at tt). The

@@ -497,3 +497,13 @@ four corners ran through (extracted integ1, schematic elsewhere, work tree at
 | ss_cold | 1.502 | 0.027 | 0.134 |
 | ss_hot | 1.469 | 0.037 | 0.109 |
 | ff_hot | 1.524 | 0.001 | 0.077 |
+
+The same bench at the crossing of ss_cold with 1.32 V (`signoff sim ... bootswitch
+--corner ss_cold --at vdd=1.32`, work tree at 1df6b52) read 1.619 V against the
+1.6 V row, where the old bench had read 1.592 V. The pair is the gate of the main
+switch against the node between the pull-down cascode XMK and its switch XMD, on
+the side with the 0.9 V overload input. While the gate is boosted to about the
+input plus the supply, XMK's gate sits at VDD, so its source can rise only to VDD
+less a threshold, which is highest at ss_cold, and the rest of the boosted level
+falls across it. No fix has been tried yet. The crossing is outside CI and is on
+the pending list.
