@@ -30,11 +30,12 @@ designing are in [doc/design_notes.md](doc/design_notes.md).
 The first integrator is drawn (layout/integ1.py) and signed off extracted in
 signoff/integ1.toml: zero DRC errors, an LVS match of 108 devices and 31 ports,
 capacitance-only extraction, and its phase margin, gain, common-mode margin and
-noise on the extracted netlist. The long decks of signoff/yards.toml (convert,
-startup, settle, trimdac, clocks) still simulate its schematic, because the
-extracted netlist has a device for every finger and slowed the convert run about
-1.4 times, beyond what CI allows (see doc/design_notes.md). The other blocks are
-schematics with estimated wire loads.
+noise on the extracted netlist. Every deck of signoff/yards.toml simulates the same
+extracted netlist. Magic extracts each finger as its own transistor, which made
+the long decks about 1.7 times slower, so `make extract` joins the parallel
+fingers back into multi-finger devices (scripts/merge_fingers.py), and signoff
+matches that netlist against the schematic before it is simulated. The other
+blocks are schematics with estimated wire loads.
 
 No full CI run of this version has finished. `signoff run signoff/integ1.toml`
 ended SIGNOFF PASS at c0d6e8a, layout fault caught. The figures below come from
@@ -93,8 +94,8 @@ signoff/pending.
 
 ![First integrator layout](doc/integ1_layout.png)
 
-The drawn first integrator is 365.1 x 303.1 um (0.111 mm2), of which the two
-unit-capacitor arrays with their dummy rings take most. Its wiring adds 2.38 pF
+The drawn first integrator is 365.1 x 305.1 um (0.111 mm2), of which the two
+unit-capacitor arrays with their dummy rings take most. Its wiring adds 2.39 pF
 of extracted capacitance in all, 0.11 pF of it across Ci1. The picture is written
 by scripts/plot_layout.py from build/layout/integ1.gds.
 
@@ -111,8 +112,10 @@ The tests of the project's own measurement code:
 Both set themselves up on a fresh machine: they build a Python environment in
 build/venv that sees the system's packages and installs numpy and pytest from
 PyPI only where they are missing, and `make convert` builds the co-simulation
-library first. `make layout` draws the first integrator into
-build/layout/integ1.gds, and `bash .ci/run` builds all three, runs
+library and the first integrator's netlist first. `make layout` draws the first
+integrator into build/layout/integ1.gds, `make extract` extracts it and merges its
+fingers into build/extracted/integ1_merged.spice, and `bash .ci/run` builds all of
+them, runs
 `signoff run` on every configuration in signoff/, prints signoff/pending and
 runs the tests. `make cross` reruns the short benches at the crossed corners
 of corners/cross.toml, which CI does not run.
