@@ -65,7 +65,7 @@ xcinp inp 0 cap_cmim w=14u l=14u
 xcinn inn 0 cap_cmim w=14u l=14u
 xcmp vddc 0 inp inn ck q qb comparator
 
-.tran 0.02n 330n
+.tran 0.1n 330n
 
 .control
 set num_threads=1
