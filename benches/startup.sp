@@ -3,10 +3,13 @@ Yards start-up from a supply ramp
 * the clock follows the supply, and the logic is held in reset. The measurement
 * counts cycles from VDD = 1.0 V until both OTA output common modes stay within
 * 30 mV of vcm. The run starts from zero (uic), since the switched-capacitor
-* nodes have no DC path. Unlike the convert bench, trtol stays at the value of 1
-* that ngspice sets for XSPICE bridges: with 7, the idle loop stopped on
-* "timestep too small" at ss_hot.
-.option warn=1 method=gear reltol=1e-3
+* nodes have no DC path. As in the convert bench, trtol is held at 3 where the
+* XSPICE bridges would cut it to 1. With 7, the idle loop stopped on "timestep
+* too small" at ss_hot.
+* The run ends at 5.4 us, 45 cycles after VDD reaches 1.0 V on the 1.08 V supply
+* of the slow corners. That covers the 32 cycles of the row and the 8 settled
+* cycles that the measure needs at the end of the run.
+.option warn=1 method=gear reltol=1e-3 xtrtol=3
 .include $ROOT/cells/modulator.sp
 
 .param tclk=78.125n
@@ -49,7 +52,7 @@ abridge_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_res_en d_bs d_cal_done] [t5 t4 t3 t
 .control
 set num_threads=1
 save tick vdd vcm_ref xmod.v1p xmod.v1n xmod.v2p xmod.v2n
-tran 1n 6.7u uic
+tran 5n 5.4u uic
 let clk = v(tick)
 let vcm = v(vcm_ref)
 let cm1 = (v(xmod.v1p) + v(xmod.v1n))/2
