@@ -5,7 +5,9 @@ Yards trim DAC step of each bit
 * both decisions are held low, so the DAC switches stay open and only the trim moves charge.
 * The switched-capacitor nodes have no DC path, so the run starts from zero (uic) with
 * the supply ramped in 100 ns and the clock started after it.
-.option warn=1
+* At reltol 1e-3 the steps differ from a run at 1e-4 by less than 0.0001 mV, in
+* half the time.
+.option warn=1 reltol=1e-3
 
 .param tclk=78.125n
 .param tramp=100n
