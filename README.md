@@ -133,20 +133,30 @@ matplotlib, and scripts/plot_layout.py the klayout Python module.
 
 ## Simulation time
 
-With the redesigned first OTA a 13-cycle slice of the convert deck (Gear, reltol
-1e-3, trtol held at 3) took about 11 s of CPU per clock cycle on the schematic
-and about 1.4 times that with the extracted first integrator, against 5 to 9 s for
-the landed design. The full convert run is 350 cycles, so about 65 minutes on one
-core with the schematic by that rate, though the whole run at tt took 42 minutes on a
-free core. The convert bench is given 100 minutes. The other
-benches, measured on a loaded machine: startup (86 cycles, trtol 1) 16.5 minutes
-per corner on the schematic and more than 30 with the extracted integrator, settle 15 to 20 minutes,
-trimdac 8 to 23 minutes, clocks about 4 minutes, and ota1, ota2, noise and
-bootswitch a few minutes each. `signoff run signoff/integ1.toml` took 7 minutes.
-CI runs the seven convert runs side by side with the other benches on the eighth
-core. No CI run of this version has finished, and by these figures it will take
-well over the 60 minutes aimed at and may come near the 120-minute limit; the
-previous version's CI took 47 minutes at 990fbf4.
+Almost all of CI's time goes into the transient decks. The CPU time of one run
+of each bench, measured on the 8-core design machine while six to eight other
+ngspice runs were going (CPU times there vary by 10 to 15%):
+
+| Bench | Runs in CI | CPU per run | Run |
+|---|---|---|---|
+| convert | 7 (four corners, three mismatch samples) | 42 min on a free core, 56 min loaded | tt, c0d6e8a; tt with a 5 ns print step, 2f5e184 (design notes) |
+| startup | 4 | 8.3 to 9.5 min | four corners, 5fa77d0 |
+| settle | 4 | 15 to 20 min | not measured again |
+| trimdac | 8 (four corners, and again for the planted fault) | 3.7 to 4.8 min | four corners, 2f5e184 |
+| clocks | 4 | 1.3 to 1.5 min | tt and ff_hot, 1d31062 |
+| bootswitch | 4 | 1.9 min | tt, 2f5e184 |
+| noise | 4 | 1.5 min | tt, 2f5e184 |
+| ota1, ota2 | 4 each | under 10 s | tt, 2f5e184 |
+| `signoff run signoff/integ1.toml` | 1 | 7 min | c0d6e8a |
+
+That adds up to about 500 CPU minutes, of which the seven convert runs take 300
+to 390. CI runs them side by side with the other benches on the eighth core, so
+the convert run sets the length of CI: about 55 minutes under full load, then
+about 13 minutes for the rest of the other benches on all cores, and 7 minutes
+for signoff/integ1.toml. That is about 75 minutes in all, against 84 minutes
+(5010 s) at 7741fee. CI gets under 60 minutes only once the convert run itself is
+cut, and the design notes ("Run time of the long benches") list what was tried
+on it.
 
 ## Layout of the tree
 
@@ -155,10 +165,10 @@ previous version's CI took 47 minutes at 990fbf4.
 | cells/ | one SPICE subcircuit per block; modulator.sp wires them and is only included by the decks |
 | layout/ | the KLayout script that draws the first integrator from the kit's PCells |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks, one per bench, and the settle bench's generated stimulus |
+| benches/ | ngspice decks, one per bench, and the generated stimulus of the settle and trimdac benches |
 | model/ | measurement code read by the bench post steps (the behavioural model is still to come) |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | corners/ | the crossed-corner configuration, run by `make cross` and not by CI |
-| scripts/ | the settle stimulus generator and the plot scripts |
+| scripts/ | the stimulus generators of the settle and trimdac benches, and the plot scripts |
 | tests/ | pytest tests, the Icarus reset test and the planted faults |
 | doc/ | datasheet, review table, design notes and plots |

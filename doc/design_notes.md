@@ -388,3 +388,122 @@ simulates the schematic first integrator, and signoff/integ1.toml judges the
 extracted one on the ota1 and noise benches, with the locked limits of those
 rows. The way out is a layout with fewer, wider fingers, so that the extracted
 netlist has about as many devices as the schematic.
+
+## Run time of the long benches
+
+CI at 7741fee took 5010 s on 8 cores, and almost all of it was transient
+simulation of the long decks. We profiled each of them on scratch copies with
+`rusage all` after the transient, on this machine with six to eight other
+ngspice runs going. CPU times on it vary by 10 to 15% between runs of the same
+deck, so the counts of Newton iterations and time points are the better measure
+of a change.
+
+### Where the time goes
+
+A 22-cycle slice of the convert deck at tt (Gear, reltol 1e-3, trtol 3, 1 ns
+print step) accepted about 400 time points per clock cycle and rejected 27% of
+the steps it tried. About 340 of the 400 points fall within 6 ns after the two
+clock edges of each cycle, at steps of 8 to 100 ps, while the clock generator, the
+comparator, the bootstrapped switches and both OTAs switch one after the other.
+The rest of the cycle runs at the 1 ns largest step that the print step sets.
+Device evaluation took 90% of the analysis time, as before. The new startup
+deck shows the same pattern (about 360 points per cycle once the supply is up),
+and so does the trimdac deck with its smaller circuit (about 280 at reltol 1e-3).
+
+The options were tried on that slice first:
+
+| Change | Newton iterations | Accepted | Rejected | CPU (s) |
+|---|---|---|---|---|
+| none (committed deck) | 46021 | 9088 | 3426 | 178 |
+| print step 5 ns | 44409 | 8200 | 3501 | 193 |
+| trtol 5 | 38727 | 7562 | 2634 | 191 |
+| chgtol 1e-13 | 31093 | 4817 | 1143 | 139 |
+| chgtol 1e-13, print step 5 ns | 28450 | 3743 | 1165 | 127 |
+| chgtol 1e-12 | 19835 | 2813 | 465 | 73 |
+
+The CPU column includes about 15 s for reading the kit. A larger chgtol is the
+only option that cuts the convert run by much, because most of the short steps
+are set by the charge tolerance of small nodes. It was not kept. A 40-cycle
+slice of the settle deck with chgtol 1e-13 stopped on "timestep too small" at
+tt, 2.15 us into the run at node ibias, where the same slice with the default
+ran through, and a stop in any of the seven convert runs fails CI. trtol
+above 3 was not tried again on whole runs for the same reason (the convert
+note above).
+
+### Changes kept
+
+Each figure below is from a whole run. "Before" runs are of the decks at
+7741fee, except trimdac at ss_cold, which ran a scratch copy of the deck at
+a19d57d (the generated sequence, same figures at tt). Where no run was made, the
+figure of c0d6e8a in the README stands in, since no cell or bench changed
+between c0d6e8a and 7741fee. "After" runs are scratch copies of the committed
+deck with `rusage all` added, except clocks at ff_hot, which ran the deck
+itself. The CPU time is that of the whole `signoff sim` call.
+
+The clocks bench ran its 330 ns at a 0.02 ns print step, so at least 16500 time
+points. At 0.1 ns it accepts 5622 points at tt, most of them set by the edges,
+and at 0.2 ns it was no faster (95 s), so 0.1 ns was kept (1d31062).
+
+| clocks | tt before | tt after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| hold_ns (row at least 1 ns) | 3.9593 | 3.9636 | 3.3657 | 3.3749 |
+| nonoverlap_ns | 1.6168 | 1.6199 | 1.4334 | 1.4375 |
+| edge_ns | 0.0798 | 0.0799 | 0.0646 | 0.0647 |
+| CPU (s) | 167 | 92 | 190 | 78 |
+
+The trimdac bench has no XSPICE bridge and took reltol 1e-4 from the
+configuration. At reltol 1e-3 (2f5e184) it needs less than half the Newton
+iterations (81182 against 177091 at ss_cold). Every step moves by at most
+0.0001 mV at tt and 0.0002 mV at ss_cold, under 0.4% of the 0.055 mV margin,
+and at ff_hot the figures agree with c0d6e8a to its three decimals. No corner
+stopped.
+
+| trimdac (mV) | tt before | tt after | ss_cold before | ss_cold after | ff_hot c0d6e8a | ff_hot after | ss_hot after |
+|---|---|---|---|---|---|---|---|
+| lsb_min_mv (row at least 1.97) | 2.03111 | 2.03104 | 2.02452 | 2.02434 | 2.041 | 2.04090 | 2.03045 |
+| lsb_max_mv (row at most 2.10) | 2.03173 | 2.03167 | 2.02864 | 2.02848 | 2.041 | 2.04112 | 2.03558 |
+| ci1_cs1 | 3.01355 | 3.01346 | 3.03428 | 3.03418 | | 3.00440 | 3.05094 |
+| CPU (s) | 409 | 222 | 633 | 287 | | 248 | 280 |
+
+The startup deck now holds trtol at 3 like the convert deck, runs at a 5 ns
+print step and ends at 5.4 us instead of 6.7 us, which leaves 45 cycles after the
+slow corners' supply reaches 1.0 V for the 32-cycle row and the 8 settled cycles
+that the measure needs (5fa77d0). With trtol at 7 this deck had stopped at
+ss_hot. At 3 every corner ran through. The figure counts common-mode settling
+to 30 mV, which the larger print step does not touch.
+
+| startup | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| settle_cycles, c0d6e8a (row at most 32) | 16.2 | 16.8 | 15.8 | 19.1 |
+| settle_cycles, after | 16.12 | 16.79 | 15.78 | 19.08 |
+| CPU (s), after | 555 | 498 | 572 | 538 |
+
+The same deck took about 16.5 minutes per corner before (README at c0d6e8a,
+loaded machine), so about 9 minutes is a cut of close to half.
+
+### Changes tried and dropped
+
+- A 5 ns print step in the trimdac deck read every step about 1% low at tt
+  (ci1_cs1 2.9737 against 3.0136, steps 2.008 to 2.015 mV) for 6% fewer
+  iterations. Within a phase the integrator output then settles over a few long
+  steps, and the error shows in the charge it passes on. In the convert deck the
+  same step saved only 3.5% of the iterations on the slice, and a whole run at
+  tt (work tree at 2f5e184 with the print step at 5 ns) ended calibration on
+  code 12 (-39.6 mV) where c0d6e8a had ended on code 10 (-43.7 mV). Its step
+  error read 0.095% of span against 0.473%, and its supply current 0.7115 mA
+  against 0.711 mA. It took 56 CPU minutes on the loaded machine, against 42 on
+  a free core for c0d6e8a. The two codes move the figure by 0.38% of span, most
+  of the row's 0.53% margin, and the trimdac run shows that the longer step
+  itself costs accuracy, so the convert deck keeps its 1 ns step and is
+  unchanged.
+- A shorter trimdac stimulus (8 cycles at code 32 and one warm-up group instead
+  of 16 and two, run at reltol 1e-3 and chgtol 1e-13) read bit 5 0.005 mV lower
+  at tt and bit 4 0.0014 mV lower, about a tenth of the margin. The options
+  alone had moved bit 5 by 0.0001 mV, so this is the start-up drift of the trim
+  design note, and the sequence stays as it was.
+- The reset hold in the convert deck stays at 32 cycles, the bound of the
+  startup row. A convert slice with a 20-cycle hold (and a 5 ns print step) at
+  ss_cold still had a common mode 34 mV off vcm at release, and came within
+  30 mV only after 22 cycles.
+- chgtol 1e-13 and trtol above 3, for the reason above.
+
