@@ -5,7 +5,7 @@ Yards trim DAC step of each bit
 * both decisions are held low, so the DAC switches stay open and only the trim moves charge.
 * The switched-capacitor nodes have no DC path, so the run starts from zero (uic) with
 * the supply ramped in 100 ns and the clock started after it.
-* At reltol 1e-3 the steps differ from a run at 1e-4 by less than 0.0001 mV, in
+* At reltol 1e-3 the steps differ from a run at 1e-4 by at most 0.0002 mV, in
 * half the time.
 .option warn=1 reltol=1e-3
 
