@@ -505,8 +505,16 @@ switch against the node between the pull-down cascode XMK and its switch XMD, on
 the side with the 0.9 V overload input. While the gate is boosted to about the
 input plus the supply, XMK's gate sits at VDD, so its source can rise only to VDD
 less a threshold, which is highest at ss_cold, and the rest of the boosted level
-falls across it. No fix has been tried yet. The crossing is outside CI and is on
-the pending list.
+falls across it. The crossing is outside CI and is on the pending list.
+
+| # | Change | Largest device voltage at ss_cold, 1.32 V | Pair |
+|---|---|---|---|
+| 0 | as drawn, XMK 1u | 1.619 V | gate to XMK source, overload side |
+| 1 | XMK 8u, for a lower threshold at its small current | 1.646 V | VDD to the bottom plate, both sides |
+
+Attempt 1 (a scratch copy of the run, 1df6b52) made it worse: the wider XMK loads
+the boosted gate and couples more of the phase edge into the bottom plate, which
+then dips 0.33 V below ground when the switch turns off.
 
 rows. The way out is a layout with fewer, wider fingers, so that the extracted
 netlist has about as many devices as the schematic.
