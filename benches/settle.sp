@@ -2,7 +2,9 @@ settle of the first integrator over a -3 dBFS loop sequence
 * The input and decisions come from the ideal loop (scripts/settle_sequence.py).
 * The resonator stays off (RES_EN low), so each update of v1 depends on the
 * input and the decision alone. model.settle fits it and reads the residual.
-.option warn=1 reltol=1e-3
+* trtol is held at 3, as in the convert deck, because with the default of 7 the ff_hot
+* run stopped on timestep too small at node ibias, about 3 ns after a rising clock edge.
+.option warn=1 reltol=1e-3 trtol=3
 .include $ROOT/cells/modulator.sp
 .include $ROOT/benches/settle_stimulus.inc
 

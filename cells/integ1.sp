@@ -10,10 +10,10 @@ xmin1 foldp SUMP tail tail sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=2
 xmin2 foldn SUMN tail tail sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 * folding current sinks under common-mode control
-* 200 uA each, half the tail plus the output branch, at the current density of the VBN
+* half the tail plus the output branch, 265 uA at tt, at the current density of the VBN
 * diode so that the common-mode loop settles the outputs on vcm
-xmsinkp foldp cmctl VSS VSS sg13_lv_nmos w=208u l=2u ng=16 as=43.42p ad=39.52p ps=240.7u pd=214.1u
-xmsinkn foldn cmctl VSS VSS sg13_lv_nmos w=208u l=2u ng=16 as=43.42p ad=39.52p ps=240.7u pd=214.1u
+xmsinkp foldp cmctl VSS VSS sg13_lv_nmos w=242u l=2u ng=16 as=50.52p ad=45.98p ps=278.93u pd=248.08u
+xmsinkn foldn cmctl VSS VSS sg13_lv_nmos w=242u l=2u ng=16 as=50.52p ad=45.98p ps=278.93u pd=248.08u
 
 * NMOS cascodes, gain boosted
 * wide for a low saturation voltage at the bottom of the swing, and 1u because at 0.5u
@@ -22,11 +22,11 @@ xmncp OUTP_OTA bgp foldp VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps
 xmncn OUTN_OTA bgn foldn VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * PMOS loads
-* 110 uA per branch, a little over half the tail, so each output slews with half the tail
-* in both directions and the cascodes keep 20 uA when the pair is fully switched. A cascode
-* that turned off would leave its booster at the rail for 20 ns. 440u at a quarter of a
-* microampere per square keeps them in weak inversion, with 0.15 V of saturation voltage
-* at 85 C.
+* 104 uA per branch at ss_cold and 151 uA at tt, at least 9 uA over half the tail at every
+* corner, so the cascodes stay on when the pair is fully switched. A cascode that turns off
+* leaves its booster near the rail and the large steps still unsettled at the end of phase 2.
+* The tail follows VBP and the loads follow VBN, so the margin is smallest at ss_cold.
+* 440u keeps them near weak inversion, with 0.15 V of saturation voltage at 85 C.
 xmpsp topp vbpl VDD VDD sg13_lv_pmos w=440u l=1u ng=40 as=86.9p ad=83.6p ps=477.8u pd=455.2u
 xmpsn topn vbpl VDD VDD sg13_lv_pmos w=440u l=1u ng=40 as=86.9p ad=83.6p ps=477.8u pd=455.2u
 * low saturation voltage for the top of the swing
@@ -35,13 +35,13 @@ xmpcn OUTN_OTA vbpcl topn VDD sg13_lv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=22
 
 * load biases
 * The shared VBP and VBPC bias the loads at four times this density, which leaves no room
-* at ss_hot for a 0.2 V swing above vcm, so the loads take their own, each from 5 uA.
-xmlpn vbpl VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* at ss_hot for a 0.2 V swing above vcm, so the loads take their own, each from about 7 uA at tt.
+xmlpn vbpl VBN VSS VSS sg13_lv_nmos w=7.5u l=2u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 xmlpd vbpl vbpl VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* cascode bias, the narrow bottom device puts the load drains 0.15 V below VDD at ss_hot
-xmlcn vbpcl VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* cascode bias, the narrow bottom device puts the load drains 0.2 V below VDD at ss_hot
+xmlcn vbpcl VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmlct vbpcl vbpcl pcxl VDD sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmlcb pcxl vbpcl VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlcb pcxl vbpcl VDD VDD sg13_lv_pmos w=2u l=1.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cascode boost amplifiers, one per side
 * The folding node sits near 0.16 V, too low for an NMOS input, so each booster is a PMOS
@@ -129,8 +129,11 @@ xmrnpn BN YN VREFP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68
 xmrnpp BN YNB VREFP VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * top-plate switches
-xmtrp tp PH1E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtrn tn PH1E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The reset switches are wide because they are in series with the 1 kohm source while Cs1
+* tracks. At 4u they added about 0.6 kohm at ss_hot, and Cs1 kept 0.3 mV of the previous
+* phase 2 reference at the end of phase 1.
+xmtrp tp PH1E VCMI VSS sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmtrn tn PH1E VCMI VSS sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmtsp tp PH2E SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmtsn tn PH2E SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
