@@ -150,11 +150,12 @@ on its own at each corner. The cases below held for that schematic.
        per-cycle update of v1 left 0.138 mV rms after a linear fit, odd in
        the step, worth 68 dB in the loop equations.
      - serious
-     - The first OTA was redesigned before it was drawn. Its output branches
-       carry 110 uA each against a 180 uA tail, so slewing is symmetric and
-       no cascode turns off on a large step, and the CMFB capacitors went
-       from 1.35 to 0.6 pF per side. On the settle bench the residual fell
-       about threefold at ss_hot, but the 0.05 mV own row is met only at tt.
+     - The first OTA was redesigned before it was drawn, and the CMFB
+       capacitors went from 1.35 to 0.6 pF per side. Its output branches now
+       carry at least 9 uA more than half the tail at every corner, so no
+       cascode turns off on a large step, and the Cs1 reset switches are wide
+       enough for Cs1 to settle through the 1 kohm source. The 0.05 mV own
+       row is met at tt, ss_cold and ff_hot and missed at ss_hot.
      - settle bench at every corner, own row settle_residual (0.05 mV rms),
        which is on the pending list with its attempts and best figures. The
        model's sndr row, which takes its slewing parameters from the same

@@ -36,6 +36,15 @@ extracted netlist has a device for every finger and slowed the convert run about
 1.4 times, beyond what CI allows (see doc/design_notes.md). The other blocks are
 schematics with estimated wire loads.
 
+After the layout was drawn, the first OTA's load bias, folding sinks and Cs1 reset
+switches were resized on the schematic to meet the settle row (doc/design_notes.md,
+Settle residual at the slow corners). The extracted figures below are those of the
+drawn sizes at c0d6e8a, and the layout must follow the new sizes before
+signoff/integ1.toml can match LVS again. On the schematic the resized OTA has 60.4
+to 67.6 dB of DC gain, at least 67.4 degrees of phase margin and 79.0 degrees of
+common-mode margin, and the noise estimate is at most 26.1 uVrms (ota1 and noise,
+four corners, 2a252c5).
+
 No full CI run of this version has finished. `signoff run signoff/integ1.toml`
 ended SIGNOFF PASS at c0d6e8a, layout fault caught. The figures below come from
 that run and from single benches run with `signoff sim` while designing, each named by its
@@ -52,7 +61,7 @@ corner.
 | ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | schematic | ota2, CI at 990fbf4 |
 | convert_tt | at most 1% of span | 0.473% | tt | schematic | convert, tt, c0d6e8a |
 | convert | at most 1% of span | 0.473% at tt, other corners not run on this version | tt | schematic | convert, tt, c0d6e8a |
-| supply_current | at most 1.0 mA | 0.711 mA | tt | schematic | convert, tt, c0d6e8a |
+| supply_current | at most 1.0 mA | 0.711 mA (about 0.79 mA with the resized first OTA, estimated) | tt | schematic | convert, tt, c0d6e8a; estimate from the ota1 bench at tt, 2a252c5 |
 | convert_mismatch | at most 1% of span | 0 to 0.19% | tt, 3 samples | schematic | CI at 990fbf4, landed first OTA |
 | startup | at most 32 cycles | 19.1 cycles | ff_hot (tt 16.2, ss_cold 16.8, ss_hot 15.8) | schematic | startup, four corners, c0d6e8a |
 | logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | reset, CI at 990fbf4 |
@@ -73,7 +82,8 @@ The project's own rows:
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
 | ota1_gain_corners | at least 55 dB | 62.7 dB | ff_hot (tt 66.3, ss_cold 68.2, ss_hot 63.1) | extracted | ota1, four corners, c35539b (same integ1 as c0d6e8a) |
-| settle_residual | at most 0.05 mV | 0.036 mV at tt, 0.216 at ss_hot, 0.402 at ss_cold, ff_hot stopped | | schematic | settle, 0d18aaa; unmet, on the pending list |
+| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | schematic, resized OTA | ota1, four corners, 2a252c5 |
+| settle_residual | at most 0.05 mV | 0.0452 mV at tt, 0.0457 at ss_cold, 0.0440 at ff_hot, 0.0968 at ss_hot | | schematic | settle, four corners, 2a252c5; unmet at ss_hot, on the pending list |
 | trim_lsb_min | at least 1.97 mV | 1.993 mV | tt (ss_hot 1.999) | extracted | trimdac, tt and ss_hot, ff9e75f |
 | trim_lsb_min | at least 1.97 mV | 2.025 mV | ss_cold (ff_hot 2.041) | schematic | trimdac, ss_cold and ff_hot, c0d6e8a |
 | trim_lsb_max | at most 2.10 mV | 2.005 mV | ss_hot | extracted | trimdac, tt and ss_hot, ff9e75f |
@@ -82,11 +92,15 @@ The project's own rows:
 | bootswitch_track | at most 0.1 mV | 0.017 mV | ss_hot | schematic | bootswitch, CI at 990fbf4 |
 | clock_hold | at least 1 ns | 3.37 ns | ff_hot (tt 3.96, ss_cold 5.75, ss_hot 6.01) | schematic | clocks, four corners, 441084f, landed first OTA as load |
 
-The settle row is met only at tt. Driven by a -3 dBFS loop sequence, the
-redesigned first integrator leaves about a third of the landed design's residual
-at ss_hot and a tenth of its summing-node error, but what remains is a memory of
-the previous large step, and the row stays open with its attempts in the design
-notes. Everything not yet built or not met is listed, with its reason, in
+The settle row is met at tt, ss_cold and ff_hot, and missed at ss_hot. Driven by a
+-3 dBFS loop sequence, the previous sizes carried the last decision into the next
+update, because Cs1 did not finish tracking through the 1 kohm source and a narrow
+reset switch, and at ss_cold the NMOS cascodes turned off on large steps. With the
+wider reset switches and more load current that memory is much smaller, but at ss_hot the
+largest steps are still 0.26 mV from their final value at the end of phase 2, and
+the row stays open with its attempts in the design notes. The modulator's supply
+current with the resized OTA was not measured: the bias cell and integ1 draw
+0.079 mA more at tt on the ota1 bench, which puts it near 0.79 mA. Everything not yet built or not met is listed, with its reason, in
 signoff/pending.
 
 ## First integrator layout
@@ -140,7 +154,8 @@ the landed design. The full convert run is 350 cycles, so about 65 minutes on on
 core with the schematic by that rate, though the whole run at tt took 42 minutes on a
 free core. The convert bench is given 100 minutes. The other
 benches, measured on a loaded machine: startup (86 cycles, trtol 1) 16.5 minutes
-per corner on the schematic and more than 30 with the extracted integrator, settle 15 to 20 minutes,
+per corner on the schematic and more than 30 with the extracted integrator, settle 18 to 22 minutes
+of CPU per corner with trtol held at 3 (13 minutes at the default),
 trimdac 8 to 23 minutes, clocks about 4 minutes, and ota1, ota2, noise and
 bootswitch a few minutes each. `signoff run signoff/integ1.toml` took 7 minutes.
 CI runs the seven convert runs side by side with the other benches on the eighth

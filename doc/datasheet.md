@@ -29,15 +29,18 @@ transfer zeros off DC.
 
 ## First integrator
 
-The first OTA is a PMOS-input folded cascode with a 180 uA tail. Each output
-branch carries 110 uA, a little over half the tail, so the output slews with half
-the tail in both directions and neither NMOS cascode turns off when the pair is
-fully switched. The NMOS cascodes are gain boosted by small PMOS-input amplifiers,
-which hold each folding node on a reference near 0.15 V, and the PMOS loads and
-their cascodes run from their own low-density biases, so the outputs can swing
-0.2 V above vcm at ss_hot. Switched-capacitor common-mode feedback with 0.6 pF per
-side holds both outputs on vcm. The OTA and bias cell draw 0.55 mA at typical on
-the ota1 bench.
+The first OTA is a PMOS-input folded cascode whose tail runs 230 uA at typical
+(190 to 266 uA over the corners). Each output branch carries 151 uA at typical and
+at least 9 uA more than half the tail at every corner, so the output slews with
+half the tail in both directions and neither NMOS cascode turns off when the pair
+is fully switched. The NMOS cascodes are gain boosted by small PMOS-input
+amplifiers, which hold each folding node on a reference near 0.15 V, and the PMOS
+loads and their cascodes run from their own low-density biases, so the outputs can
+swing 0.2 V above vcm at ss_hot. Switched-capacitor common-mode feedback with
+0.6 pF per side holds both outputs within 10 mV of vcm. The OTA and bias cell draw
+0.63 mA at typical on the ota1 bench. Cs1 tracks the input through the 1 kohm
+source, the bootstrapped switch and a 16u reset switch on its top plate, and at
+ss_hot it ends phase 1 within about 0.03 mV of the input.
 
 The first integrator is drawn from the kit's PCells by layout/integ1.py. The input
 pair, the folding sinks, both cascode pairs and the PMOS loads sit in rows in ABBA
@@ -89,6 +92,14 @@ conversion of a 0.1 V step after calibrating against +40 mV lies 0.47% of span o
 at tt (limit 1%), and the modulator draws 0.711 mA at typical (convert bench, tt,
 c0d6e8a). The other corners of the conversion have not been run on this version.
 
+The first OTA was resized on the schematic after it was drawn, to meet the settle
+row. On the schematic it then has 60.4 to 67.6 dB of DC gain, at least 67.4 degrees
+of phase margin and 79.0 degrees of common-mode margin, the noise estimate is at
+most 26.1 uVrms, and the settle residual is 0.0452 mV at tt, 0.0457 mV at ss_cold,
+0.0440 mV at ff_hot and 0.0968 mV at ss_hot against 0.05 mV (ota1, noise and settle,
+four corners, 2a252c5). Its bias cell and integ1 draw 0.079 mA more at tt, so the
+modulator should draw about 0.79 mA, which was not measured.
+
 ![Trim search and bitstream average of the convert bench at tt, landed first OTA](convert_tt.png)
 
 The plot is written by scripts/plot_convert.py from the convert run at tt at commit
@@ -110,8 +121,8 @@ Run on the drawn and extracted first integrator, at tt, ss_cold, ss_hot and ff_h
 DRC, LVS and extraction, both phase configurations of its loop gain (ota1), its
 noise estimate, and the trim step read through it (the trim step at tt and ss_hot
 only). Run on the schematic with estimated wire loads, at the same corners:
-start-up from a supply ramp, the settle bench of the first integrator (three
-corners, the ff_hot run stopped), the trim step at ss_cold and ff_hot, the second integrator's loop gain, the bootstrapped switch, and the
+start-up from a supply ramp, the settle bench of the first integrator (four
+corners, resized first OTA), the trim step at ss_cold and ff_hot, the second integrator's loop gain, the bootstrapped switch, and the
 clock and comparator timing with the real blocks as loads. The crossed corners
 (slow and cold at 1.32 V, fast and hot at 1.08 V, fast MOS against slow
 capacitors and resistors and the reverse, at -20 and 85 C) were run outside CI

@@ -258,8 +258,10 @@ read 5.7 mV of residual and 14.7 mV of summing-node error at ss_cold, although t
 ota1 bench showed 70 dB and 65 deg there. On a large step the input pair steers the
 whole tail into one folding node, which then carries as much current as its sink,
 and that side's cascode turns off. Its booster drives the cascode gate to the rail
-and needs about 20 ns to come back on 8 uA. The loads now carry 110 uA against a
-180 uA tail, so each cascode keeps at least 20 uA.
+and needs about 20 ns to come back on 8 uA. The loads were then sized for 110 uA
+against a 180 uA tail, so that each cascode would keep at least 20 uA. The currents
+actually reached were different, and the cascodes still turned off at ss_cold (see
+Settle residual at the slow corners).
 
 ## Settle bench run time
 
@@ -370,9 +372,12 @@ extracted integrator (trimdac bench at ff9e75f).
 
 The whole settle run of the kept design at ff_hot stopped on "timestep too small"
 at 10.16 us, 0.4 us before its end, with ngspice pointing at node ibias. The
-other three corners ran through. No fix has been tried yet. The deck runs at
-reltol 1e-3 with Gear; the notes above on the long decks suggest trying trtol and
-the bias current's ramp first.
+other three corners ran through. A rerun of the same circuit with more nodes saved
+stopped at 7.42 us on the same node, 2.9 ns after a rising clock edge, while both
+phases were low (work tree at 7741fee). As in the convert deck, the settle deck now
+holds trtol at 3. With that setting the ff_hot run of the redesign below went
+through, with about 30% more time points per microsecond than the run that
+stopped.
 
 ## Extracted first integrator too slow for the long decks
 
@@ -388,3 +393,98 @@ simulates the schematic first integrator, and signoff/integ1.toml judges the
 extracted one on the ota1 and noise benches, with the locked limits of those
 rows. The way out is a layout with fewer, wider fingers, so that the extracted
 netlist has about as many devices as the schematic.
+
+## Settle residual at the slow corners
+
+To find where the residual of the settle bench comes from, we reran the whole bench
+at ss_cold, ss_hot and ff_hot from a scratch copy of the deck that also saves the
+Cs1 plates, the input nodes, the phases and the OTA's internal nodes (work tree at
+7741fee, integ1 of attempt 10). It read 0.402 mV at ss_cold and 0.216 mV at ss_hot,
+as before. Each cycle's update was then fitted again with one more input at a time.
+Two causes stand out: the input tracking, which the earlier note had seen move the
+residual with the source resistance, and the cascodes turning off on large steps at
+ss_cold, which left the summing node unsettled.
+
+**Cs1 did not finish tracking.** In phase 1, Cs1 charges through the 1 kohm source,
+the bootstrapped switch and the 4u reset switch that holds its top plate on vcmi.
+That reset switch had about 0.6 kohm at ss_hot: the top plates moved by half as much
+as the error across the source. Cs1 tracked with a 4.6 ns time constant, and phase 1
+only opens 5.3 ns after the rising clock edge at ss_hot, so about 34 ns were left.
+After a cycle with y = +1 the bottom plate swings 0.68 V from vrefp to the input and
+Cs1 kept 0.3 mV of that swing, against 0.05 mV after y = -1. The update therefore
+carried the previous decision. At ss_hot a fit with y[n-1] as a fourth input left
+0.048 mV of the 0.216 mV. This explains why the residual moved with the source
+resistance. Widening the reset switches to 16u shortens the time constant to about
+3.5 ns by estimate, and the error after y = +1 falls to 0.02 to 0.03 mV.
+
+**The cascodes still turned off at ss_cold.** The operating point of the ota1
+bench (phase 2, outputs on vcm) shows why:
+
+| Corner | Tail (uA) | Each load (uA) | Load minus half the tail (uA) |
+|---|---|---|---|
+| tt | 230 | 113 | -2 |
+| ss_cold | 190 | 76 | -19 |
+| ss_hot | 204 | 99 | -3 |
+| ff_hot | 266 | 153 | +20 |
+
+The tail follows VBP and runs at 230 uA at tt, not 180 uA, while the loads follow
+VBN through their own bias and sit at the edge of saturation. On a large step the
+pair steered more than the sink's current into one folding node. At ss_cold that
+node rose to 0.49 V, the booster pulled its cascode gate from 0.47 to 0.28 V, and
+v1 overshot by 25 mV and crept back as the booster recovered. The summing node was
+still 0.8 mV from its final value at the end of phase 2, and the next update was
+1.1 mV larger. With the summing-node error at the end of this and the previous
+phase 2 as two more inputs, the fit leaves 0.027 mV at ss_cold.
+
+The other suspects were checked on the same runs. A doublet of the gain-boosted
+cascodes within the loop's bandwidth would show as a slow tail in every phase 2
+step, and the small steps showed none (the boosters' own unity-gain frequency was
+not measured). The finite DC gain adds a term in
+v1 that is small once y[n-1] is fitted (0.0480 mV without it and 0.0476 mV with it
+at ss_hot). Phase 2 lasts
+37 ns at ss_cold, and the summing node of a small step settles with a 3.3 ns time
+constant to within about 0.03 mV of its final value by 33 ns. The CMFB hardly
+moves during a step (cmctl within about 10 mV), but it sets the output common mode, which
+attempt 14 shows to matter.
+
+### Attempts on the settle residual
+
+Residuals are from whole settle runs on the schematic (work tree at 7741fee plus
+the change described, scratch copy of the deck with more nodes saved, trtol at the
+default except at ff_hot, where it is 3). OTA figures are from the ota1 bench at
+tt, ss_cold, ss_hot and ff_hot, and the current is that of the bias cell and integ1
+at tt. Each attempt adds to attempt 11 unless it says otherwise. The ota1 figures
+of attempt 12 were taken without the switch change, which leaves them unchanged
+(attempt 11).
+
+| # | Change | Residual (mV) | ota1 DC gain (dB) | Current (mA) | Result |
+|---|---|---|---|---|---|
+| 11 | reset switches xmtrp, xmtrn 4u to 16u | ss_cold 0.429 | 66.3, 68.2, 63.1, 62.7 | 0.549 | tracking fixed, cascodes still turn off |
+| 12 | load bias xmlpn and xmlcn 6u to 8u, xmlcb 1u to 1.5u long, sinks 300u | ss_cold 0.044 | 64.9, 67.1, 62.0, 59.9 | 0.655 | over the 0.8 mA budget of the modulator |
+| 13 | xmlpn 7.5u, xmlcn 8u, xmlcb 1.25u long, sinks 300u | ff_hot 0.042 | 65.6, 67.7, 62.7, 61.0 | 0.628 | outputs 24 to 30 mV below vcm |
+| 14 | 13 with a 170u tail, booster tails 16u and booster mirrors 8u | ss_cold 0.125, ss_hot 0.191 | 64.8, 66.8, 62.3, 61.7 | 0.636 | slow tail at the bottom of the swing |
+| 15 | 13 with sinks 242u | ss_cold 0.044, ss_hot 0.0996, ff_hot 0.044 | 65.3, 67.6, 62.2, 60.4 | 0.628 | kept |
+| 15b | 15 with xmlcb back to 1u | ss_hot 0.128 over cycles 22 to 52 (15: 0.127) | 64.7, 66.8, 61.5, 60.1 | 0.626 | no better |
+
+The wider sinks of attempts 12 to 14 needed less gate voltage than VBN at their new
+current, so the common-mode loop settled the outputs 24 to 30 mV below vcm, and at
+the bottom of the swing the low output's cascode lost its headroom. Attempt 15
+scales the sinks with their current to the VBN diode's density, which brings the
+outputs back to within 10 mV of vcm. In attempt 14 the larger boosters were meant to
+shorten the booster's recovery, but the low common mode hid any effect.
+
+On the committed settle deck, with trtol at 3 at every corner, the kept design reads
+0.0452 mV at tt, 0.0457 mV at ss_cold, 0.0440 mV at ff_hot and 0.0968 mV at ss_hot
+(settle, four corners, 2a252c5). Each run took 18 to 22 minutes of CPU on a loaded
+machine, against 13 minutes for a run at the default trtol. A scratch run at ff_hot
+with trtol at 5 also went through, in 16 minutes, and read 0.0433 mV.
+
+The kept design meets the row at tt, ss_cold and ff_hot but not at ss_hot. There the
+largest steps now settle more slowly than in attempt 10: in the last 10 ns of
+phase 2 the summing node approaches its final value with a time constant of about
+3.6 ns, and it is still 0.26 mV away at the end. The extra 30 uA per branch raises
+every saturation voltage, so at the bottom of the swing the low output's boosted
+cascode is about 0.03 V into triode, and the gain at the swing peak falls from 58.6
+to 53.3 dB at ss_hot. The loads need that current only at ss_cold. A load bias whose
+ratio to the tail does not move with the corner would let ss_hot keep attempt 10's
+currents, and that is the next step.
