@@ -53,7 +53,7 @@ corner.
 | ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | schematic | ota2, CI at 990fbf4 |
 | convert_tt | at most 1% of span | 0.473% | tt | schematic | convert, tt, c0d6e8a |
 | convert | at most 1% of span | 0.473% at tt, other corners not run on this version | tt | schematic | convert, tt, c0d6e8a |
-| supply_current | at most 1.0 mA | 0.711 mA | tt | schematic | convert, tt, c0d6e8a |
+| supply_current | at most 1.0 mA | 0.711 mA (about 0.79 mA with the resized first OTA, estimated) | tt | schematic | convert, tt, c0d6e8a; estimate from the ota1 bench at tt, 2a252c5 |
 | convert_mismatch | at most 1% of span | 0 to 0.19% | tt, 3 samples | schematic | CI at 990fbf4, landed first OTA |
 | startup | at most 32 cycles | 19.1 cycles | ff_hot (tt 16.2, ss_cold 16.8, ss_hot 15.8) | schematic | startup, four corners, c0d6e8a |
 | logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | reset, CI at 990fbf4 |
@@ -74,7 +74,8 @@ The project's own rows:
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
 | ota1_gain_corners | at least 55 dB | 62.7 dB | ff_hot (tt 66.3, ss_cold 68.2, ss_hot 63.1) | extracted | ota1, four corners, c35539b (same integ1 as c0d6e8a) |
-| settle_residual | at most 0.05 mV | 0.036 mV at tt, 0.216 at ss_hot, 0.402 at ss_cold, ff_hot stopped | | schematic | settle, 0d18aaa; unmet, on the pending list |
+| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | schematic, resized OTA | ota1, four corners, 2a252c5 |
+| settle_residual | at most 0.05 mV | 0.0452 mV at tt, 0.0457 at ss_cold, 0.0440 at ff_hot, 0.0968 at ss_hot | | schematic | settle, four corners, 2a252c5; unmet at ss_hot, on the pending list |
 | trim_lsb_min | at least 1.97 mV | 1.993 mV | tt (ss_hot 1.999) | extracted | trimdac, tt and ss_hot, ff9e75f |
 | trim_lsb_min | at least 1.97 mV | 2.025 mV | ss_cold (ff_hot 2.041) | schematic | trimdac, ss_cold and ff_hot, c0d6e8a |
 | trim_lsb_max | at most 2.10 mV | 2.005 mV | ss_hot | extracted | trimdac, tt and ss_hot, ff9e75f |
@@ -83,11 +84,15 @@ The project's own rows:
 | bootswitch_track | at most 0.1 mV | 0.017 mV | ss_hot | schematic | bootswitch, CI at 990fbf4 |
 | clock_hold | at least 1 ns | 3.37 ns | ff_hot (tt 3.96, ss_cold 5.75, ss_hot 6.01) | schematic | clocks, four corners, 441084f, landed first OTA as load |
 
-The settle row is met only at tt. Driven by a -3 dBFS loop sequence, the
-redesigned first integrator leaves about a third of the landed design's residual
-at ss_hot and a tenth of its summing-node error, but what remains is a memory of
-the previous large step, and the row stays open with its attempts in the design
-notes. Everything not yet built or not met is listed, with its reason, in
+The settle row is met at tt, ss_cold and ff_hot, and missed at ss_hot. Driven by a
+-3 dBFS loop sequence, the previous sizes carried the last decision into the next
+update, because Cs1 did not finish tracking through the 1 kohm source and a narrow
+reset switch, and at ss_cold the NMOS cascodes turned off on large steps. With the
+wider reset switches and more load current that memory is much smaller, but at ss_hot the
+largest steps are still 0.26 mV from their final value at the end of phase 2, and
+the row stays open with its attempts in the design notes. The modulator's supply
+current with the resized OTA was not measured: the bias cell and integ1 draw
+0.079 mA more at tt on the ota1 bench, which puts it near 0.79 mA. Everything not yet built or not met is listed, with its reason, in
 signoff/pending.
 
 ## First integrator layout
@@ -144,7 +149,7 @@ ngspice runs were going (CPU times there vary by 10 to 15%):
 |---|---|---|---|
 | convert | 7 (four corners, three mismatch samples) | 42 min on a free core, 56 min loaded | tt, c0d6e8a; tt with a 5 ns print step, 2f5e184 (design notes) |
 | startup | 4 | 8.3 to 9.5 min | four corners, 5fa77d0 |
-| settle | 4 | 15 to 20 min | not measured again |
+| settle | 4 | 18 to 22 min (trtol held at 3) | four corners, 2a252c5 |
 | trimdac | 8 (four corners, and again for the planted fault) | 3.7 to 4.8 min | four corners, 2f5e184 |
 | clocks | 4 | 1.3 to 1.5 min | tt and ff_hot, 1d31062 |
 | bootswitch | 4 | 1.9 min | tt, 2f5e184 |
