@@ -11,9 +11,9 @@ xmin2 foldn SUMN tail tail sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=2
 
 * folding current sinks under common-mode control
 * half the tail plus the output branch, 265 uA at tt, at the current density of the VBN
-* diode so that the common-mode loop settles the outputs on vcm
-xmsinkp foldp cmctl VSS VSS sg13_lv_nmos w=242u l=2u ng=16 as=50.52p ad=45.98p ps=278.93u pd=248.08u
-xmsinkn foldn cmctl VSS VSS sg13_lv_nmos w=242u l=2u ng=16 as=50.52p ad=45.98p ps=278.93u pd=248.08u
+* diode so that the common-mode loop settles the outputs on vcm, in 15.1u fingers (10 nm grid)
+xmsinkp foldp cmctl VSS VSS sg13_lv_nmos w=241.6u l=2u ng=16 as=50.434p ad=45.904p ps=278.48u pd=247.68u
+xmsinkn foldn cmctl VSS VSS sg13_lv_nmos w=241.6u l=2u ng=16 as=50.434p ad=45.904p ps=278.48u pd=247.68u
 
 * NMOS cascodes, gain boosted
 * wide for a low saturation voltage at the bottom of the swing, and 1u because at 0.5u

@@ -8,7 +8,7 @@ OUTPUT = os.environ.get("INTEG1_GDS", "build/layout/integ1.gds")
 # OTA core: total width (um), length (um) and fingers of each device
 TAIL = (180, 1.0, 18)
 INPUT = (240, 1.0, 24)
-SINK = (208, 2.0, 16)
+SINK = (241.6, 2.0, 16)
 NCASCODE = (160, 1.0, 16)
 PCASCODE = (200, 1.0, 20)
 PSOURCE = (440, 1.0, 40)
@@ -18,10 +18,10 @@ BOOST_MIRROR = (4, 1.0, 2)
 FREF_FOLLOWER = (1, 2.0, 1)
 FREF_SINK = (2, 2.0, 1)
 LOAD_DIODE = (20, 1.0, 2)
-LOAD_SINK = (6, 2.0, 2)
+LOAD_SINK = (7.5, 2.0, 2)
 CASCODE_BIAS_TOP = (10, 1.0, 2)
-CASCODE_BIAS_BOTTOM = (2, 1.0, 1)
-CASCODE_BIAS_SINK = (6, 2.0, 2)
+CASCODE_BIAS_BOTTOM = (2, 1.25, 1)
+CASCODE_BIAS_SINK = (8, 2.0, 2)
 UNIT_FINGERS = 2
 
 # Switches: name, width (um), then drain, gate and source on the P side and on the N side
@@ -32,7 +32,7 @@ NMOS_SWITCHES = [
     ("cmb", 1.0, "cmbp", "PH2", "VBN", "cmbn", "PH2", "VBN"),
     ("rp", 8.0, "BP", "YP", "VREFP", "BN", "YP", "VREFN"),
     ("rn", 8.0, "BP", "YN", "VREFN", "BN", "YN", "VREFP"),
-    ("tr", 12.0, "tp", "PH1E", "VCMI", "tn", "PH1E", "VCMI"),
+    ("tr", 16.0, "tp", "PH1E", "VCMI", "tn", "PH1E", "VCMI"),
     ("ts", 10.0, "tp", "PH2E", "SUMP", "tn", "PH2E", "SUMN"),
     ("gs", 0.5, "gbp", "PH1", "V2P", "gbn", "PH1", "V2N"),
     ("gc", 0.5, "gbp", "PH2", "VCM", "gbn", "PH2", "VCM"),

@@ -478,8 +478,9 @@ The first run at ss_hot (integ1 schematic, top-plate switch 4u) read 0.31 mV of
 tracking error against 0.1 mV, and the error followed the previous decision. The
 waveforms showed a single time constant of 4.2 ns in phase 1, against 2.7 ns for
 the 1 kohm source, the 95 ohm input switch and Cs1. The rest was the 4u switch that
-takes the top plate to vcmi, about 550 ohm at ss_hot. It is now 12u, and the
-error fell to 0.038 mV at ss_hot (extracted integ1).
+takes the top plate to vcmi, about 550 ohm at ss_hot. At 12u the error fell to
+0.038 mV at ss_hot (extracted integ1), and the settle row later took the same
+switches to 16u (next sections).
 
 Each side also holds a common-mode error of up to 0.13 mV at ss_cold, which
 decays over the cycles and moves both sides alike. vcmi is still recovering from
@@ -493,8 +494,8 @@ The bench runs at reltol 1e-4. At 1e-3 the largest device voltage read 1.427 to
 1.469 V at ss_cold depending on the time step, against 1.502 V at 1e-4, because
 the peaks fell between time points, and the run at ff_hot stopped on "timestep
 too small". With the bias current's 1 pF of pad capacitance and reltol 1e-4 the
-four corners ran through (extracted integ1, schematic elsewhere, work tree at
-338b6e3 plus the 12u switch):
+four corners ran through (extracted integ1 with the 12u switch, schematic
+elsewhere, work tree at 338b6e3):
 
 | Corner | Largest device voltage (V) | Tracking error, differential (mV) | Common mode (mV) |
 |---|---|---|---|
@@ -736,3 +737,14 @@ cascode is about 0.03 V into triode, and the gain at the swing peak falls from 5
 to 53.3 dB at ss_hot. The loads need that current only at ss_cold. A load bias whose
 ratio to the tail does not move with the corner would let ss_hot keep attempt 10's
 currents, and that is the next step.
+
+The sinks were then drawn as 241.6u (16 fingers of 15.1 um), because the PCell
+needs each finger on the 10 nm grid, and the layout follows every size above.
+
+One point of the measurement is still open. model.settle reads v1 at the end of
+phase 2, but integ2 samples v1 at the end of phase 1, after the first OTA has had
+another half cycle to settle. A summing-node error e left at the end of phase 2
+shows in the fitted updates as about +1.07 e and -1.07 e in two successive cycles,
+while the charge that integ2 misses is closer to e/3. The row is still judged at
+the end of phase 2, as the review defined it.
+
