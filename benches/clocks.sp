@@ -20,6 +20,7 @@ rrp vrefp_s vrefp 10
 rrn vrefn_s vrefn 10
 cref vrefp vrefn 10n
 ibias vdd ibias PWL(0 0 5n 10u)
+cpad ibias 0 1p
 vin in_s 0 PWL(0 0 5n {vcm})
 rmp in_s inp_m 1k
 rmn in_s inn_m 1k

@@ -15,10 +15,11 @@ Yards conversion on transistors with the calibration logic in co-simulation
 .param trelease={tclock+32*tclk+40n}
 .param tstep={tclock+262*tclk+40n}
 
-* supply, bias current and clock, which starts once the supply is up
+* supply, bias current with its pad capacitance, and clock, which starts once the supply is up
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vbsup bsup 0 pwl(0 0 {tramp} {vdd})
 ibias bsup ibias pwl(0 0 {tramp} 10u)
+cpad ibias 0 1p
 vclock clk_s 0 pulse(0 {vdd} {tclock} 100p 100p 38.9625n {tclk})
 rclock clk_s clk 50
 

@@ -11,10 +11,11 @@ settle of the first integrator over a -3 dBFS loop sequence
 .param tclk=78.125n
 .param tramp=100n
 
-* supply, bias current and clock, which starts once the supply is up
+* supply, bias current with its pad capacitance, and clock, which starts once the supply is up
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vbsup bsup 0 pwl(0 0 {tramp} {vdd})
 ibias bsup ibias pwl(0 0 {tramp} 10u)
+cpad ibias 0 1p
 vclock clk_s 0 pulse(0 {vdd} {settle_start} 100p 100p 38.9625n {tclk})
 rclock clk_s clk 50
 

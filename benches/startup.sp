@@ -19,6 +19,7 @@ Yards start-up from a supply ramp
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vbsup bsup 0 pwl(0 0 {tramp} {vdd})
 ibias bsup ibias pwl(0 0 {tramp} 10u)
+cpad ibias 0 1p
 vtick tick 0 pulse(0 1 0 100p 100p 38.9625n {tclk})
 bclock clk_s 0 v = v(vdd)*v(tick)
 rclock clk_s clk 50

@@ -12,9 +12,10 @@ Yards trim DAC step of each bit
 .param tclk=78.125n
 .param tramp=100n
 
-* supply, bias current and clock
+* supply, bias current with its pad capacitance, and clock
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 ibias vdd ibias pwl(0 0 {tramp} 10u)
+cpad ibias 0 1p
 vclock clk_s 0 pulse(0 {vdd} 156.250n 100p 100p 38.9625n {tclk})
 rclock clk_s clk 50
 vres res_en 0 0

@@ -99,8 +99,8 @@ signoff/pending.
 
 ![First integrator layout](doc/integ1_layout.png)
 
-The drawn first integrator is 365.1 x 305.1 um (0.111 mm2), of which the two
-unit-capacitor arrays with their dummy rings take most. Its wiring adds 2.39 pF
+The drawn first integrator is 365.1 x 312.2 um (0.114 mm2), of which the two
+unit-capacitor arrays with their dummy rings take most. Its wiring adds 2.45 pF
 of extracted capacitance in all, 0.11 pF of it across Ci1. The picture is written
 by scripts/plot_layout.py from build/layout/integ1.gds.
 
@@ -152,7 +152,7 @@ ngspice runs were going (CPU times there vary by 10 to 15%):
 | settle | 4 | 18 to 22 min (trtol held at 3) | four corners, 2a252c5 |
 | trimdac | 8 (four corners, and again for the planted fault) | 3.7 to 4.8 min | four corners, 2f5e184 |
 | clocks | 4 | 1.3 to 1.5 min | tt and ff_hot, 1d31062 |
-| bootswitch | 4 | 1.9 min | tt, 2f5e184 |
+| bootswitch | 4 | 4 to 10 min (the whole modulator for 36 cycles at reltol 1e-4) | four corners, 1df6b52 |
 | noise | 4 | 1.5 min | tt, 2f5e184 |
 | ota1, ota2 | 4 each | under 10 s | tt, 2f5e184 |
 | `signoff run signoff/integ1.toml` | 1 | 7 min | c0d6e8a |

@@ -107,7 +107,7 @@ The plot is written by scripts/plot_convert.py from the convert run at tt at com
 
 ## Area
 
-The first integrator is drawn: 365.1 x 305.1 um, 0.111 mm2, most of it the two
+The first integrator is drawn: 365.1 x 312.2 um, 0.114 mm2, most of it the two
 unit-capacitor arrays of Cs1 and Ci1 with their dummy rings. Nothing else is
 drawn yet. The other blocks' capacitors add up to about 11,000 um2 of cmim (bias
 decoupling 7,000, integ2 3,100, the two bootstrap capacitors 510, the trim array
