@@ -37,63 +37,65 @@ fingers back into multi-finger devices (scripts/merge_fingers.py), and signoff
 matches that netlist against the schematic before it is simulated. The other
 blocks are schematics with estimated wire loads.
 
-No full CI run of this version has finished. `signoff run signoff/integ1.toml`
-ended SIGNOFF PASS at c0d6e8a, layout fault caught. The figures below come from
-that run and from single benches run with `signoff sim` while designing, each named by its
-bench, corners and commit. The worst corner is named where a row holds at every
-corner.
+The figures below come from the clean-clone CI run at 8d31c58 (`bash .ci/run`,
+which ran `signoff run` on both configurations), unless the Run column names
+another. The worst corner is named where a row holds at every corner. Figures
+from signoff/yards.toml are on the extracted first integrator with the other
+blocks as schematics.
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_pm | at least 60 deg | 66.5 deg | ss_cold, phase 1 (tt 72.5, ss_hot 73.4, ff_hot 70.5) | extracted | signoff run signoff/integ1.toml, c0d6e8a |
-| ota1_gain | at least 55 dB | 68.2 dB | ss_cold | extracted | signoff run signoff/integ1.toml, c0d6e8a |
-| ota1_cm_pm | at least 45 deg | 81.1 deg | ff_hot | extracted | signoff run signoff/integ1.toml, c0d6e8a |
-| noise | at most 30 uVrms | 23.6 uVrms (estimate from .noise and kT/C) | ff_hot (tt 20.2, ss_cold 17.5, ss_hot 22.6) | extracted | signoff run signoff/integ1.toml, c0d6e8a |
-| ota2_pm | at least 60 deg | 62.1 deg | ff_hot, phase 1 | schematic | ota2, CI at 990fbf4 (integ2 unchanged since) |
-| ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | schematic | ota2, CI at 990fbf4 |
-| convert_tt | at most 1% of span | 0.473% | tt | schematic | convert, tt, c0d6e8a |
-| convert | at most 1% of span | 0.473% at tt, other corners not run on this version | tt | schematic | convert, tt, c0d6e8a |
-| supply_current | at most 1.0 mA | 0.711 mA (about 0.79 mA with the resized first OTA, estimated) | tt | schematic | convert, tt, c0d6e8a; estimate from the ota1 bench at tt, 2a252c5 |
-| convert_mismatch | at most 1% of span | 0 to 0.19% | tt, 3 samples | schematic | CI at 990fbf4, landed first OTA |
-| startup | at most 32 cycles | 19.1 cycles | ff_hot (tt 16.2, ss_cold 16.8, ss_hot 15.8) | schematic | startup, four corners, c0d6e8a |
-| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | reset, CI at 990fbf4 |
+| ota1_pm | at least 60 deg | 67.1 deg | ss_cold (tt 73.1, ss_hot 73.8, ff_hot 70.6) | extracted | integ1 and yards, CI at 8d31c58 |
+| ota1_gain | at least 55 dB | 67.6 dB | ss_cold | extracted | integ1, CI at 8d31c58 |
+| ota1_cm_pm | at least 45 deg | 78.4 deg | ss_cold (tt 82.7, ss_hot 82.8, ff_hot 79.1) | extracted | integ1, CI at 8d31c58 |
+| noise | at most 30 uVrms | 26.2 uVrms (estimate from .noise and kT/C) | ff_hot (tt 22.0, ss_cold 19.0, ss_hot 24.8) | extracted | integ1, CI at 8d31c58 |
+| ota2_pm | at least 60 deg | 62.1 deg | ff_hot (tt 64.8, ss_cold 67.0, ss_hot 66.1) | schematic | yards, CI at 8d31c58 |
+| ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | schematic | yards, CI at 8d31c58 |
+| convert_tt | at most 1% of span | 0.095% | tt, trim code 11 | extracted integ1 | yards, CI at 8d31c58 |
+| convert | at most 1% of span | 0.189% | ss_cold, ss_hot and ff_hot (tt 0.095%) | extracted integ1 | yards, CI at 8d31c58 |
+| supply_current | at most 1.0 mA | 0.792 mA | tt (ss_cold 0.615, ss_hot 0.699, ff_hot 0.971) | extracted integ1 | yards, CI at 8d31c58 |
+| convert_mismatch | at most 1% of span | 0.379% | tt, worst of 3 samples (0.189, 0.284) | extracted integ1 | yards, CI at 8d31c58 |
+| startup | at most 32 cycles | 19.0 cycles | ff_hot (tt 15.1, ss_cold 15.8, ss_hot 15.8) | extracted integ1 | yards, CI at 8d31c58 |
+| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | yards, CI at 8d31c58 |
 | sndr, offset, offset_mismatch | 72 dB, 3 mV, 3 mV | not built | | | model |
 | model_agreement | at most 1% of span | not built | | | agree |
 | logic_failures, logic_checks | 0, at least 100 | not built | | | logic |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow |
 
-With the redesigned first OTA the convert run has been made at tt only (42
-minutes on a free core). The calibration against +40 mV ended on trim code 10
-(-43.7 mV) and the 64-cycle sinc2 mean read 96.2 mV for the 0.1 V step, 0.47% of
-span off, against 0.095% with the landed first OTA. The other corners and the
-mismatch samples are first run by CI; the mismatch figure above is the landed
-design's.
+The convert bench calibrates against +40 mV with 32 cycles per bit and then steps
+the input by 0.1 V. At tt the search ended on trim code 11 and the 64-cycle sinc2
+mean came within 0.095% of span of the step. The figure moves in steps of about
+0.095%, one count of the sinc2 sum. On the previous sizes (c0d6e8a) the committed
+deck had ended on code 10 with 0.473% at tt, and a scratch run with a 5 ns print
+step ended on code 12 with 0.095%, so a difference of a few counts between runs or
+corners comes as much from the calibration's decisions as from the circuit.
 
 The project's own rows:
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_gain_corners | at least 55 dB | 62.7 dB | ff_hot (tt 66.3, ss_cold 68.2, ss_hot 63.1) | extracted | ota1, four corners, c35539b (same integ1 as c0d6e8a) |
-| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | schematic, resized OTA | ota1, four corners, 2a252c5 |
-| settle_residual | at most 0.05 mV | 0.0452 mV at tt, 0.0457 at ss_cold, 0.0440 at ff_hot, 0.0968 at ss_hot | | schematic | settle, four corners, 2a252c5; unmet at ss_hot, on the pending list |
-| trim_lsb_min | at least 1.97 mV | 1.993 mV | tt (ss_hot 1.999) | extracted | trimdac, tt and ss_hot, ff9e75f |
-| trim_lsb_min | at least 1.97 mV | 2.025 mV | ss_cold (ff_hot 2.041) | schematic | trimdac, ss_cold and ff_hot, c0d6e8a |
-| trim_lsb_max | at most 2.10 mV | 2.005 mV | ss_hot | extracted | trimdac, tt and ss_hot, ff9e75f |
-| trim_lsb_max | at most 2.10 mV | 2.041 mV | ff_hot (ss_cold 2.029) | schematic | trimdac, ss_cold and ff_hot, c0d6e8a |
-| bootswitch_vmax | at most 1.6 V | 1.517 V | ff_hot, overload input | schematic | bootswitch, CI at 990fbf4 (bootswitch unchanged since) |
-| bootswitch_track | at most 0.1 mV | 0.017 mV | ss_hot | schematic | bootswitch, CI at 990fbf4 |
-| clock_hold | at least 1 ns | 3.37 ns | ff_hot (tt 3.96, ss_cold 5.75, ss_hot 6.01) | schematic | clocks, four corners, 441084f, landed first OTA as load |
+| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | extracted | yards, CI at 8d31c58 |
+| settle_residual | at most 0.05 mV | 0.403 mV | ff_hot (tt 0.339, ss_cold 0.215, ss_hot 0.351) | extracted | yards, CI at 8d31c58; unmet, on the pending list |
+| settle_residual | at most 0.05 mV | 0.045 mV at tt (0.0457 at ss_cold, 0.0440 at ff_hot, 0.0968 at ss_hot on 2a252c5) | tt | schematic integ1 | settle --schematic, tt, 8d31c58 |
+| trim_lsb_min | at least 1.97 mV | 1.991 mV | ss_cold (tt 1.993, ss_hot 1.999, ff_hot 1.997) | extracted integ1 | yards, CI at 8d31c58 |
+| trim_lsb_max | at most 2.10 mV | 2.005 mV | ss_hot (tt 1.994, ss_cold 1.997, ff_hot 1.997) | extracted integ1 | yards, CI at 8d31c58 |
+| bootswitch_vmax | at most 1.6 V | 1.525 V | ff_hot, overload input (tt 1.504, ss_cold 1.498, ss_hot 1.470) | extracted integ1 | yards, CI at 8d31c58 |
+| bootswitch_track | at most 0.1 mV | 0.026 mV differential | ss_hot (tt 0.003, ss_cold 0.018, ff_hot 0.001) | extracted integ1 | yards, CI at 8d31c58 |
+| clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.74, ss_hot 6.02) | extracted integ1 | yards, CI at 8d31c58 |
 
-The settle row is met at tt, ss_cold and ff_hot, and missed at ss_hot. Driven by a
--3 dBFS loop sequence, the previous sizes carried the last decision into the next
-update, because Cs1 did not finish tracking through the 1 kohm source and a narrow
-reset switch, and at ss_cold the NMOS cascodes turned off on large steps. With the
-wider reset switches and more load current that memory is much smaller, but at ss_hot the
-largest steps are still 0.26 mV from their final value at the end of phase 2, and
-the row stays open with its attempts in the design notes. The modulator's supply
-current with the resized OTA was not measured: the bias cell and integ1 draw
-0.079 mA more at tt on the ota1 bench, which puts it near 0.79 mA. Everything not yet built or not met is listed, with its reason, in
-signoff/pending.
+The settle row is missed. On the schematic first integrator it is met at tt,
+ss_cold and ff_hot and missed at ss_hot: driven by a -3 dBFS loop sequence, the
+previous sizes carried the last decision into the next update, because Cs1 did not
+finish tracking through the 1 kohm source and a narrow reset switch, and at
+ss_cold the NMOS cascodes turned off on large steps. The wider reset switches and
+more load current cut that memory, but at ss_hot the largest steps are still about
+0.26 mV from their final value at the end of phase 2. On the extracted first
+integrator, which CI now simulates, the residual is seven times larger at tt, and
+the fit shows v1 leaking 0.34% per cycle instead of 0.05%, so the drawn layout
+adds a path the schematic does not have. That is the next thing to find. At the
+crossing of ss_cold with 1.32 V, outside CI, the bootstrapped switch puts 1.619 V
+across one device against the 1.6 V row. Everything not yet built or not met is
+listed, with its reason, in signoff/pending.
 
 ## First integrator layout
 
@@ -157,14 +159,16 @@ ngspice runs were going (CPU times there vary by 10 to 15%):
 | ota1, ota2 | 4 each | under 10 s | tt, 2f5e184 |
 | `signoff run signoff/integ1.toml` | 1 | 7 min | c0d6e8a |
 
-That adds up to about 500 CPU minutes, of which the seven convert runs take 300
-to 390. CI runs them side by side with the other benches on the eighth core, so
-the convert run sets the length of CI: about 55 minutes under full load, then
-about 13 minutes for the rest of the other benches on all cores, and 7 minutes
-for signoff/integ1.toml. That is about 75 minutes in all, against 84 minutes
-(5010 s) at 7741fee. CI gets under 60 minutes only once the convert run itself is
-cut, and the design notes ("Run time of the long benches") list what was tried
-on it.
+The clean-clone CI run at 8d31c58 took 5888 s (98 minutes) on the 8 cores, against
+5010 s at 7741fee: under 3 minutes for the build and signoff/integ1.toml, 95 minutes for
+signoff/yards.toml (of which 5 minutes for the two planted faults) and a few
+seconds for the tests. The seven convert runs started together and took about 58
+minutes each, while the eighth core ran the startup, noise, ota and reset benches.
+Only then did the settle, trimdac, bootswitch and clocks runs spread over all the
+cores, and the settle runs, at about 20 minutes each, set the end. That is well
+over the 60 minutes aimed at and within the 120-minute limit. CI gets under 60
+minutes only once the convert run itself is cut, and the design notes ("Run time
+of the long benches") list what was tried on it.
 
 ## Layout of the tree
 

@@ -81,24 +81,20 @@ minimum reset time leaves the logic's own 32 settle cycles for the loop.
 ## Performance
 
 The rows of the specification and their figures are in the README, each with the
-bench, corners, netlist and commit that produced it. In short, on the extracted
-first integrator the first OTA has 62.7 to 68.2 dB of DC gain, at least 66.5
-degrees of phase margin and 81 degrees of common-mode margin over the four corners,
-and the in-band noise estimate is at most 23.6 uVrms (ff_hot, limit 30 uVrms). The
-trim step lies between 1.993 and 2.005 mV at tt and ss_hot, and start-up
-from a supply ramp settles both integrators' common modes within 19.1 cycles
-(schematic, ff_hot). The calibrated
-conversion of a 0.1 V step after calibrating against +40 mV lies 0.47% of span off
-at tt (limit 1%), and the modulator draws 0.711 mA at typical (convert bench, tt,
-c0d6e8a). The other corners of the conversion have not been run on this version.
+bench, corners, netlist and commit that produced it. In short, from the CI run at
+8d31c58, with the first integrator extracted in every bench: the first OTA has
+60.4 to 67.6 dB of DC gain, at least 67.1 degrees of phase margin and 78.4 degrees
+of common-mode margin over the four corners, and the in-band noise estimate is at
+most 26.2 uVrms (ff_hot, limit 30 uVrms). The trim step lies between 1.991 and
+2.005 mV, and start-up from a supply ramp settles both integrators' common modes
+within 19.0 cycles (ff_hot). The calibrated conversion of a 0.1 V step after
+calibrating against +40 mV lies 0.095% of span off at tt and 0.189% at the other
+corners (limit 1%), at most 0.379% on three mismatch samples, and the modulator
+draws 0.792 mA at typical (0.971 mA at ff_hot).
 
-The first OTA was resized on the schematic after it was drawn, to meet the settle
-row. On the schematic it then has 60.4 to 67.6 dB of DC gain, at least 67.4 degrees
-of phase margin and 79.0 degrees of common-mode margin, the noise estimate is at
-most 26.1 uVrms, and the settle residual is 0.0452 mV at tt, 0.0457 mV at ss_cold,
-0.0440 mV at ff_hot and 0.0968 mV at ss_hot against 0.05 mV (ota1, noise and settle,
-four corners, 2a252c5). Its bias cell and integ1 draw 0.079 mA more at tt, so the
-modulator should draw about 0.79 mA, which was not measured.
+The settle residual misses its 0.05 mV row at every corner on the extracted first
+integrator (0.215 to 0.403 mV) and at ss_hot on the schematic one (figures in the
+README).
 
 ![Trim search and bitstream average of the convert bench at tt, landed first OTA](convert_tt.png)
 
@@ -117,13 +113,15 @@ logic.
 
 ## What was run and what was not
 
-Run on the drawn and extracted first integrator, at tt, ss_cold, ss_hot and ff_hot:
-DRC, LVS and extraction, both phase configurations of its loop gain (ota1), its
-noise estimate, and the trim step read through it (the trim step at tt and ss_hot
-only). Run on the schematic with estimated wire loads, at the same corners:
-start-up from a supply ramp, the settle bench of the first integrator (four
-corners, resized first OTA), the trim step at ss_cold and ff_hot, the second integrator's loop gain, the bootstrapped switch, and the
-clock and comparator timing with the real blocks as loads. The crossed corners
+Run by CI at 8d31c58 at tt, ss_cold, ss_hot and ff_hot, with the first integrator
+drawn and extracted (its parallel fingers merged) and the other blocks as
+schematics with estimated wire loads: DRC, LVS and extraction of the first
+integrator, both phase configurations of each OTA's loop gain, the noise
+estimate, the whole modulator converting with the logic in co-simulation (also
+on three mismatch samples at tt), start-up from a supply ramp, the settle bench of
+the first integrator, the trim steps, the bootstrapped switches inside the whole
+modulator, and the clock and comparator timing with the real blocks as loads.
+The crossed corners
 (slow and cold at 1.32 V, fast and hot at 1.08 V, fast MOS against slow
 capacitors and resistors and the reverse, at -20 and 85 C) were run outside CI
 on the short benches with `make cross` and corners/cross.toml, and every row held
@@ -143,13 +141,12 @@ ss_bcs -20 C did not finish, and it ran on the landed first OTA only. The
 bootswitch at ss_cold with 1.32 V read 1.592 V on the old bench and 1.619 V once the
 switches ran inside the whole modulator at reltol 1e-4, a miss that is on the pending list.
 
-Not run on this version: the whole modulator converting with the logic in
-co-simulation at ss_cold, ss_hot and ff_hot and on mismatch samples (it ran at tt). The
-behavioural model and every row that rests on it (SNDR, residual offset over the
-input range, offset under mismatch, agreement with the transistors), the logic
-bench against the model and the OpenROAD flow of the logic are not built.
-Distortion is not measured on transistors beyond the settle bench. Mismatch was
-run only on the convert bench, with the landed first OTA. The noise figure is an
+Not built: the behavioural model and every row that rests on it (SNDR, residual
+offset over the input range, offset under mismatch, agreement with the
+transistors), the logic bench against the model and the OpenROAD flow of the
+logic. Distortion is not measured on transistors beyond the settle bench.
+Mismatch was run only on the convert bench. The crossed corners were not run
+again on the resized first OTA. The noise figure is an
 estimate from .noise and kT/C, since ngspice has no periodic noise analysis: it
 adds OTA1's in-band noise, its white noise sampled over the closed-loop bandwidth,
 and the kT/C of Cs1 and of the trim array, and leaves out the gate-current noise,

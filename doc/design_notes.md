@@ -748,3 +748,24 @@ shows in the fitted updates as about +1.07 e and -1.07 e in two successive cycle
 while the charge that integ2 misses is closer to e/3. The row is still judged at
 the end of phase 2, as the review defined it.
 
+## Settle residual on the extracted first integrator
+
+The first CI run with the extracted first integrator in every bench (8d31c58) read
+the settle residual as 0.339 mV at tt, 0.215 at ss_cold, 0.351 at ss_hot and 0.403
+at ff_hot, where the schematic had given 0.045 mV at tt. Two reruns at tt on the
+same commit separate the causes: the schematic integ1 (`signoff sim ... settle
+--corner tt --schematic`) read 0.0453 mV, and the extracted integ1 without the
+bias pad capacitance read 0.339 mV. The pad capacitance plays no part, and the
+extracted netlist does.
+
+The fit shows the difference. Fitted with v1 as one more input the residual is
+still 0.254 mV (0.030 mV on the schematic), and v1 loses 0.34% of itself every
+cycle instead of 0.05%, while the summing-node error at the end of phase 2 is the
+same (0.15 mV). The extracted DC gain (65.3 dB at tt) accounts for only about
+0.08%. The largest couplings from the outputs in the extracted netlist are 110 fF
+across each Ci1 (part of the integrating capacitor), 32 fF from each output onto
+the bottom plate of Cs1 on the same side, and 7 fF onto Cs1's top plate, which is
+reset to vcmi in phase 1 and dumped into the summing node in phase 2. The 7 fF
+alone would leak about 0.1% per cycle. No rerun with those couplings removed or
+rerouted has been made yet.
+
