@@ -766,6 +766,10 @@ same (0.15 mV). The extracted DC gain (65.3 dB at tt) accounts for only about
 across each Ci1 (part of the integrating capacitor), 32 fF from each output onto
 the bottom plate of Cs1 on the same side, and 7 fF onto Cs1's top plate, which is
 reset to vcmi in phase 1 and dumped into the summing node in phase 2. The 7 fF
-alone would leak about 0.1% per cycle. No rerun with those couplings removed or
-rerouted has been made yet.
+alone would leak about 0.1% per cycle. Two scratch runs at tt (8d31c58) took
+those couplings out of a copy of the merged netlist, the top-plate pair in one and
+the bottom-plate pair in the other. Both read 0.339 and 0.341 mV with the same
+0.34% leak, so neither is the cause. The other differences between the netlists
+(the per-finger junction areas that Magic reports, the dummies, the remaining wire
+capacitances) have not been tried yet.
 
