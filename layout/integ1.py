@@ -439,10 +439,13 @@ for sign, (sum_net, out_net, bottom_net, top_net) in ((-1, ("SUMP", "OUTP", "BP"
                                                       (1, ("SUMN", "OUTN", "BN", "tn"))):
     a, b = cs_pitch + 3.0, cs_pitch + 9.0
     c, d = 2 * cs_pitch + 5.0, 2 * cs_pitch + 11.0
+    # Cs1 in the two bottom rows and Ci1 above it, with Ci1's top plate taken out at the
+    # top: the summing-node spine then runs up from the rows under Ci1 alone and never
+    # under Cs1's bottom plate, which would carry the last decision's reference into the
+    # next update (7.6 fF with Cs1 in the middle rows)
     cap_array(sign * array_x, 0.0, sign, CS_UNIT, 4, [
-        (1, 3, 1, 2, sum_net, out_net, -1, c, a),
-        (4, 5, 1, 2, top_net, bottom_net, -1, d, b),
-        (6, 8, 1, 2, sum_net, out_net, 1, c, a),
+        (1, 2, 1, 2, top_net, bottom_net, -1, d, b),
+        (3, 8, 1, 2, sum_net, out_net, 1, c, a),
     ], True)
 array_height = 10 * cs_pitch - CAP_GAP
 

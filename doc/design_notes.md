@@ -642,6 +642,28 @@ loaded machine), so about 9 minutes is a cut of close to half.
   ss_cold still had a common mode 34 mV off vcm at release, and came within
   30 mV only after 22 cycles.
 - chgtol 1e-13 and trtol above 3, for the reason above.
+- chgtol 1e-12 on whole convert runs. Since 8d31c58 the bias input carries 1 pF of
+  pad capacitance, so the stop at node ibias seen on the settle slice might have
+  gone. A scratch copy of the convert deck with chgtol 1e-12 (32d53fe) stopped on
+  "timestep too small" at every corner it ran: tt at 15.3 us, ss_cold at 1.57 us,
+  ss_hot at 16.3 us, ff_hot at 1.45 us, and the first tt mismatch sample at
+  0.27 us. chgtol stays at its default.
+
+### The CI budget
+
+The CI run at 8d31c58 (clean clone, 8 cores) took 98 minutes. Its benches used
+about 650 CPU minutes, by the times of their run folders: convert 62 to 65 minutes
+for each of its seven runs (four corners and three mismatch samples, all at once),
+settle 21 to 22 at each of four corners, bootswitch 12 to 13, startup 9 to 10,
+trimdac 5 and clocks 2, and under a minute each for ota1, ota2 and noise. Set-up,
+the integ1 configuration and the tests took about 7 minutes more. 650 CPU minutes
+on 8 cores is at least 81 minutes, so CI cannot come under 60 minutes without
+cutting a third of the simulation. The convert runs alone, at about an hour each
+when eight runs share the machine, are longer than the target. The only option
+that cut them much, chgtol, stops the runs; the print step and trtol cost
+accuracy or stop the runs (above); and the scenario (calibration at 32 cycles per
+bit, a 0.1 V step and a 64-cycle sinc2 mean) is the locked row's. The target is
+not met, and no further cut has been found.
 
 ## Settle residual at the slow corners
 
@@ -771,5 +793,68 @@ those couplings out of a copy of the merged netlist, the top-plate pair in one a
 the bottom-plate pair in the other. Both read 0.339 and 0.341 mV with the same
 0.34% leak, so neither is the cause. The other differences between the netlists
 (the per-finger junction areas that Magic reports, the dummies, the remaining wire
-capacitances) have not been tried yet.
+capacitances) had not been tried then.
+
+**The cause: Cs1's bottom plate coupled onto the summing node.** Scratch runs at
+tt (32d53fe, settle bench, scratch configurations that swap integ1's netlist) split
+the extracted netlist into its devices and its 652 wiring capacitors:
+
+| integ1 netlist | Residual (mV) | Leak per cycle |
+|---|---|---|
+| extracted devices, no wiring capacitors (run as a schematic) | 0.0419 | 0.00048 |
+| schematic devices with all the wiring capacitors | 0.353 | 0.0035 |
+| the same less SUMP-gtn and SUMN-gtp (4.5 and 3.4 fF) | 0.335 | 0.0033 |
+| the same less all 125 capacitors on the Cg network and v2 | 0.333 | 0.0033 |
+| schematic with only the 68 capacitors on SUMP and SUMN (485 fF) | 0.361 | 0.0037 |
+| schematic with only the 84 on the outputs (443 fF) | 0.039 | 0.00046 |
+| schematic with only the 174 on the OTA's inner nodes (939 fF) | 0.047 | 0.00055 |
+| schematic with only the 78 on the CMFB capacitors (73 fF) | 0.045 | 0.00052 |
+| schematic with only the other 248 (508 fF) | 0.037 | 0.00041 |
+
+So the devices are not the cause and the capacitors on the summing nodes are. Fitted
+again with the previous decision y[n-1] as a fourth input, the run with all the
+wiring capacitors leaves 0.0168 mV, with 0.475 mV per unit of y[n-1]; with v1 as
+the fourth input it leaves 0.266 mV. The "leak" was v1 standing in for the last
+decision. Of the summing node's couplings one matches: 7.6 fF from each Cs1 bottom
+plate (BP, BN) onto its summing node. In phase 1 the bottom plate moves from the
+last decision's reference to the input, and in phase 2 from the input to the new
+decision's reference, while the summing node is held, so each cycle puts 7.6 fF
+times the change of reference, about 0.4 V on a flip, onto Ci1: 0.4 mV, as fitted.
+The term is linear (a feedback of b - c z^-1 instead of b), but it is an
+unswitched path from the input node to the virtual ground, and the row counts it.
+
+It came from the floorplan of the capacitor arrays. Cs1 sat in rows 4 and 5 of each
+array, between the two halves of Ci1, and the summing node's Metal4 spine ran from
+the lower half of Ci1 to the upper half under Cs1's Metal5 bottom plate. Cs1 now
+takes rows 1 and 2 and Ci1 rows 3 to 8, with Ci1's top plate taken out at the top,
+so the spine runs up from the rows under Ci1 alone. The coupling falls to 0.37 fF
+on each side. Cs1 and Ci1 no longer share a centroid; their ratio sets the
+integrator's gain, where a gradient across 50 um moves little, and the P and N
+halves still mirror. The spines of Cs1's plates now run under Ci1's bottom plate,
+so the couplings from each output onto Cs1's bottom and top plates grow from 32 and
+7 fF to 36 and 17 fF; the scratch runs above show that the output couplings do
+not move the residual, and both plates are driven or shorted to the summing node
+whenever the output moves.
+
+With the new floorplan the settle bench (yards.toml, four corners, work tree at
+32d53fe with the arrays moved) read 0.0587 mV at tt, 0.0454 at ss_cold, 0.1172 at
+ss_hot and 0.0934 at ff_hot with v1 read at the end of phase 2. Fitted with y[n-1]
+as a fourth input these fall to 0.018, 0.018, 0.080 and 0.032 mV, with 0.075,
+-0.056, 0.116 and 0.118 mV per unit of y[n-1]. The schematic run at tt carries the
+same term (0.053 mV). It is the open point of the measurement in the section
+above: a step that is still settling at the end of phase 2 shows once in its own
+update and again, with the opposite sign, in the next. The summing-node error at
+the end of phase 2 is about 0.15 mV at tt for the largest steps, which is the
+0.05% that this term implies.
+
+v1 is now read at the falling clock edges, where phase 1 ends and the second
+integrator takes its sample of v1, so the update is the one the loop sees. Its
+residual, on the same four runs, is 0.0184 mV at tt, 0.0453 at ss_cold, 0.0229
+at ss_hot and 0.0303 at ff_hot (schematic at tt 0.0171). Adding x^3 to the fit
+changes none of them by more than 0.0001 mV, so no odd term from slewing is left
+at these corners. At ss_cold the two readings agree (0.0453 and 0.0454 mV), and its
+largest residual (0.26 mV) comes with the largest summing-node error (0.35 mV), the
+cascodes of the section above. The end-of-phase-2 residual is still printed as
+residual_ph2_mv. A synthetic table in tests/test_measure.py, with a settling tail that is
+gone by the end of phase 1, tells the two readings apart.
 
