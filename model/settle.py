@@ -18,18 +18,20 @@ def cycle_samples(table):
 
     Cycle n runs from rising edge n (phase 1) through falling edge n (phase 2)
     to rising edge n + 1. The input is read at the end of phase 1, the decision
-    a quarter period into phase 2, and v1 and the summing node at the end of
-    phase 2.
+    a quarter period into phase 2, and the summing node at the end of phase 2.
+    v1 is read twice: at the falling edges, where phase 1 ends and the second
+    integrator takes its sample, and at the rising edges, the end of phase 2.
     """
     time = table["time"]
     rising, falling = clock_edges(time, table["clk"])
     if rising.size < 2:
         raise MeasureError(f"{rising.size} rising clock edges, at least 2 needed")
     period = float(np.median(np.diff(rising)))
-    falling = np.array([falling[np.searchsorted(falling, edge)] for edge in rising[:-1]
+    falling = np.array([falling[np.searchsorted(falling, edge)] for edge in rising
                         if np.searchsorted(falling, edge) < falling.size])
-    count = min(falling.size, rising.size - 1)
-    if count < 1 or np.any(falling[:count] >= rising[1:count + 1]):
+    count = min(falling.size - 1, rising.size - 1)
+    if count < 1 or np.any(falling[:count + 1] <= rising[:count + 1]) or \
+            np.any(falling[:count] >= rising[1:count + 1]):
         raise MeasureError("clock edges do not alternate")
     start, end, middle = rising[:count], rising[1:count + 1], falling[:count]
 
@@ -38,8 +40,10 @@ def cycle_samples(table):
     return {
         "x": sample(time, table["vin"], middle),
         "y": np.where(decision, 1.0, -1.0),
-        "v1_before": sample(time, table["v1"], start),
-        "v1_after": sample(time, table["v1"], end),
+        "v1_before": sample(time, table["v1"], middle),
+        "v1_after": sample(time, table["v1"], falling[1:count + 1]),
+        "v1_before_ph2": sample(time, table["v1"], start),
+        "v1_after_ph2": sample(time, table["v1"], end),
         "sum_error": sample(time, table["vsum"], end),
     }
 
@@ -81,6 +85,12 @@ def settle_figures(table, skip=SKIP_CYCLES):
     x, y = cycles["x"][kept], cycles["y"][kept]
     update = (cycles["v1_after"] - cycles["v1_before"])[kept]
     (gain_x, gain_y, offset), residual = fit_update(x, y, update)
+
+    # Read at the end of phase 2, v1 still carries the part of each step that settles
+    # during the next phase 1, and it shows again with the opposite sign in the next
+    # update. The second integrator never samples that part, so it is printed only.
+    update_ph2 = (cycles["v1_after_ph2"] - cycles["v1_before_ph2"])[kept]
+    _, residual_ph2 = fit_update(x, y, update_ph2)
     # Finite gain leaks a fraction of v1 every cycle. That term is linear too, so the
     # fit with v1 as a fourth input shows how much of the residual it explains.
     state = cycles["v1_before"][kept]
@@ -90,6 +100,7 @@ def settle_figures(table, skip=SKIP_CYCLES):
         "residual_mv": float(np.sqrt(np.mean(residual ** 2))) * 1e3,
         "residual_peak_mv": float(np.max(np.abs(residual))) * 1e3,
         "residual_state_mv": float(np.sqrt(np.mean(residual_state ** 2))) * 1e3,
+        "residual_ph2_mv": float(np.sqrt(np.mean(residual_ph2 ** 2))) * 1e3,
         "leak": float(-leak),
         "sum_err_mv": abs(sum_error) * 1e3,
         "gain_x": float(gain_x),

@@ -251,13 +251,16 @@ def settle_sequence(count, seed=7):
     return x, y
 
 
-def write_settle_table(path, x, y, update, sum_error=None, rows_per_cycle=32):
+def write_settle_table(path, x, y, update, sum_error=None, tail=None, rows_per_cycle=32):
     """Synthetic settle.dat. Cycle n holds v1 = sum of the earlier updates through
     phase 1 and moves to the new value early in phase 2, so every sample lands on a
-    flat part of each waveform."""
+    flat part of each waveform. A tail is left on v1 from late phase 2 of its cycle
+    into early phase 1 of the next, and is gone by the end of that phase 1."""
     count = len(x)
     if sum_error is None:
         sum_error = np.zeros(count)
+    if tail is None:
+        tail = np.zeros(count)
     # The clock starts two periods in and runs one period past the last cycle
     total = (count + 3) * rows_per_cycle
     time = np.arange(total) * PERIOD / rows_per_cycle
@@ -268,6 +271,9 @@ def write_settle_table(path, x, y, update, sum_error=None, rows_per_cycle=32):
     index = np.clip(cycle, 0, count - 1)
     state = np.concatenate(([0.0], np.cumsum(update)))
     v1 = np.where((cycle >= 0) & (within >= 0.625), state[np.clip(cycle + 1, 0, count)], state[np.clip(cycle, 0, count)])
+    tail = np.asarray(tail)
+    v1 = v1 + np.where((cycle >= 0) & (cycle < count) & (within >= 0.625), tail[index], 0.0)
+    v1 = v1 + np.where((cycle >= 1) & (within < 0.25), tail[np.clip(cycle - 1, 0, count - 1)], 0.0)
     q = np.where(y[index] > 0, VDD, 0.0)
     # The input of cycle n is applied from the middle of phase 2 of cycle n - 1
     next_index = np.clip(cycle + 1, 0, count - 1)
@@ -319,6 +325,16 @@ def test_settle_sees_a_cubic_term(tmp_path):
     assert clean["residual_mv"] < 1e-6
     # 2 mV/V^3 on steps up to 0.68 V leaves tenths of a millivolt after the fit
     assert slewed["residual_mv"] > 0.05
+
+
+def test_settle_reads_v1_where_the_second_integrator_samples(tmp_path):
+    x, y = settle_sequence(100)
+    step = x - 0.4 * y
+    # 0.1% of each step still settling at the end of phase 2 and gone by the end of phase 1
+    path = write_settle_table(tmp_path / "settle.dat", x, y, 0.33 * step, tail=1e-3 * 0.33 * step)
+    figures = settle_of(path)
+    assert figures["residual_mv"] < 1e-6
+    assert figures["residual_ph2_mv"] > 0.05
 
 
 def test_settle_separates_the_leak_of_finite_gain(tmp_path):
