@@ -110,7 +110,7 @@ xw_res res_en 0 cparasitic c=5f
 set num_threads=1
 save xint1.tp xint1.tn vcmi vdd ph1 ph1b ph1e bit inp_s inn_s inp inn bp bn ron_out
 foreach side p n
-  save v(xsw{$side}.gate) v(xsw{$side}.top) v(xsw{$side}.bot) v(xsw{$side}.pg) v(xsw{$side}.mid)
+  save v(xsw{$side}.gate) v(xsw{$side}.top) v(xsw{$side}.bot) v(xsw{$side}.pg) v(xsw{$side}.mid) v(xsw{$side}.low)
 end
 tran 0.5n 2.97u uic
 let vh = vecmax(v(vdd))/2
@@ -126,10 +126,11 @@ foreach side p n
   let bot = v(xsw{$side}.bot)
   let pg = v(xsw{$side}.pg)
   let mid = v(xsw{$side}.mid)
+  let low = v(xsw{$side}.low)
   let vdd = v(vdd)
   let ph = v(ph1)
   let phb = v(ph1b)
-  foreach pair out-gate in-out out-bot in-gate bot-gate in-bot gate-top vdd-top vdd-gate phb-bot bot phb gate-mid vdd-mid vdd-bot bot-mid phb-mid mid gate-pg pg-top ph-pg vdd-pg ph-vdd bot-pg pg ph-bot ph bot-top
+  foreach pair out-gate in-out out-bot in-gate bot-gate in-bot gate-top vdd-top vdd-gate phb-bot bot phb gate-mid top-mid vdd-mid vdd-bot bot-mid mid-low vdd-low bot-low phb-low low gate-pg pg-top ph-pg vdd-pg ph-vdd bot-pg pg ph-bot ph bot-top
     let d = vecmax(abs($pair))
     let vmax_v = (vmax_v + d + abs(vmax_v - d))/2
   end

@@ -12,9 +12,12 @@ XCB top bot cap_cmim w=16u l=16u
 XMC top gate VDD top sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB bot PHB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* gate pull-down, cascoded by a VDD-gated device so that no junction sees the boosted level
-XMK gate VDD mid bot sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD mid PHB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gate pull-down through two cascodes. The upper one takes its gate from the boosted top
+* plate, so while tracking its source sits a threshold below the boost, and the VDD-gated
+* one below it takes the rest of the drop
+XMK gate top mid bot sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK2 mid VDD low bot sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD low PHB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * tracking: top drives the gate, the input drives the bottom plate
 XMT gate pg top top sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -511,7 +511,7 @@ switch against the node between the pull-down cascode XMK and its switch XMD, on
 the side with the 0.9 V overload input. While the gate is boosted to about the
 input plus the supply, XMK's gate sits at VDD, so its source can rise only to VDD
 less a threshold, which is highest at ss_cold, and the rest of the boosted level
-falls across it. The crossing is outside CI and is on the pending list.
+falls across it. The crossing is outside CI.
 
 | # | Change | Largest device voltage at ss_cold, 1.32 V | Pair |
 |---|---|---|---|
@@ -521,6 +521,33 @@ falls across it. The crossing is outside CI and is on the pending list.
 Attempt 1 (a scratch copy of the run, 1df6b52) made it worse: the wider XMK loads
 the boosted gate and couples more of the phase edge into the bottom plate, which
 then dips 0.33 V below ground when the switch turns off.
+
+Attempt 2 takes XMK's gate from the boosted top plate instead of VDD and puts a
+second cascode (XMK2, gate on VDD, in the same p-well on bot) between it and XMD.
+While the switch tracks, XMK's source now sits a threshold below the boost, so
+XMK holds only about a threshold, and XMK2 takes the drop from there down to a
+threshold below VDD. When PH1 falls the top plate is still at least VDD, so XMK
+conducts as before. The pull-down now has three devices in series instead of two.
+The bench's list of device pairs follows the new devices (it adds the node
+between XMK2 and XMD, and drops the pairs that no device has any more: the node
+under XMK against ground and against PHB). Scratch runs of the bench (32d53fe,
+extracted integ1 of ed92bc9):
+
+| Corner | Largest device voltage (V), before | Attempt 2 | Tracking error, attempt 2 (mV) |
+|---|---|---|---|
+| ss_cold with 1.32 V | 1.619 | 1.564 | 0.0058 |
+| tt | 1.504 | 1.408 | 0.0031 |
+| ss_cold | 1.498 | 1.321 | 0.0188 |
+| ss_hot | 1.470 | 1.287 | 0.0268 |
+| ff_hot | 1.525 | 1.506 | 0.0009 |
+
+The "before" column is CI at 8d31c58 and, at the crossing, the run of 1df6b52.
+Tracking and the on-resistance of the main switch did not move (68.7 ohm at tt),
+and the time the top plate opens is the same to 0.1 ns. Attempt 2 is kept. At the
+other five crossings (`make cross` settings, committed cell, extracted integ1 of
+ed92bc9) it reads 1.250 V at ff_hot with 1.08 V, 1.506 V at ff_wcs 85 C, 1.537 V
+at ff_wcs -20 C, 1.323 V at ss_bcs -20 C and 1.286 V at ss_bcs 85 C, with tracking
+errors of 0.007 mV at most.
 
 rows. The way out is a layout with fewer, wider fingers, so that the extracted
 netlist has about as many devices as the schematic.
