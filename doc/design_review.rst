@@ -154,14 +154,15 @@ on its own at each corner. The cases below held for that schematic.
        capacitors went from 1.35 to 0.6 pF per side. Its output branches now
        carry at least 9 uA more than half the tail at every corner, so no
        cascode turns off on a large step, and the Cs1 reset switches are wide
-       enough for Cs1 to settle through the 1 kohm source. On the schematic
-       the 0.05 mV own row is met at tt, ss_cold and ff_hot and missed at
-       ss_hot; on the extracted first integrator it is missed at every
-       corner (0.215 to 0.403 mV).
-     - settle bench at every corner, own row settle_residual (0.05 mV rms),
-       which is on the pending list with its attempts and best figures. The
-       model's sndr row, which takes its slewing parameters from the same
-       bench, is pending with the model.
+       enough for Cs1 to settle through the 1 kohm source. The drawn
+       integrator keeps its summing-node wiring clear of Cs1's bottom plate.
+       With v1 read where the second integrator samples it, the extracted
+       integrator meets the 0.05 mV own row at every corner (0.018 to
+       0.046 mV, CI at 6c06b3f).
+     - settle bench at every corner on the extracted first integrator, own
+       row settle_residual (0.05 mV rms). The model's sndr row, which takes
+       its slewing parameters from the same bench, is pending with the
+       model.
    * - R12
      - The noise bench integrated OTA1's noise as if continuous-time and
        left out the trim array's kT/C, so 11.9 uVrms read low by about

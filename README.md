@@ -37,7 +37,7 @@ fingers back into multi-finger devices (scripts/merge_fingers.py), and signoff
 matches that netlist against the schematic before it is simulated. The other
 blocks are schematics with estimated wire loads.
 
-The figures below come from the clean-clone CI run at 8d31c58 (`bash .ci/run`,
+The figures below come from the clean-clone CI run at 6c06b3f (`bash .ci/run`,
 which ran `signoff run` on both configurations), unless the Run column names
 another. The worst corner is named where a row holds at every corner. Figures
 from signoff/yards.toml are on the extracted first integrator with the other
@@ -45,65 +45,64 @@ blocks as schematics.
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_pm | at least 60 deg | 67.1 deg | ss_cold (tt 73.1, ss_hot 73.8, ff_hot 70.6) | extracted | integ1 and yards, CI at 8d31c58 |
-| ota1_gain | at least 55 dB | 67.6 dB | ss_cold | extracted | integ1, CI at 8d31c58 |
-| ota1_cm_pm | at least 45 deg | 78.4 deg | ss_cold (tt 82.7, ss_hot 82.8, ff_hot 79.1) | extracted | integ1, CI at 8d31c58 |
-| noise | at most 30 uVrms | 26.2 uVrms (estimate from .noise and kT/C) | ff_hot (tt 22.0, ss_cold 19.0, ss_hot 24.8) | extracted | integ1, CI at 8d31c58 |
-| ota2_pm | at least 60 deg | 62.1 deg | ff_hot (tt 64.8, ss_cold 67.0, ss_hot 66.1) | schematic | yards, CI at 8d31c58 |
-| ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | schematic | yards, CI at 8d31c58 |
-| convert_tt | at most 1% of span | 0.095% | tt, trim code 11 | extracted integ1 | yards, CI at 8d31c58 |
-| convert | at most 1% of span | 0.189% | ss_cold, ss_hot and ff_hot (tt 0.095%) | extracted integ1 | yards, CI at 8d31c58 |
-| supply_current | at most 1.0 mA | 0.792 mA | tt (ss_cold 0.615, ss_hot 0.699, ff_hot 0.971) | extracted integ1 | yards, CI at 8d31c58 |
-| convert_mismatch | at most 1% of span | 0.379% | tt, worst of 3 samples (0.189, 0.284) | extracted integ1 | yards, CI at 8d31c58 |
-| startup | at most 32 cycles | 19.0 cycles | ff_hot (tt 15.1, ss_cold 15.8, ss_hot 15.8) | extracted integ1 | yards, CI at 8d31c58 |
-| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | yards, CI at 8d31c58 |
+| ota1_pm | at least 60 deg | 67.1 deg | ss_cold (tt 73.1, ss_hot 73.8, ff_hot 70.6) | extracted | integ1 and yards, CI at 6c06b3f |
+| ota1_gain | at least 55 dB | 67.6 dB | ss_cold | extracted | integ1, CI at 6c06b3f |
+| ota1_cm_pm | at least 45 deg | 78.3 deg | ss_cold (tt 82.8, ss_hot 82.8, ff_hot 79.1) | extracted | integ1, CI at 6c06b3f |
+| noise | at most 30 uVrms | 26.2 uVrms (estimate from .noise and kT/C) | ff_hot (tt 22.0, ss_cold 19.0, ss_hot 24.8) | extracted | integ1, CI at 6c06b3f |
+| ota2_pm | at least 60 deg | 62.1 deg | ff_hot (tt 64.8, ss_cold 67.0, ss_hot 66.1) | schematic | yards, CI at 6c06b3f |
+| ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | schematic | yards, CI at 6c06b3f |
+| convert_tt | at most 1% of span | 0.379% | tt, trim code 13 | extracted integ1 | yards, CI at 6c06b3f |
+| convert | at most 1% of span | 0.379% | tt and ss_hot (ss_cold 0.189%, ff_hot 0.095%) | extracted integ1 | yards, CI at 6c06b3f |
+| supply_current | at most 1.0 mA | 0.792 mA | tt (ss_cold 0.615, ss_hot 0.699, ff_hot 0.972) | extracted integ1 | yards, CI at 6c06b3f |
+| convert_mismatch | at most 1% of span | 0.189% | tt, worst of 3 samples (0, 0.189, 0.189) | extracted integ1 | yards, CI at 6c06b3f |
+| startup | at most 32 cycles | 19.0 cycles | ff_hot (tt 15.1, ss_cold 15.8, ss_hot 15.8) | extracted integ1 | yards, CI at 6c06b3f |
+| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | yards, CI at 6c06b3f |
 | sndr, offset, offset_mismatch | 72 dB, 3 mV, 3 mV | not built | | | model |
 | model_agreement | at most 1% of span | not built | | | agree |
 | logic_failures, logic_checks | 0, at least 100 | not built | | | logic |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow |
 
 The convert bench calibrates against +40 mV with 32 cycles per bit and then steps
-the input by 0.1 V. At tt the search ended on trim code 11 and the 64-cycle sinc2
-mean came within 0.095% of span of the step. The figure moves in steps of about
-0.095%, one count of the sinc2 sum. On the previous sizes (c0d6e8a) the committed
-deck had ended on code 10 with 0.473% at tt, and a scratch run with a 5 ns print
-step ended on code 12 with 0.095%, so a difference of a few counts between runs or
-corners comes as much from the calibration's decisions as from the circuit.
+the input by 0.1 V. At tt the search ended on trim code 13 and the 64-cycle sinc2
+mean came within 0.379% of span of the step. The figure moves in steps of about
+0.095%, one count of the sinc2 sum. The same deck at 8d31c58, before the capacitor
+arrays and the bootstrapped switch changed, ended on code 11 with 0.095% at tt,
+and on the previous OTA sizes (c0d6e8a) a scratch run with a 5 ns print step ended
+two codes away from the committed deck. A difference of a few counts between runs
+or corners comes as much from the calibration's decisions as from the circuit.
 
 The project's own rows:
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | extracted | yards, CI at 8d31c58 |
-| settle_residual | at most 0.05 mV | 0.403 mV | ff_hot (tt 0.339, ss_cold 0.215, ss_hot 0.351) | extracted | yards, CI at 8d31c58; unmet, on the pending list |
-| settle_residual | at most 0.05 mV | 0.045 mV at tt (0.0457 at ss_cold, 0.0440 at ff_hot, 0.0968 at ss_hot on 2a252c5) | tt | schematic integ1 | settle --schematic, tt, 8d31c58 |
-| trim_lsb_min | at least 1.97 mV | 1.991 mV | ss_cold (tt 1.993, ss_hot 1.999, ff_hot 1.997) | extracted integ1 | yards, CI at 8d31c58 |
-| trim_lsb_max | at most 2.10 mV | 2.005 mV | ss_hot (tt 1.994, ss_cold 1.997, ff_hot 1.997) | extracted integ1 | yards, CI at 8d31c58 |
-| bootswitch_vmax | at most 1.6 V | 1.525 V | ff_hot, overload input (tt 1.504, ss_cold 1.498, ss_hot 1.470) | extracted integ1 | yards, CI at 8d31c58 |
-| bootswitch_track | at most 0.1 mV | 0.026 mV differential | ss_hot (tt 0.003, ss_cold 0.018, ff_hot 0.001) | extracted integ1 | yards, CI at 8d31c58 |
-| clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.74, ss_hot 6.02) | extracted integ1 | yards, CI at 8d31c58 |
+| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | extracted | yards, CI at 6c06b3f |
+| settle_residual | at most 0.05 mV | 0.0458 mV | ss_cold (tt 0.0184, ss_hot 0.0229, ff_hot 0.0308) | extracted | yards, CI at 6c06b3f |
+| trim_lsb_min | at least 1.97 mV | 1.996 mV | ss_cold (tt 1.998, ss_hot 2.004, ff_hot 2.003) | extracted integ1 | yards, CI at 6c06b3f |
+| trim_lsb_max | at most 2.10 mV | 2.010 mV | ss_hot (tt 1.999, ss_cold 2.002, ff_hot 2.003) | extracted integ1 | yards, CI at 6c06b3f |
+| bootswitch_vmax | at most 1.6 V | 1.506 V | ff_hot, overload input (tt 1.408, ss_cold 1.321, ss_hot 1.287) | extracted integ1 | yards, CI at 6c06b3f |
+| bootswitch_track | at most 0.1 mV | 0.027 mV differential | ss_hot (tt 0.003, ss_cold 0.019, ff_hot 0.001) | extracted integ1 | yards, CI at 6c06b3f |
+| clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.74, ss_hot 6.02) | extracted integ1 | yards, CI at 6c06b3f |
 
-The settle row is missed. On the schematic first integrator it is met at tt,
-ss_cold and ff_hot and missed at ss_hot: driven by a -3 dBFS loop sequence, the
-previous sizes carried the last decision into the next update, because Cs1 did not
-finish tracking through the 1 kohm source and a narrow reset switch, and at
-ss_cold the NMOS cascodes turned off on large steps. The wider reset switches and
-more load current cut that memory, but at ss_hot the largest steps are still about
-0.26 mV from their final value at the end of phase 2. On the extracted first
-integrator, which CI now simulates, the residual is seven times larger at tt, and
-the fit shows v1 leaking 0.34% per cycle instead of 0.05%, so the drawn layout
-adds a path the schematic does not have. That is the next thing to find. At the
-crossing of ss_cold with 1.32 V, outside CI, the bootstrapped switch puts 1.619 V
-across one device against the 1.6 V row. Everything not yet built or not met is
-listed, with its reason, in signoff/pending.
+The settle row is met at every corner on the extracted first integrator. On the
+first layout the residual read 0.34 mV at tt: Cs1 sat between the two halves of
+Ci1, and the summing node's wiring ran under Cs1's bottom plate, so 7.6 fF carried
+the last decision's reference straight onto the summing node. Cs1 now sits below
+Ci1. The bench reads v1 at the end of phase 1, where the second integrator samples
+it. Read at the end of phase 2 instead (printed as residual_ph2_mv, 0.046 to 0.117
+mV), a step that is still settling counts twice with opposite signs, which is a
+gain change and not the distortion the row looks for. At every crossed corner,
+outside CI, every row of the short benches holds (doc/datasheet.md). Everything not
+yet built is listed, with its reason, in signoff/pending.
 
 ## First integrator layout
 
 ![First integrator layout](doc/integ1_layout.png)
 
 The drawn first integrator is 365.1 x 312.2 um (0.114 mm2), of which the two
-unit-capacitor arrays with their dummy rings take most. Its wiring adds 2.45 pF
-of extracted capacitance in all, 0.11 pF of it across Ci1. The picture is written
+unit-capacitor arrays with their dummy rings take most. Cs1 sits in the two bottom
+rows of each array and Ci1 in the six above it, so the summing node's wiring never
+runs under Cs1's bottom plate. The wiring adds 2.47 pF of extracted capacitance in
+all, 0.12 pF of it across Ci1. The picture is written
 by scripts/plot_layout.py from build/layout/integ1.gds.
 
 ## Running it
@@ -143,32 +142,31 @@ matplotlib, and scripts/plot_layout.py the klayout Python module.
 
 ## Simulation time
 
-Almost all of CI's time goes into the transient decks. The CPU time of one run
-of each bench, measured on the 8-core design machine while six to eight other
-ngspice runs were going (CPU times there vary by 10 to 15%):
+Almost all of CI's time goes into the transient decks. The wall time of each run
+in the clean-clone CI run at 6c06b3f, on the 8-core design machine with every core
+busy, read from the times of its run folders (to the minute):
 
-| Bench | Runs in CI | CPU per run | Run |
-|---|---|---|---|
-| convert | 7 (four corners, three mismatch samples) | 42 min on a free core, 56 min loaded | tt, c0d6e8a; tt with a 5 ns print step, 2f5e184 (design notes) |
-| startup | 4 | 8.3 to 9.5 min | four corners, 5fa77d0 |
-| settle | 4 | 18 to 22 min (trtol held at 3) | four corners, 2a252c5 |
-| trimdac | 8 (four corners, and again for the planted fault) | 3.7 to 4.8 min | four corners, 2f5e184 |
-| clocks | 4 | 1.3 to 1.5 min | tt and ff_hot, 1d31062 |
-| bootswitch | 4 | 4 to 10 min (the whole modulator for 36 cycles at reltol 1e-4) | four corners, 1df6b52 |
-| noise | 4 | 1.5 min | tt, 2f5e184 |
-| ota1, ota2 | 4 each | under 10 s | tt, 2f5e184 |
-| `signoff run signoff/integ1.toml` | 1 | 7 min | c0d6e8a |
+| Bench | Runs in CI | Time per run |
+|---|---|---|
+| convert | 7 (four corners, three mismatch samples) | 59 to 61 min |
+| settle | 4 | 20 to 22 min |
+| bootswitch | 4 | 10 to 11 min (the whole modulator for 36 cycles at reltol 1e-4) |
+| startup | 4 | 9 to 10 min |
+| trimdac | 4, and again for the planted fault | 4 to 5 min |
+| clocks | 4 | about 1 min |
+| noise, ota1, ota2 | 4 each | under 1 min |
+| `signoff run signoff/integ1.toml` | 1 | under 2 min |
 
-The clean-clone CI run at 8d31c58 took 5888 s (98 minutes) on the 8 cores, against
-5010 s at 7741fee: under 3 minutes for the build and signoff/integ1.toml, 95 minutes for
-signoff/yards.toml (of which 5 minutes for the two planted faults) and a few
-seconds for the tests. The seven convert runs started together and took about 58
-minutes each, while the eighth core ran the startup, noise, ota and reset benches.
-Only then did the settle, trimdac, bootswitch and clocks runs spread over all the
-cores, and the settle runs, at about 20 minutes each, set the end. That is well
-over the 60 minutes aimed at and within the 120-minute limit. CI gets under 60
-minutes only once the convert run itself is cut, and the design notes ("Run time
-of the long benches") list what was tried on it.
+That run took 5608 s (93 minutes): under 3 minutes for the build and
+signoff/integ1.toml, 87 minutes for signoff/yards.toml (of which about 5 minutes
+for the two planted faults) and a few seconds for the tests. The seven convert runs
+started together, while the eighth core ran the startup and trimdac benches. Only
+then did the bootswitch, clocks and settle runs spread over the cores, and the
+settle runs set the end. That is over the 60 minutes aimed at and within the
+120-minute limit. The benches take about 620 CPU minutes in all, so CI cannot come
+under 60 minutes on 8 cores without cutting a third of the simulation, and the
+convert runs alone take an hour when eight runs share the machine. The design notes
+("Run time of the long benches") list what was tried.
 
 ## Layout of the tree
 

@@ -82,19 +82,17 @@ minimum reset time leaves the logic's own 32 settle cycles for the loop.
 
 The rows of the specification and their figures are in the README, each with the
 bench, corners, netlist and commit that produced it. In short, from the CI run at
-8d31c58, with the first integrator extracted in every bench: the first OTA has
-60.4 to 67.6 dB of DC gain, at least 67.1 degrees of phase margin and 78.4 degrees
+6c06b3f, with the first integrator extracted in every bench: the first OTA has
+60.4 to 67.6 dB of DC gain, at least 67.1 degrees of phase margin and 78.3 degrees
 of common-mode margin over the four corners, and the in-band noise estimate is at
-most 26.2 uVrms (ff_hot, limit 30 uVrms). The trim step lies between 1.991 and
-2.005 mV, and start-up from a supply ramp settles both integrators' common modes
+most 26.2 uVrms (ff_hot, limit 30 uVrms). The trim step lies between 1.996 and
+2.010 mV, and start-up from a supply ramp settles both integrators' common modes
 within 19.0 cycles (ff_hot). The calibrated conversion of a 0.1 V step after
-calibrating against +40 mV lies 0.095% of span off at tt and 0.189% at the other
-corners (limit 1%), at most 0.379% on three mismatch samples, and the modulator
-draws 0.792 mA at typical (0.971 mA at ff_hot).
-
-The settle residual misses its 0.05 mV row at every corner on the extracted first
-integrator (0.215 to 0.403 mV) and at ss_hot on the schematic one (figures in the
-README).
+calibrating against +40 mV lies at most 0.379% of span off (tt and ss_hot, limit
+1%), at most 0.189% on three mismatch samples, and the modulator draws 0.792 mA at
+typical (0.972 mA at ff_hot). The first integrator's per-cycle update is linear to
+0.046 mV rms at ss_cold and 0.031 mV or better at the other corners over a -3 dBFS
+loop sequence (own limit 0.05 mV).
 
 ![Trim search and bitstream average of the convert bench at tt, landed first OTA](convert_tt.png)
 
@@ -113,7 +111,7 @@ logic.
 
 ## What was run and what was not
 
-Run by CI at 8d31c58 at tt, ss_cold, ss_hot and ff_hot, with the first integrator
+Run by CI at 6c06b3f at tt, ss_cold, ss_hot and ff_hot, with the first integrator
 drawn and extracted (its parallel fingers merged) and the other blocks as
 schematics with estimated wire loads: DRC, LVS and extraction of the first
 integrator, both phase configurations of each OTA's loop gain, the noise
@@ -124,29 +122,24 @@ modulator, and the clock and comparator timing with the real blocks as loads.
 The crossed corners
 (slow and cold at 1.32 V, fast and hot at 1.08 V, fast MOS against slow
 capacitors and resistors and the reverse, at -20 and 85 C) were run outside CI
-on the short benches with `make cross` and corners/cross.toml, and every row held
-where they ran:
+on the short benches with corners/cross.toml, the settings of `make cross`, and
+every row held at all six:
 
-| Bench | Crossings run | Worst figures | Run |
-|---|---|---|---|
-| ota1 | all six | gain 61.2 dB and margin 71.2 deg at ff_hot with 1.08 V, margin 65.6 deg at ss_bcs -20 C | redesigned OTA (integ1 of 0d18aaa), schematic |
-| noise | all six | 24.0 uVrms at ff_hot with 1.08 V | redesigned OTA (integ1 of 0d18aaa), schematic |
-| ota2 | all six | margin 63.0 deg at ff_hot with 1.08 V | 254a748 |
-| bootswitch | all six, then ss_cold with 1.32 V again on the new bench | 1.592 V across a device at ss_cold with 1.32 V (limit 1.6 V), 1.619 V on the bench that runs the whole modulator | 254a748, then 1df6b52 |
-| clocks | all six | hold margin 2.81 ns at ff_wcs -20 C | 254a748, landed first OTA as load |
-| trimdac | ff_hot with 1.08 V, ss_cold with 1.32 V, ff_wcs 85 C | steps 1.997 to 2.029 mV | 32e8518 and 3ea0d55, landed first OTA |
-
-The trim bench was not run at ff_wcs -20 C and ss_bcs 85 C, and its run at
-ss_bcs -20 C did not finish, and it ran on the landed first OTA only. The
-bootswitch at ss_cold with 1.32 V read 1.592 V on the old bench and 1.619 V once the
-switches ran inside the whole modulator at reltol 1e-4, a miss that is on the pending list.
+| Bench | Worst figures | Run |
+|---|---|---|
+| ota1 | gain 59.6 dB and margin 72.0 deg at ff_hot with 1.08 V, margin 66.6 deg at ss_bcs -20 C | extracted integ1 of ed92bc9 |
+| noise | 26.5 uVrms at ff_hot with 1.08 V | extracted integ1 of ed92bc9 |
+| ota2 | margin 63.0 deg at ff_hot with 1.08 V, common-mode margin 67.8 deg at ss_bcs -20 C | 32d53fe |
+| bootswitch | 1.564 V across a device at ss_cold with 1.32 V (limit 1.6 V), tracking within 0.007 mV | 6c06b3f, extracted integ1 of ed92bc9 |
+| clocks | hold margin 2.81 ns at ff_wcs -20 C | extracted integ1 of ed92bc9, bootswitch of 18b5bca |
+| trimdac | steps 1.991 to 2.009 mV | extracted integ1 of ed92bc9 |
 
 Not built: the behavioural model and every row that rests on it (SNDR, residual
 offset over the input range, offset under mismatch, agreement with the
 transistors), the logic bench against the model and the OpenROAD flow of the
 logic. Distortion is not measured on transistors beyond the settle bench.
-Mismatch was run only on the convert bench. The crossed corners were not run
-again on the resized first OTA. The noise figure is an
+Mismatch was run only on the convert bench. The crossed corners ran the short
+benches only, never the convert, startup or settle benches. The noise figure is an
 estimate from .noise and kT/C, since ngspice has no periodic noise analysis: it
 adds OTA1's in-band noise, its white noise sampled over the closed-loop bandwidth,
 and the kT/C of Cs1 and of the trim array, and leaves out the gate-current noise,

@@ -885,3 +885,8 @@ cascodes of the section above. The end-of-phase-2 residual is still printed as
 residual_ph2_mv. A synthetic table in tests/test_measure.py, with a settling tail that is
 gone by the end of phase 1, tells the two readings apart.
 
+The clean-clone CI run at 6c06b3f, which also carries the new bootstrapped switch
+("Input tracking in the running modulator"), read 0.0184 mV at tt, 0.0458 at ss_cold, 0.0229 at ss_hot and
+0.0308 at ff_hot, and 0.0588, 0.0457, 0.1167 and 0.0938 mV at the end of phase 2.
+The margin at ss_cold is the smallest, about 8%.
+
