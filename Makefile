@@ -64,7 +64,7 @@ test: python
 CROSSINGS      := ss_cold:vdd=1.32 ff_hot:vdd=1.08 ff_wcs:temp=85 ff_wcs:temp=-20 ss_bcs:temp=-20 ss_bcs:temp=85
 CROSS_BENCHES  := ota2 trimdac bootswitch clocks ota1 noise
 
-cross: cosim python
+cross: cosim python extract
 	mkdir -p $(BUILD)/cross
 	status=0; \
 	for bench in $(CROSS_BENCHES); do \
