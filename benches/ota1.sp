@@ -33,14 +33,14 @@ rinn1 in1 bn1 1.2k
 * next stage: Cs2 sampling v1 through its own switches, drawn as in integ2
 xcs2p1 cs2tp1 cs2bp1 cap_cmim w=18.2u l=18.2u
 xcs2n1 cs2tn1 cs2bn1 cap_cmim w=18.2u l=18.2u
-xs2ipn1 cs2bp1 ph11 outp1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2ipp1 cs2bp1 ph1b1 outp1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2inn1 cs2bn1 ph11 outn1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2inp1 cs2bn1 ph1b1 outn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2cpn1 cs2bp1 ph21 vcm1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2cpp1 cs2bp1 ph2b1 vcm1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2cnn1 cs2bn1 ph21 vcm1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2cnp1 cs2bn1 ph2b1 vcm1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2ipn1 cs2bp1 ph11 outp1 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2ipp1 cs2bp1 ph1b1 outp1 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xs2inn1 cs2bn1 ph11 outn1 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2inp1 cs2bn1 ph1b1 outn1 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xs2cpn1 cs2bp1 ph21 vcm1 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2cpp1 cs2bp1 ph2b1 vcm1 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xs2cnn1 cs2bn1 ph21 vcm1 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2cnp1 cs2bn1 ph2b1 vcm1 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xs2rtp1 cs2tp1 ph1e1 vcmi1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2rtn1 cs2tn1 ph1e1 vcmi1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2stp1 cs2tp1 ph2e1 vcmi1 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -92,14 +92,14 @@ xtrn2 sumn2 vcm2 cap_cmim w=11.5u l=11.5u
 * next stage: Cs2 on vcm, its phase 1 switch open on v1
 xcs2p2 cs2tp2 cs2bp2 cap_cmim w=18.2u l=18.2u
 xcs2n2 cs2tn2 cs2bn2 cap_cmim w=18.2u l=18.2u
-xs2ipn2 cs2bp2 ph12 outp2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2ipp2 cs2bp2 ph1b2 outp2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2inn2 cs2bn2 ph12 outn2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2inp2 cs2bn2 ph1b2 outn2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2cpn2 cs2bp2 ph22 vcm2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2cpp2 cs2bp2 ph2b2 vcm2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2cnn2 cs2bn2 ph22 vcm2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2cnp2 cs2bn2 ph2b2 vcm2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2ipn2 cs2bp2 ph12 outp2 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2ipp2 cs2bp2 ph1b2 outp2 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xs2inn2 cs2bn2 ph12 outn2 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2inp2 cs2bn2 ph1b2 outn2 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xs2cpn2 cs2bp2 ph22 vcm2 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2cpp2 cs2bp2 ph2b2 vcm2 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xs2cnn2 cs2bn2 ph22 vcm2 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2cnp2 cs2bn2 ph2b2 vcm2 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xs2rtp2 cs2tp2 ph1e2 vcmi2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2rtn2 cs2tn2 ph1e2 vcmi2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2stp2 cs2tp2 ph2e2 vcmi2 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -151,14 +151,14 @@ xtrn3 sumn3 vcm3 cap_cmim w=11.5u l=11.5u
 * next stage: Cs3 on vcm, its phase 1 switch open on v1
 xcs2p3 cs2tp3 cs2bp3 cap_cmim w=18.2u l=18.2u
 xcs2n3 cs2tn3 cs2bn3 cap_cmim w=18.2u l=18.2u
-xs2ipn3 cs2bp3 ph13 outp3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2ipp3 cs2bp3 ph1b3 outp3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2inn3 cs2bn3 ph13 outn3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2inp3 cs2bn3 ph1b3 outn3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2cpn3 cs2bp3 ph23 vcm3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2cpp3 cs2bp3 ph2b3 vcm3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2cnn3 cs2bn3 ph23 vcm3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2cnp3 cs2bn3 ph2b3 vcm3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2ipn3 cs2bp3 ph13 outp3 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2ipp3 cs2bp3 ph1b3 outp3 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xs2inn3 cs2bn3 ph13 outn3 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2inp3 cs2bn3 ph1b3 outn3 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xs2cpn3 cs2bp3 ph23 vcm3 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2cpp3 cs2bp3 ph2b3 vcm3 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xs2cnn3 cs2bn3 ph23 vcm3 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xs2cnp3 cs2bn3 ph2b3 vcm3 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xs2rtp3 cs2tp3 ph1e3 vcmi3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2rtn3 cs2tn3 ph1e3 vcmi3 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2stp3 cs2tp3 ph2e3 vcmi3 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
