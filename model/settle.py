@@ -8,9 +8,25 @@ import numpy as np
 
 from model.measure import MeasureError, clock_edges, print_figures, read_table, sample
 
-SETTLE_COLUMNS = ("time", "clk", "q", "vin", "v1", "vsum")
+SETTLE_COLUMNS = ("time", "clk", "ph1e", "bit", "vin", "v1", "vs2", "vsum")
 SKIP_CYCLES = 22
 MIN_CYCLES = 20
+
+
+def sampling_instants(time, early, falling, period):
+    """The fall of phase 1e that belongs to each falling clock edge.
+
+    Phase 1e falls a fraction of a nanosecond after the clock, so each one is
+    looked for within a quarter period of its clock edge.
+    """
+    _, early_falling = clock_edges(time, early)
+    instants = []
+    for edge in falling:
+        near = early_falling[np.abs(early_falling - edge) < 0.25 * period]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} falls of phase 1e near the clock edge at {edge:.6g} s, 1 expected")
+        instants.append(near[0])
+    return np.array(instants)
 
 
 def cycle_samples(table):
@@ -19,8 +35,8 @@ def cycle_samples(table):
     Cycle n runs from rising edge n (phase 1) through falling edge n (phase 2)
     to rising edge n + 1. The input is read at the end of phase 1, the decision
     a quarter period into phase 2, and the summing node at the end of phase 2.
-    v1 is read twice: at the falling edges, where phase 1 ends and the second
-    integrator takes its sample, and at the rising edges, the end of phase 2.
+    v1 and the second integrator's sample (the Cs2 bottom plates) are read where
+    phase 1e falls, and v1 once more at the rising edges, the end of phase 2.
     """
     time = table["time"]
     rising, falling = clock_edges(time, table["clk"])
@@ -34,14 +50,16 @@ def cycle_samples(table):
             np.any(falling[:count] >= rising[1:count + 1]):
         raise MeasureError("clock edges do not alternate")
     start, end, middle = rising[:count], rising[1:count + 1], falling[:count]
+    sampled = sampling_instants(time, table["ph1e"], falling[:count + 1], period)
 
     level = 0.5 * float(np.max(table["clk"]))
-    decision = sample(time, table["q"], middle + 0.25 * period) > level
+    decision = sample(time, table["bit"], middle + 0.25 * period) > level
     return {
         "x": sample(time, table["vin"], middle),
         "y": np.where(decision, 1.0, -1.0),
-        "v1_before": sample(time, table["v1"], middle),
-        "v1_after": sample(time, table["v1"], falling[1:count + 1]),
+        "v1_before": sample(time, table["v1"], sampled[:count]),
+        "v1_after": sample(time, table["v1"], sampled[1:count + 1]),
+        "sample_error": sample(time, table["v1"] - table["vs2"], sampled[:count]),
         "v1_before_ph2": sample(time, table["v1"], start),
         "v1_after_ph2": sample(time, table["v1"], end),
         "sum_error": sample(time, table["vsum"], end),
@@ -96,6 +114,12 @@ def settle_figures(table, skip=SKIP_CYCLES):
     state = cycles["v1_before"][kept]
     (_, _, _, leak), residual_state = fit_update(x, y, update, state)
     sum_error = largest_magnitude(cycles["sum_error"][kept])
+
+    # The second integrator's own sample falls short of v1 by the drop over its
+    # switches. Its part along v1 only scales a2, so the rest is printed beside it.
+    sample_error = cycles["sample_error"][kept]
+    basis = np.column_stack([cycles["v1_before"][kept], np.ones_like(sample_error)])
+    sample_residual = sample_error - basis @ np.linalg.lstsq(basis, sample_error, rcond=None)[0]
     return {
         "residual_mv": float(np.sqrt(np.mean(residual ** 2))) * 1e3,
         "residual_peak_mv": float(np.max(np.abs(residual))) * 1e3,
@@ -103,6 +127,8 @@ def settle_figures(table, skip=SKIP_CYCLES):
         "residual_ph2_mv": float(np.sqrt(np.mean(residual_ph2 ** 2))) * 1e3,
         "leak": float(-leak),
         "sum_err_mv": abs(sum_error) * 1e3,
+        "sample_err_mv": abs(largest_magnitude(sample_error)) * 1e3,
+        "sample_err_fit_mv": float(np.sqrt(np.mean(sample_residual ** 2))) * 1e3,
         "gain_x": float(gain_x),
         "gain_y_v": float(gain_y),
         "offset_mv": float(offset) * 1e3,

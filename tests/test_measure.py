@@ -251,16 +251,23 @@ def settle_sequence(count, seed=7):
     return x, y
 
 
-def write_settle_table(path, x, y, update, sum_error=None, tail=None, rows_per_cycle=32):
+def write_settle_table(path, x, y, update, sum_error=None, tail=None, kink=None,
+                       sample_error=None, rows_per_cycle=256):
     """Synthetic settle.dat. Cycle n holds v1 = sum of the earlier updates through
     phase 1 and moves to the new value early in phase 2, so every sample lands on a
     flat part of each waveform. A tail is left on v1 from late phase 2 of its cycle
-    into early phase 1 of the next, and is gone by the end of that phase 1."""
+    into early phase 1 of the next, and is gone by the end of that phase 1. A kink
+    sits on v1 late in phase 1 and is gone by the time phase 1e falls, 0.8% of a
+    period after the clock. The Cs2 bottom plates follow v1 less the sample error."""
     count = len(x)
     if sum_error is None:
         sum_error = np.zeros(count)
     if tail is None:
         tail = np.zeros(count)
+    if kink is None:
+        kink = np.zeros(count)
+    if sample_error is None:
+        sample_error = np.zeros(count)
     # The clock starts two periods in and runs one period past the last cycle
     total = (count + 3) * rows_per_cycle
     time = np.arange(total) * PERIOD / rows_per_cycle
@@ -268,12 +275,15 @@ def write_settle_table(path, x, y, update, sum_error=None, tail=None, rows_per_c
     cycle = np.floor(phase + 1e-9).astype(int)
     within = phase - cycle
     clk = np.where((cycle >= 0) & (cycle <= count) & (within < 0.5 - 1e-9), VDD, 0.0)
+    ph1e = np.where((cycle >= 0) & (cycle <= count) & (within < 0.508), VDD, 0.0)
     index = np.clip(cycle, 0, count - 1)
     state = np.concatenate(([0.0], np.cumsum(update)))
     v1 = np.where((cycle >= 0) & (within >= 0.625), state[np.clip(cycle + 1, 0, count)], state[np.clip(cycle, 0, count)])
     tail = np.asarray(tail)
     v1 = v1 + np.where((cycle >= 0) & (cycle < count) & (within >= 0.625), tail[index], 0.0)
     v1 = v1 + np.where((cycle >= 1) & (within < 0.25), tail[np.clip(cycle - 1, 0, count - 1)], 0.0)
+    v1 = v1 + np.where((cycle >= 0) & (within >= 0.4) & (within < 0.504), np.asarray(kink)[index], 0.0)
+    vs2 = v1 - np.where(cycle >= 0, np.asarray(sample_error)[index], 0.0)
     q = np.where(y[index] > 0, VDD, 0.0)
     # The input of cycle n is applied from the middle of phase 2 of cycle n - 1
     next_index = np.clip(cycle + 1, 0, count - 1)
@@ -282,7 +292,7 @@ def write_settle_table(path, x, y, update, sum_error=None, tail=None, rows_per_c
     sum_error = np.asarray(sum_error)
     vsum = np.where(within >= 0.625, sum_error[index], 0.0)
     vsum = np.where((within < 0.125) & (cycle >= 1), sum_error[np.clip(cycle - 1, 0, count - 1)], vsum)
-    table = np.column_stack([time, clk, q, vin, v1, vsum])
+    table = np.column_stack([time, clk, ph1e, q, vin, v1, vs2, vsum])
     np.savetxt(path, table, fmt="% .12e", header=" ".join(settle.SETTLE_COLUMNS), comments="")
     return path
 
@@ -335,6 +345,51 @@ def test_settle_reads_v1_where_the_second_integrator_samples(tmp_path):
     figures = settle_of(path)
     assert figures["residual_mv"] < 1e-6
     assert figures["residual_ph2_mv"] > 0.05
+
+
+def test_settle_reads_v1_at_the_fall_of_phase_1e(tmp_path):
+    x, y = settle_sequence(100)
+    step = x - 0.4 * y
+    # A kink odd in the step that is still on v1 at the clock edge and gone when phase 1e falls
+    path = write_settle_table(tmp_path / "settle.dat", x, y, 0.33 * step, kink=2e-3 * step ** 3)
+    assert settle_of(path)["residual_mv"] < 1e-6
+    table = measure.read_table(path, settle.SETTLE_COLUMNS)
+    table["ph1e"] = table["clk"]
+    assert settle.settle_figures(table, skip=0)["residual_mv"] > 0.05
+
+
+def test_settle_picks_the_largest_sample_error_in_both_orders(tmp_path):
+    x, y = settle_sequence(40)
+    update = 0.33 * x - 0.133 * y
+    first_large = np.zeros(40)
+    first_large[12], first_large[30] = -4.7e-3, 1.0e-3
+    figures = settle_of(write_settle_table(tmp_path / "a.dat", x, y, update, sample_error=first_large))
+    assert figures["sample_err_mv"] == pytest.approx(4.7, rel=1e-6)
+    second_large = np.zeros(40)
+    second_large[12], second_large[30] = 1.0e-3, -4.7e-3
+    figures = settle_of(write_settle_table(tmp_path / "b.dat", x, y, update, sample_error=second_large))
+    assert figures["sample_err_mv"] == pytest.approx(4.7, rel=1e-6)
+
+
+def test_settle_sample_error_along_v1_is_fitted_out(tmp_path):
+    x, y = settle_sequence(100)
+    update = 0.33 * x - 0.133 * y
+    state = np.concatenate(([0.0], np.cumsum(update)))[:-1]
+    figures = settle_of(write_settle_table(tmp_path / "a.dat", x, y, update, sample_error=0.02 * state + 1e-4))
+    assert figures["sample_err_mv"] == pytest.approx(1e3 * np.max(np.abs(0.02 * state + 1e-4)), rel=1e-6)
+    assert figures["sample_err_fit_mv"] < 1e-6
+    bumps = 1e-3 * np.tanh(state / 0.05) * np.exp(-(state / 0.1) ** 2)
+    figures = settle_of(write_settle_table(tmp_path / "b.dat", x, y, update, sample_error=bumps))
+    assert figures["sample_err_fit_mv"] > 0.1
+
+
+def test_settle_without_phase_1e_fails(tmp_path):
+    x, y = settle_sequence(40)
+    path = write_settle_table(tmp_path / "settle.dat", x, y, 0.33 * x - 0.133 * y)
+    table = measure.read_table(path, settle.SETTLE_COLUMNS)
+    table["ph1e"] = np.full_like(table["clk"], 1.2)
+    with pytest.raises(measure.MeasureError, match="phase 1e"):
+        settle.settle_figures(table, skip=0)
 
 
 def test_settle_separates_the_leak_of_finite_gain(tmp_path):
