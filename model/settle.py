@@ -12,6 +12,13 @@ SETTLE_COLUMNS = ("time", "clk", "ph1e", "bit", "vin", "v1", "vs2", "vsum")
 SKIP_CYCLES = 22
 MIN_CYCLES = 20
 
+# The falling edge of phase 1e kicks the Cs2 bottom plates by a few millivolts
+# through the top-plate switches' gate charge, and that charge flows back through
+# the sampling gates within about 0.1 ns. It is the same for every sample, so the
+# drop over the sampling gates is read this long before the edge, where only the
+# current of a Cs2 still charging remains.
+EDGE_GUARD = 0.2e-9
+
 
 def sampling_instants(time, early, falling, period):
     """The fall of phase 1e that belongs to each falling clock edge.
@@ -59,7 +66,7 @@ def cycle_samples(table):
         "y": np.where(decision, 1.0, -1.0),
         "v1_before": sample(time, table["v1"], sampled[:count]),
         "v1_after": sample(time, table["v1"], sampled[1:count + 1]),
-        "sample_error": sample(time, table["v1"] - table["vs2"], sampled[:count]),
+        "sample_error": sample(time, table["v1"] - table["vs2"], sampled[:count] - EDGE_GUARD),
         "v1_before_ph2": sample(time, table["v1"], start),
         "v1_after_ph2": sample(time, table["v1"], end),
         "sum_error": sample(time, table["vsum"], end),

@@ -252,13 +252,14 @@ def settle_sequence(count, seed=7):
 
 
 def write_settle_table(path, x, y, update, sum_error=None, tail=None, kink=None,
-                       sample_error=None, rows_per_cycle=256):
+                       sample_error=None, edge_kick=0.0, rows_per_cycle=256):
     """Synthetic settle.dat. Cycle n holds v1 = sum of the earlier updates through
     phase 1 and moves to the new value early in phase 2, so every sample lands on a
     flat part of each waveform. A tail is left on v1 from late phase 2 of its cycle
     into early phase 1 of the next, and is gone by the end of that phase 1. A kink
     sits on v1 late in phase 1 and is gone by the time phase 1e falls, 0.8% of a
-    period after the clock. The Cs2 bottom plates follow v1 less the sample error."""
+    period after the clock. The Cs2 bottom plates follow v1 less the sample error,
+    and the edge of phase 1e kicks them for a short while as it falls."""
     count = len(x)
     if sum_error is None:
         sum_error = np.zeros(count)
@@ -284,6 +285,7 @@ def write_settle_table(path, x, y, update, sum_error=None, tail=None, kink=None,
     v1 = v1 + np.where((cycle >= 1) & (within < 0.25), tail[np.clip(cycle - 1, 0, count - 1)], 0.0)
     v1 = v1 + np.where((cycle >= 0) & (within >= 0.4) & (within < 0.504), np.asarray(kink)[index], 0.0)
     vs2 = v1 - np.where(cycle >= 0, np.asarray(sample_error)[index], 0.0)
+    vs2 = vs2 + np.where((cycle >= 0) & (within >= 0.507) & (within < 0.510), edge_kick, 0.0)
     q = np.where(y[index] > 0, VDD, 0.0)
     # The input of cycle n is applied from the middle of phase 2 of cycle n - 1
     next_index = np.clip(cycle + 1, 0, count - 1)
@@ -369,6 +371,18 @@ def test_settle_picks_the_largest_sample_error_in_both_orders(tmp_path):
     second_large[12], second_large[30] = 1.0e-3, -4.7e-3
     figures = settle_of(write_settle_table(tmp_path / "b.dat", x, y, update, sample_error=second_large))
     assert figures["sample_err_mv"] == pytest.approx(4.7, rel=1e-6)
+
+
+def test_settle_reads_the_sample_error_before_the_edge_kick(tmp_path):
+    x, y = settle_sequence(40)
+    update = 0.33 * x - 0.133 * y
+    error = np.full(40, 0.3e-3)
+    path = write_settle_table(tmp_path / "settle.dat", x, y, update, sample_error=error,
+                              edge_kick=3e-3, rows_per_cycle=1024)
+    assert settle_of(path)["sample_err_mv"] == pytest.approx(0.3, rel=1e-6)
+    table = measure.read_table(path, settle.SETTLE_COLUMNS)
+    table["ph1e"] = np.roll(table["ph1e"], 4)
+    assert settle.settle_figures(table, skip=0)["sample_err_mv"] > 1.0
 
 
 def test_settle_sample_error_along_v1_is_fitted_out(tmp_path):

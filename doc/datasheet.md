@@ -45,9 +45,13 @@ ss_hot it ends phase 1 within about 0.03 mV of the input.
 The first integrator is drawn from the kit's PCells by layout/integ1.py. The input
 pair, the folding sinks, both cascode pairs and the PMOS loads sit in rows in ABBA
 order with dummies, and the boost amplifiers in the same way. Cs1 and Ci1 of each
-side share a 2 x 8 array of unit capacitors (rows of Ci1, Cs1 and Ci1, which puts
-both on one centroid) inside a ring of dummy units, Cg is a 2 x 2 array in its own
-dummy ring, and the P and N halves mirror about the vertical axis.
+side share a 2 x 8 array of unit capacitors inside a ring of dummy units, with Cs1
+in the two bottom rows and Ci1 in the six above. Their centroids are therefore
+about 105 um apart. Their ratio sets only the first integrator's gain a1, and
+because Cs1 takes both the input and the feedback, a gradient between them does not
+move the conversion's gain. The layout keeps the summing-node wiring clear of Cs1's
+bottom plate. Cg is a 2 x 2 array in its own dummy ring, and the P
+and N halves mirror about the vertical axis.
 
 ![First integrator layout](integ1_layout.png)
 
