@@ -49,7 +49,7 @@ xclk vdd 0 clk bit qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clo
 xswp vdd 0 inp bp ph1 ph1b bootswitch
 xswn vdd 0 inn bn ph1 ph1b bootswitch
 xint1 vdd 0 bp bn vrefp vrefn vcm vcmi vbp vbpc vbnc vbn sump sumn v2p v2n v1p v1n v1p v1n
-+ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd integ1
++ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd bgp bgn bgp bgn integ1
 xint2 vdd 0 v1p v1n vrefp vrefn vcm vcmi vbp vbpc vbnc vbn v2p v2n v2p v2n
 + ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb integ2
 xcmp vdd 0 v2p v2n ck bit qb comparator

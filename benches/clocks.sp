@@ -28,7 +28,7 @@ xbias vdd 0 ibias vrefp vrefn vcm vcmi vbp vbpc vbnc vbn bias
 xswp vdd 0 inp_m bp ph1 ph1b bootswitch
 xswn vdd 0 inn_m bn ph1 ph1b bootswitch
 xint1 vdd 0 bp bn vrefp vrefn vcm vcmi vbp vbpc vbnc vbn sump sumn v2p v2n v1p v1n v1p v1n
-+ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd integ1
++ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd bgp bgn bgp bgn integ1
 xint2 vdd 0 v1p v1n vrefp vrefn vcm vcmi vbp vbpc vbnc vbn v2p v2n v2p v2n
 + ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb integ2
 vtrim tmid 0 PWL(0 0 5n {vdd})

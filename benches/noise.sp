@@ -22,7 +22,8 @@ vyn2 yn2 0 0
 vynb2 ynb2 0 {vdd}
 vgd2 gd2 0 {vdd}
 xdut2 vdd 0 bp2 bn2 vrefp2 vrefn2 vcm2 vcmi2 vbp2 vbpc2 vbnc2 vbn2 sump2 sumn2 v2p2 v2n2
-+ outpo2 outno2 outp2 outn2 ph12 ph1b2 ph1e2 ph22 ph2b2 ph2e2 yp2 ypb2 yn2 ynb2 gd2 integ1
++ outpo2 outno2 outp2 outn2 ph12 ph1b2 ph1e2 ph22 ph2b2 ph2e2 yp2 ypb2 yn2 ynb2 gd2
++ bgp2 bgn2 bgp2 bgn2 integ1
 vv22 v22 0 {vcm}
 rv2p2 v22 v2p2 100
 rv2n2 v22 v2n2 100

@@ -22,7 +22,8 @@ vyn1 yn1 0 0
 vynb1 ynb1 0 {vdd}
 vgd1 gd1 0 0
 xdut1 vdd 0 bp1 bn1 vrefp1 vrefn1 vcm1 vcmi1 vbp1 vbpc1 vbnc1 vbn1 sump1 sumn1 v2p1 v2n1
-+ outpo1 outno1 outp1 outn1 ph11 ph1b1 ph1e1 ph21 ph2b1 ph2e1 yp1 ypb1 yn1 ynb1 gd1 integ1
++ outpo1 outno1 outp1 outn1 ph11 ph1b1 ph1e1 ph21 ph2b1 ph2e1 yp1 ypb1 yn1 ynb1 gd1
++ bgpo1 bgno1 bgp1 bgn1 integ1
 vv21 v21 0 {vcm}
 rv2p1 v21 v2p1 100
 rv2n1 v21 v2n1 100
@@ -53,6 +54,10 @@ vtp1 outp1 outpo1 dc 0 ac 0
 vtn1 outn1 outno1 dc 0 ac 0
 itp1 0 outpo1 dc 0 ac 0
 itn1 0 outno1 dc 0 ac 0
+vbp1 bgp1 bgpo1 dc 0 ac 0
+vbn1 bgn1 bgno1 dc 0 ac 0
+ibp1 0 bgpo1 dc 0 ac 0
+ibn1 0 bgno1 dc 0 ac 0
 * Operating point only: the summing nodes and the CMFB gate node hold charge, so
 * large inductors pin them to their settled values at DC and are open in the ac runs.
 lsp1 sump1 vcmi1 1e12
@@ -82,7 +87,8 @@ vyn2 yn2 0 0
 vynb2 ynb2 0 {vdd}
 vgd2 gd2 0 {vdd}
 xdut2 vdd 0 bp2 bn2 vrefp2 vrefn2 vcm2 vcmi2 vbp2 vbpc2 vbnc2 vbn2 sump2 sumn2 v2p2 v2n2
-+ outpo2 outno2 outp2 outn2 ph12 ph1b2 ph1e2 ph22 ph2b2 ph2e2 yp2 ypb2 yn2 ynb2 gd2 integ1
++ outpo2 outno2 outp2 outn2 ph12 ph1b2 ph1e2 ph22 ph2b2 ph2e2 yp2 ypb2 yn2 ynb2 gd2
++ bgpo2 bgno2 bgp2 bgn2 integ1
 vv22 v22 0 {vcm}
 rv2p2 v22 v2p2 100
 rv2n2 v22 v2n2 100
@@ -112,6 +118,10 @@ vtp2 outp2 outpo2 dc 0 ac 0
 vtn2 outn2 outno2 dc 0 ac 0
 itp2 0 outpo2 dc 0 ac 0
 itn2 0 outno2 dc 0 ac 0
+vbp2 bgp2 bgpo2 dc 0 ac 0
+vbn2 bgn2 bgno2 dc 0 ac 0
+ibp2 0 bgpo2 dc 0 ac 0
+ibn2 0 bgno2 dc 0 ac 0
 * Operating point only: the summing nodes and the CMFB gate node hold charge, so
 * large inductors pin them to their settled values at DC and are open in the ac runs.
 lsp2 sump2 vcmi2 1e12
@@ -141,7 +151,8 @@ vyn3 yn3 0 0
 vynb3 ynb3 0 {vdd}
 vgd3 gd3 0 {vdd}
 xdut3 vdd 0 bp3 bn3 vrefp3 vrefn3 vcm3 vcmi3 vbp3 vbpc3 vbnc3 vbn3 sump3 sumn3 v2p3 v2n3
-+ outpo3 outno3 outp3 outn3 ph13 ph1b3 ph1e3 ph23 ph2b3 ph2e3 yp3 ypb3 yn3 ynb3 gd3 integ1
++ outpo3 outno3 outp3 outn3 ph13 ph1b3 ph1e3 ph23 ph2b3 ph2e3 yp3 ypb3 yn3 ynb3 gd3
++ bgpo3 bgno3 bgp3 bgn3 integ1
 vv23 v23 0 {vcm}
 rv2p3 v23 v2p3 100
 rv2n3 v23 v2n3 100
@@ -171,6 +182,10 @@ vtp3 outp3 outpo3 dc 0 ac 0
 vtn3 outn3 outno3 dc 0 ac 0
 itp3 0 outpo3 dc 0 ac 0
 itn3 0 outno3 dc 0 ac 0
+vbp3 bgp3 bgpo3 dc 0 ac 0
+vbn3 bgn3 bgno3 dc 0 ac 0
+ibp3 0 bgpo3 dc 0 ac 0
+ibn3 0 bgno3 dc 0 ac 0
 * Operating point only: the summing nodes and the CMFB gate node hold charge, so
 * large inductors pin them to their settled values at DC and are open in the ac runs.
 lsp3 sump3 vcmi3 1e12
@@ -358,5 +373,140 @@ echo cm_ugf_ph1_mhz = $&u3
 echo cm_ugf_ph2_mhz = $&u4
 echo loop_gain_ph1_db = $&lf_dm1
 echo loop_gain_ph2_db = $&lf_dm2
+
+* Each booster loop is broken alone, with the other booster and the main loops closed
+* as they run. The P side of every copy is broken at once, then the N side. The
+* smallest margin counts the copy held at the peak too.
+alter @itp1[acmag] = 0
+alter @itn1[acmag] = 0
+alter @itp2[acmag] = 0
+alter @itn2[acmag] = 0
+foreach k 1 2 3
+  alter @vbp{$k}[acmag] = 1
+end
+ac dec 40 10 10g
+set p_bpv = $curplot
+let bpv_x1 = v(bgpo1)
+let bpv_y1 = v(bgp1)
+let bpv_x2 = v(bgpo2)
+let bpv_y2 = v(bgp2)
+let bpv_x3 = v(bgpo3)
+let bpv_y3 = v(bgp3)
+foreach k 1 2 3
+  alter @vbp{$k}[acmag] = 0
+  alter @ibp{$k}[acmag] = 1
+end
+ac dec 40 10 10g
+set p_bpi = $curplot
+let bpi_i1 = i(vbp1)
+let bpi_i2 = i(vbp2)
+let bpi_i3 = i(vbp3)
+foreach k 1 2 3
+  alter @ibp{$k}[acmag] = 0
+end
+foreach k 1 2 3
+  alter @vbn{$k}[acmag] = 1
+end
+ac dec 40 10 10g
+set p_bnv = $curplot
+let bnv_x1 = v(bgno1)
+let bnv_y1 = v(bgn1)
+let bnv_x2 = v(bgno2)
+let bnv_y2 = v(bgn2)
+let bnv_x3 = v(bgno3)
+let bnv_y3 = v(bgn3)
+foreach k 1 2 3
+  alter @vbn{$k}[acmag] = 0
+  alter @ibn{$k}[acmag] = 1
+end
+ac dec 40 10 10g
+set p_bni = $curplot
+let bni_i1 = i(vbn1)
+let bni_i2 = i(vbn2)
+let bni_i3 = i(vbn3)
+foreach k 1 2 3
+  alter @ibn{$k}[acmag] = 0
+end
+let tv = -{$p_bpv}.bpv_x1 / {$p_bpv}.bpv_y1
+let ti = (1 + {$p_bpi}.bpi_i1) / (-{$p_bpi}.bpi_i1)
+let tbp1 = (tv*ti - 1) / (tv + ti + 2)
+let magbp1 = mag(tbp1)
+let phbp1 = 180/pi*cph(tbp1)
+meas ac ugf_bp1 when magbp1=1 fall=1
+meas ac phu_bp1 find phbp1 at=ugf_bp1
+let pm_bp1 = 180 + phu_bp1
+let lf_bp1 = db(magbp1)[0]
+let tv = -{$p_bnv}.bnv_x1 / {$p_bnv}.bnv_y1
+let ti = (1 + {$p_bni}.bni_i1) / (-{$p_bni}.bni_i1)
+let tbn1 = (tv*ti - 1) / (tv + ti + 2)
+let magbn1 = mag(tbn1)
+let phbn1 = 180/pi*cph(tbn1)
+meas ac ugf_bn1 when magbn1=1 fall=1
+meas ac phu_bn1 find phbn1 at=ugf_bn1
+let pm_bn1 = 180 + phu_bn1
+let lf_bn1 = db(magbn1)[0]
+let tv = -{$p_bpv}.bpv_x2 / {$p_bpv}.bpv_y2
+let ti = (1 + {$p_bpi}.bpi_i2) / (-{$p_bpi}.bpi_i2)
+let tbp2 = (tv*ti - 1) / (tv + ti + 2)
+let magbp2 = mag(tbp2)
+let phbp2 = 180/pi*cph(tbp2)
+meas ac ugf_bp2 when magbp2=1 fall=1
+meas ac phu_bp2 find phbp2 at=ugf_bp2
+let pm_bp2 = 180 + phu_bp2
+let lf_bp2 = db(magbp2)[0]
+let tv = -{$p_bnv}.bnv_x2 / {$p_bnv}.bnv_y2
+let ti = (1 + {$p_bni}.bni_i2) / (-{$p_bni}.bni_i2)
+let tbn2 = (tv*ti - 1) / (tv + ti + 2)
+let magbn2 = mag(tbn2)
+let phbn2 = 180/pi*cph(tbn2)
+meas ac ugf_bn2 when magbn2=1 fall=1
+meas ac phu_bn2 find phbn2 at=ugf_bn2
+let pm_bn2 = 180 + phu_bn2
+let lf_bn2 = db(magbn2)[0]
+let tv = -{$p_bpv}.bpv_x3 / {$p_bpv}.bpv_y3
+let ti = (1 + {$p_bpi}.bpi_i3) / (-{$p_bpi}.bpi_i3)
+let tbp3 = (tv*ti - 1) / (tv + ti + 2)
+let magbp3 = mag(tbp3)
+let phbp3 = 180/pi*cph(tbp3)
+meas ac ugf_bp3 when magbp3=1 fall=1
+meas ac phu_bp3 find phbp3 at=ugf_bp3
+let pm_bp3 = 180 + phu_bp3
+let lf_bp3 = db(magbp3)[0]
+let tv = -{$p_bnv}.bnv_x3 / {$p_bnv}.bnv_y3
+let ti = (1 + {$p_bni}.bni_i3) / (-{$p_bni}.bni_i3)
+let tbn3 = (tv*ti - 1) / (tv + ti + 2)
+let magbn3 = mag(tbn3)
+let phbn3 = 180/pi*cph(tbn3)
+meas ac ugf_bn3 when magbn3=1 fall=1
+meas ac phu_bn3 find phbn3 at=ugf_bn3
+let pm_bn3 = 180 + phu_bn3
+let lf_bn3 = db(magbn3)[0]
+let boost_pm_ph1_deg = min(pm_bp1, pm_bn1)
+let boost_pm_ph2_deg = min(pm_bp2, pm_bn2)
+let boost_pm_peak_deg = min(pm_bp3, pm_bn3)
+let boost_pm_deg = min(boost_pm_ph1_deg, min(boost_pm_ph2_deg, boost_pm_peak_deg))
+let boost_ugf_mhz = ugf_bp1/1e6
+if pm_bn1 eq boost_pm_deg
+  let boost_ugf_mhz = ugf_bn1/1e6
+end
+if pm_bp2 eq boost_pm_deg
+  let boost_ugf_mhz = ugf_bp2/1e6
+end
+if pm_bn2 eq boost_pm_deg
+  let boost_ugf_mhz = ugf_bn2/1e6
+end
+if pm_bp3 eq boost_pm_deg
+  let boost_ugf_mhz = ugf_bp3/1e6
+end
+if pm_bn3 eq boost_pm_deg
+  let boost_ugf_mhz = ugf_bn3/1e6
+end
+let boost_loop_gain_db = min(min(min(lf_bp1, lf_bn1), min(lf_bp2, lf_bn2)), min(lf_bp3, lf_bn3))
+echo boost_pm_deg = $&boost_pm_deg
+echo boost_ugf_mhz = $&boost_ugf_mhz
+echo boost_pm_ph1_deg = $&boost_pm_ph1_deg
+echo boost_pm_ph2_deg = $&boost_pm_ph2_deg
+echo boost_pm_peak_deg = $&boost_pm_peak_deg
+echo boost_loop_gain_db = $&boost_loop_gain_db
 .endc
 .end

@@ -40,7 +40,7 @@ rinn inn_s bn 1.2k
 xbias vdd 0 ibias vrefp vrefn vcm vcmi vbp vbpc vbnc vbn bias
 xclk vdd 0 clk q qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
 xint1 vdd 0 bp bn vrefp vrefn vcm vcmi vbp vbpc vbnc vbn sump sumn v2p v2n v1p v1n v1p v1n
-+ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd integ1
++ ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd bgp bgn bgp bgn integ1
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 vrefp vrefn vcmi sump sumn ph1 ph1b ph1e ph2 ph2b ph2e trimdac
 
 * second integrator input held at vcm for the resonator, and its Cs2 as the load

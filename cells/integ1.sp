@@ -1,6 +1,7 @@
 * first integrator: folded cascode OTA, Cs1, Ci1, resonator Cg
 .subckt integ1 VDD VSS BP BN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN SUMP SUMN V2P V2N
 + OUTP_OTA OUTN_OTA OUTP OUTN PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD
++ BGP_BOOST BGN_BOOST BGP BGN
 
 * tail and input pair
 * 18 times the VBP diode, 180 uA, for about 40 MHz of loop gain crossover in phase 2
@@ -18,8 +19,8 @@ xmsinkn foldn cmctl VSS VSS sg13_lv_nmos w=241.6u l=2u ng=16 as=50.434p ad=45.90
 * NMOS cascodes, gain boosted
 * wide for a low saturation voltage at the bottom of the swing, and 1u because at 0.5u
 * the threshold is 0.1 V higher, which pushes the gate beyond the booster's output range
-xmncp OUTP_OTA bgp foldp VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xmncn OUTN_OTA bgn foldn VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmncp OUTP_OTA BGP foldp VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmncn OUTN_OTA BGN foldn VSS sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * PMOS loads
 * 104 uA per branch at ss_cold and 151 uA at tt, at least 9 uA over half the tail at every
@@ -47,16 +48,18 @@ xmlcb pcxl vbpcl VDD VDD sg13_lv_pmos w=2u l=1.25u ng=1 as=0.68p ad=0.68p ps=4.6
 * The folding node sits near 0.16 V, too low for an NMOS input, so each booster is a PMOS
 * pair that compares its folding node with fref and drives the cascode gate from an NMOS
 * mirror. 8 uA tails from VBP, since 16 uA gave no better settling at the slow corners.
+* Each output has its own port, joined to its cascode gate outside the cell as the OTA
+* outputs are, so the ota1 bench can break the booster loop.
 xmbtp btp VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmbip bgp foldp btp btp sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmbip BGP_BOOST foldp btp btp sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmbrp bdp fref btp btp sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmblp bdp bdp VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmbop bgp bdp VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmbop BGP_BOOST bdp VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmbtn btn VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmbin bgn foldn btn btn sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmbin BGN_BOOST foldn btn btn sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmbrn bdn fref btn btn sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmbln bdn bdn VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmbon bgn bdn VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmbon BGN_BOOST bdn VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * folding node reference, a follower from VBNC at about 1 uA
 * 1u/2u puts fref at 0.14 V at ss_cold and 0.19 V at ff_hot, near the sinks' saturation
@@ -71,16 +74,18 @@ xccp cmctl OUTP cap_cmim w=20u l=20u
 xccn cmctl OUTN cap_cmim w=20u l=20u
 xcmsp cmbp cmap cap_cmim w=8u l=8u
 xcmsn cmbn cman cap_cmim w=8u l=8u
-xmcmopn cmap PH1 OUTP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcmopp cmap PH1B OUTP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcmonn cman PH1 OUTN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcmonp cman PH1B OUTN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The gates onto the outputs and the vcm resets pass mid-rail, where 1u/2u is 74 kohm at
+* ss_cold. At 4u/8u they are 13 kohm, 1.4 ns on Cs_cm (0.106 pF at wcs).
+xmcmopn cmap PH1 OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcmopp cmap PH1B OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcmonn cman PH1 OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcmonp cman PH1B OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmcmcp cmbp PH1 cmctl VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcmcn cmbn PH1 cmctl VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcmrpn cmap PH2 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcmrpp cmap PH2B VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcmrnn cman PH2 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcmrnp cman PH2B VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcmrpn cmap PH2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcmrpp cmap PH2B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcmrnn cman PH2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcmrnp cman PH2B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmcmbp cmbp PH2 VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcmbn cmbn PH2 VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

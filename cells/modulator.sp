@@ -1,10 +1,10 @@
 * modulator: Yards top level, wiring only
 *
 * Included by the decks and never listed in signoff, so the listed leaf blocks
-* keep their own views. Each OTA output is joined to its output net here; the
-* stability benches break that join with Tian's probe instead. Wire loads are
-* estimated from a floorplan of about 250 x 200 um, at roughly 0.1 fF/um for
-* Metal2 over substrate.
+* keep their own views. Each OTA output is joined to its output net here, and each
+* booster output of the first integrator to its cascode gate. The stability benches
+* break those joins with Tian's probe instead. Wire loads are estimated from a
+* floorplan of about 250 x 200 um, at roughly 0.1 fF/um for Metal2 over substrate.
 
 .subckt modulator VDD VSS INP INN VREFP VREFN IBIAS CLK T0 T1 T2 T3 T4 T5 RES_EN BIT
 
@@ -20,7 +20,7 @@ xswn VDD VSS INN BN PH1 PH1B bootswitch
 
 * loop filter
 xint1 VDD VSS BP BN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN SUMP SUMN V2P V2N V1P V1N V1P V1N
-+ PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD integ1
++ PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD BG1P BG1N BG1P BG1N integ1
 xint2 VDD VSS V1P V1N VREFP VREFN VCM VCMI VBP VBPC VBNC VBN V2P V2N V2P V2N
 + PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB integ2
 

@@ -26,9 +26,9 @@ UNIT_FINGERS = 2
 
 # Switches: name, width (um), then drain, gate and source on the P side and on the N side
 NMOS_SWITCHES = [
-    ("cmo", 1.0, "cmap", "PH1", "OUTP", "cman", "PH1", "OUTN"),
+    ("cmo", 4.0, "cmap", "PH1", "OUTP", "cman", "PH1", "OUTN"),
     ("cmc", 1.0, "cmbp", "PH1", "cmctl", "cmbn", "PH1", "cmctl"),
-    ("cmr", 1.0, "cmap", "PH2", "VCM", "cman", "PH2", "VCM"),
+    ("cmr", 4.0, "cmap", "PH2", "VCM", "cman", "PH2", "VCM"),
     ("cmb", 1.0, "cmbp", "PH2", "VBN", "cmbn", "PH2", "VBN"),
     ("rp", 8.0, "BP", "YP", "VREFP", "BN", "YP", "VREFN"),
     ("rn", 8.0, "BP", "YN", "VREFN", "BN", "YN", "VREFP"),
@@ -40,8 +40,8 @@ NMOS_SWITCHES = [
     ("gd", 0.5, "gtp", "GD", "SUMN", "gtn", "GD", "SUMP"),
 ]
 PMOS_SWITCHES = [
-    ("cmo", 2.0, "cmap", "PH1B", "OUTP", "cman", "PH1B", "OUTN"),
-    ("cmr", 2.0, "cmap", "PH2B", "VCM", "cman", "PH2B", "VCM"),
+    ("cmo", 8.0, "cmap", "PH1B", "OUTP", "cman", "PH1B", "OUTN"),
+    ("cmr", 8.0, "cmap", "PH2B", "VCM", "cman", "PH2B", "VCM"),
     ("rp", 16.0, "BP", "YPB", "VREFP", "BN", "YPB", "VREFN"),
     ("rn", 16.0, "BP", "YNB", "VREFN", "BN", "YNB", "VREFP"),
     ("gs", 1.0, "gbp", "PH1B", "V2P", "gbn", "PH1B", "V2N"),
@@ -57,12 +57,13 @@ CMFB_SAMPLE = 8.0
 CAP_GAP = 6.0
 
 PORTS = ("VDD VSS BP BN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN SUMP SUMN V2P V2N "
-         "OUTP_OTA OUTN_OTA OUTP OUTN PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD").split()
+         "OUTP_OTA OUTN_OTA OUTP OUTN PH1 PH1B PH1E PH2 PH2B PH2E YP YPB YN YNB GD "
+         "BGP_BOOST BGN_BOOST BGP BGN").split()
 PROBED = ["tail", "foldp", "foldn", "topp", "topn", "cmctl"]
 PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("OUTP_OTA", "OUTN_OTA"), ("foldp", "foldn"),
          ("topp", "topn"), ("tp", "tn"), ("BP", "BN"), ("cmap", "cman"), ("cmbp", "cmbn"),
-         ("gtp", "gtn"), ("gbp", "gbn"), ("V2P", "V2N"), ("VREFP", "VREFN"), ("bgp", "bgn"),
-         ("bdp", "bdn"), ("btp", "btn")]
+         ("gtp", "gtn"), ("gbp", "gbn"), ("V2P", "V2N"), ("VREFP", "VREFN"), ("BGP", "BGN"),
+         ("BGP_BOOST", "BGN_BOOST"), ("bdp", "bdn"), ("btp", "btn")]
 MIRROR = {**dict(PAIRS), **{n: p for p, n in PAIRS}}
 
 # Routing pitches
@@ -291,7 +292,7 @@ def mirrored(nets):
 # Cascode boosters: P side on the left, N side mirrored, the fref follower and the load
 # bias generators in the middle
 booster_pair = (fingers(BOOST_PAIR, ("btp", "btp", "btp"), "pmos")[:1]
-                + interleaved(fingers(BOOST_PAIR, ("btp", "bgp", "foldp"), "pmos"),
+                + interleaved(fingers(BOOST_PAIR, ("btp", "BGP_BOOST", "foldp"), "pmos"),
                               fingers(BOOST_PAIR, ("btp", "bdp", "fref"), "pmos"))
                 + fingers(BOOST_PAIR, ("btp", "btp", "btp"), "pmos")[:1])
 booster_tail = fingers(BOOST_TAIL, ("VDD", "btp", "VBP"), "pmos", 2)
@@ -301,7 +302,7 @@ booster_tails = (booster_tail
                  + fingers(CASCODE_BIAS_BOTTOM, ("VDD", "pcxl", "vbpcl"), "pmos")
                  + mirror(booster_tail))
 booster_left = (fingers(BOOST_MIRROR, ("VSS", "VSS", "VSS"), "nmos")[:1]
-                + interleaved(fingers(BOOST_MIRROR, ("VSS", "bgp", "bdp"), "nmos"),
+                + interleaved(fingers(BOOST_MIRROR, ("VSS", "BGP_BOOST", "bdp"), "nmos"),
                               fingers(BOOST_MIRROR, ("VSS", "bdp", "bdp"), "nmos")))
 booster_nmos = (booster_left
                 + fingers(LOAD_SINK, ("VSS", "vbpl", "VBN"), "nmos", 2)
@@ -315,7 +316,7 @@ tail_dummy = fingers((TAIL[0] / TAIL[2] * UNIT_FINGERS, TAIL[1], UNIT_FINGERS), 
 
 rows = [
     Row(False, (paired(SINK, ("VSS", "foldp", "cmctl"), ("VSS", "foldn", "cmctl"), "VSS", "nmos"), "VSS")),
-    Row(False, (paired(NCASCODE, ("foldp", "OUTP_OTA", "bgp"), ("foldn", "OUTN_OTA", "bgn"), "VSS",
+    Row(False, (paired(NCASCODE, ("foldp", "OUTP_OTA", "BGP"), ("foldn", "OUTN_OTA", "BGN"), "VSS",
                        "nmos"), "VSS")),
     Row(False, (booster_nmos, "VSS")),
     Row(True, (booster_pair, "btp"), (booster_tails, "VDD"), (mirror(booster_pair), "btn")),
