@@ -376,7 +376,8 @@ echo loop_gain_ph2_db = $&lf_dm2
 
 * Each booster loop is broken alone, with the other booster and the main loops closed
 * as they run. The P side of every copy is broken at once, then the N side. The
-* smallest margin counts the copy held at the peak too.
+* smallest margin counts the copy held at the peak too. Their loop gain is read at
+* 10 kHz, above the fall that the hot corners show below about 1 kHz.
 alter @itp1[acmag] = 0
 alter @itn1[acmag] = 0
 alter @itp2[acmag] = 0
@@ -435,7 +436,8 @@ let phbp1 = 180/pi*cph(tbp1)
 meas ac ugf_bp1 when magbp1=1 fall=1
 meas ac phu_bp1 find phbp1 at=ugf_bp1
 let pm_bp1 = 180 + phu_bp1
-let lf_bp1 = db(magbp1)[0]
+let dbbp1 = db(magbp1)
+meas ac lf_bp1 find dbbp1 at=10e3
 let tv = -{$p_bnv}.bnv_x1 / {$p_bnv}.bnv_y1
 let ti = (1 + {$p_bni}.bni_i1) / (-{$p_bni}.bni_i1)
 let tbn1 = (tv*ti - 1) / (tv + ti + 2)
@@ -444,7 +446,8 @@ let phbn1 = 180/pi*cph(tbn1)
 meas ac ugf_bn1 when magbn1=1 fall=1
 meas ac phu_bn1 find phbn1 at=ugf_bn1
 let pm_bn1 = 180 + phu_bn1
-let lf_bn1 = db(magbn1)[0]
+let dbbn1 = db(magbn1)
+meas ac lf_bn1 find dbbn1 at=10e3
 let tv = -{$p_bpv}.bpv_x2 / {$p_bpv}.bpv_y2
 let ti = (1 + {$p_bpi}.bpi_i2) / (-{$p_bpi}.bpi_i2)
 let tbp2 = (tv*ti - 1) / (tv + ti + 2)
@@ -453,7 +456,8 @@ let phbp2 = 180/pi*cph(tbp2)
 meas ac ugf_bp2 when magbp2=1 fall=1
 meas ac phu_bp2 find phbp2 at=ugf_bp2
 let pm_bp2 = 180 + phu_bp2
-let lf_bp2 = db(magbp2)[0]
+let dbbp2 = db(magbp2)
+meas ac lf_bp2 find dbbp2 at=10e3
 let tv = -{$p_bnv}.bnv_x2 / {$p_bnv}.bnv_y2
 let ti = (1 + {$p_bni}.bni_i2) / (-{$p_bni}.bni_i2)
 let tbn2 = (tv*ti - 1) / (tv + ti + 2)
@@ -462,7 +466,8 @@ let phbn2 = 180/pi*cph(tbn2)
 meas ac ugf_bn2 when magbn2=1 fall=1
 meas ac phu_bn2 find phbn2 at=ugf_bn2
 let pm_bn2 = 180 + phu_bn2
-let lf_bn2 = db(magbn2)[0]
+let dbbn2 = db(magbn2)
+meas ac lf_bn2 find dbbn2 at=10e3
 let tv = -{$p_bpv}.bpv_x3 / {$p_bpv}.bpv_y3
 let ti = (1 + {$p_bpi}.bpi_i3) / (-{$p_bpi}.bpi_i3)
 let tbp3 = (tv*ti - 1) / (tv + ti + 2)
@@ -471,7 +476,8 @@ let phbp3 = 180/pi*cph(tbp3)
 meas ac ugf_bp3 when magbp3=1 fall=1
 meas ac phu_bp3 find phbp3 at=ugf_bp3
 let pm_bp3 = 180 + phu_bp3
-let lf_bp3 = db(magbp3)[0]
+let dbbp3 = db(magbp3)
+meas ac lf_bp3 find dbbp3 at=10e3
 let tv = -{$p_bnv}.bnv_x3 / {$p_bnv}.bnv_y3
 let ti = (1 + {$p_bni}.bni_i3) / (-{$p_bni}.bni_i3)
 let tbn3 = (tv*ti - 1) / (tv + ti + 2)
@@ -480,7 +486,8 @@ let phbn3 = 180/pi*cph(tbn3)
 meas ac ugf_bn3 when magbn3=1 fall=1
 meas ac phu_bn3 find phbn3 at=ugf_bn3
 let pm_bn3 = 180 + phu_bn3
-let lf_bn3 = db(magbn3)[0]
+let dbbn3 = db(magbn3)
+meas ac lf_bn3 find dbbn3 at=10e3
 let boost_pm_ph1_deg = min(pm_bp1, pm_bn1)
 let boost_pm_ph2_deg = min(pm_bp2, pm_bn2)
 let boost_pm_peak_deg = min(pm_bp3, pm_bn3)
