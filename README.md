@@ -28,10 +28,10 @@ designing are in [doc/design_notes.md](doc/design_notes.md).
 ## Results
 
 The first integrator is drawn (layout/integ1.py) and signed off extracted in
-signoff/integ1.toml: zero DRC errors, an LVS match of 108 devices and 31 ports,
-capacitance-only extraction, and its phase margin, gain, common-mode margin and
-noise on the extracted netlist. Every deck of signoff/yards.toml simulates the same
-extracted netlist. Magic extracts each finger as its own transistor, which made
+signoff/integ1.toml: zero DRC errors, an LVS match of 108 devices and 35 ports,
+capacitance-only extraction, and its phase margin, gain, common-mode margin,
+booster-loop margin and noise on the extracted netlist. Every deck of
+signoff/yards.toml simulates the same extracted netlist. Magic extracts each finger as its own transistor, which made
 the long decks about 1.7 times slower, so `make extract` joins the parallel
 fingers back into multi-finger devices (scripts/merge_fingers.py), and signoff
 matches that netlist against the schematic before it is simulated. The other
@@ -82,6 +82,7 @@ The project's own rows:
 | bootswitch_vmax | at most 1.6 V | 1.506 V | ff_hot, overload input (tt 1.408, ss_cold 1.321, ss_hot 1.287) | extracted integ1 | yards, CI at 6c06b3f |
 | bootswitch_track | at most 0.1 mV | 0.027 mV differential | ss_hot (tt 0.003, ss_cold 0.019, ff_hot 0.001) | extracted integ1 | yards, CI at 6c06b3f |
 | clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.74, ss_hot 6.02) | extracted integ1 | yards, CI at 6c06b3f |
+| ota1_boost_pm | at least 60 deg | 67.8 deg | ss_cold (tt 69.2, ss_hot 70.2, ff_hot 73.0) | extracted | integ1 (`signoff run`) and yards (`signoff sim`) at d09d3e5 |
 
 The settle row is met at every corner on the extracted first integrator. On the
 first layout the residual read 0.34 mV at tt: Cs1 sat between the two halves of
