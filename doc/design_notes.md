@@ -890,3 +890,116 @@ The clean-clone CI run at 6c06b3f, which also carries the new bootstrapped switc
 0.0308 at ff_hot, and 0.0588, 0.0457, 0.1167 and 0.0938 mV at the end of phase 2.
 The margin at ss_cold is the smallest, about 8%.
 
+
+## On-resistance of the mid-rail switches
+
+The switches that pass an analog signal are transmission gates of lv devices at
+L = 0.13 um, or a single NMOS where the signal sits near vcmi. A transmission gate
+conducts worst near mid-rail at ss_cold (1.08 V, -20 C), where both of its devices
+sit near threshold. integ2's Cs2 gates were 2u/4u before 8de8ae4. A gate of that
+size reads 32.5 kohm at ss_cold (integ2's CMFB sampling gates in the run below),
+which with the 0.6 pF on Cs2's bottom plate is a time constant of about 19 ns in a
+35 ns window, so Cs2 was still charging when phase 1e fell. Those gates are now
+12u/24u, and the Cd2 vcm resets 10u/20u.
+
+benches/switches.sp measures every such switch. It holds three copies of integ1,
+integ2 and the trim array with their phases on DC sources (phase 1, phase 2 with
+YP, phase 2 with YN), all fed by one bias block. The signal terminal of each switch
+is forced: v1 and v2 are swept together over vcm ± 0.25 V per side, vcm, vcmi and
+VBN are where the bias block sets them, the references sit at vcm ± 0.2 V, the
+summing nodes on vcmi and the CMFB gate nodes on VBN. A test current enters the
+capacitor side and returns through the signal terminal, so the bias nodes carry
+none of it, and the on-resistance is the change of the drop across the switch
+between the two signs of the current. Each figure is the worst over the sweep (2 mV
+steps) and over both sides. The DC sweeps run at reltol 1e-7, because at 1e-4 a
+drop of 0.4 mV read 4% off in a scratch run at ss_cold.
+
+The capacitance comes from an ac run at 1 MHz, as imag(i/v) at the capacitor side,
+with the test currents of the two sides in antiphase so that vcm and vcmi stay
+still. It holds the capacitor at the corner's cmim value, the junctions of every
+switch on that node and, for integ1, the extracted wiring. Cs2 is 499.8 fF at
+1.5 fF/um2 with its perimeter term, and 549.5 fF at ss_cold, where the kit adds
+10% to the area term (cap wcs). The bench reads 555.6 fF from its top plate and
+595.5 fF from its bottom plate, where the junctions of two 12u/24u gates sit. The
+wiring matters most for integ1's small capacitors. Cg is 13.8 fF at ss_cold but
+reads 59.2 fF from its bottom plate, of which 13.9 fF is wiring to v2 itself.
+
+The windows come from a three-cycle transient of the clock generator, loaded with
+the modulator's wire loads and with the gate capacitance that the held copies
+present on each phase line. A bottom-plate switch tracks from the later of its own
+rising edge and that of its top-plate switch until phase 1e or 2e falls, and a
+top-plate switch gets the window of its bottom plate. The CMFB gates have the whole
+of phase 1 or 2, since both plates of Cs_cm open with it. The switch_settling row
+asks for at least 10 time constants in every window, which settles a 0.25 V step
+to about 10 uV.
+
+Figures of the switches bench at ss_cold, run on 9cd6ee1 with the extracted
+integ1. Widths are NMOS/PMOS, all at L = 0.13 um, and each pair of devices stands
+for the P and N sides.
+
+| Switch (figure name) | Devices (W) | Signal | On-resistance (kohm) | Capacitance (fF) | Window (ns) | Time constant (ns) | Ratio |
+|---|---|---|---|---|---|---|---|
+| Cs2 phase 1 sampling (i2_cs2_sample) | 12u/24u | v1, vcm ± 0.25 V | 3.78 | 595 | 35.2 | 2.25 | 15.7 |
+| Cs2 phase 2 vcm reset (i2_cs2_reset) | 12u/24u | vcm | 3.72 | 595 | 35.3 | 2.22 | 15.9 |
+| Cs2 top plate to vcmi (i2_cs2_top_reset) | 2u NMOS | vcmi | 1.35 | 556 | 35.2 | 0.75 | 47.0 |
+| Cs2 top plate to summing node (i2_cs2_top_sum) | 4u NMOS | vcmi | 0.593 | 556 | 35.3 | 0.33 | 107 |
+| Cd2 phase 1 vcm reset (i2_cd2_reset) | 10u/20u | vcm | 4.82 | 442 | 35.2 | 2.13 | 16.5 |
+| Cd2 reference gates, YP (i2_cd2_ref) | 2u/4u | VREFP, VREFN | 2.14 | 441 | 35.3 | 0.94 | 37.4 |
+| Cd2 reference gates, YN (i2_cd2_ref_yn) | 2u/4u | VREFP, VREFN | 2.14 | 442 | 35.3 | 0.95 | 37.3 |
+| Cd2 top plate to vcmi (i2_cd2_top_reset) | 2u NMOS | vcmi | 1.35 | 418 | 35.2 | 0.56 | 62.5 |
+| Cd2 top plate to summing node (i2_cd2_top_sum) | 4u NMOS | vcmi | 0.593 | 419 | 35.3 | 0.25 | 142 |
+| integ2 CMFB sampling (i2_cm_sample) | 2u/4u | v2, vcm ± 0.25 V | 32.5 | 63 | 36.9 | 2.05 | 18.0 |
+| integ2 CMFB reset (i2_cm_reset) | 2u/4u | vcm | 32.0 | 63 | 37.0 | 2.02 | 18.3 |
+| integ2 CMFB to the sink gates (i2_cm_ctl) | 1u NMOS | VBN | 4.55 | 55 | 36.9 | 0.25 | 148 |
+| integ2 CMFB to VBN (i2_cm_bias) | 1u NMOS | VBN | 4.55 | 55 | 37.0 | 0.25 | 149 |
+| integ1 CMFB sampling (i1_cm_sample) | 1u/2u | v1, vcm ± 0.25 V | 79.0 | 159 | 36.9 | 12.6 | 2.93 |
+| integ1 CMFB reset (i1_cm_reset) | 1u/2u | vcm | 74.5 | 159 | 37.0 | 11.9 | 3.12 |
+| integ1 CMFB to the sink gates (i1_cm_ctl) | 1u NMOS | VBN | 4.55 | 137 | 36.9 | 0.62 | 59.2 |
+| integ1 CMFB to VBN (i1_cm_bias) | 1u NMOS | VBN | 4.55 | 137 | 37.0 | 0.62 | 59.4 |
+| Cg sampling (i1_cg_sample) | 0.5u/1u | v2, vcm ± 0.25 V | 196 | 59 | 35.2 | 11.6 | 3.04 |
+| Cg vcm reset (i1_cg_reset) | 0.5u/1u | vcm | 175 | 59 | 35.3 | 10.3 | 3.41 |
+| Cg top plate to vcmi (i1_cg_top) | 0.5u NMOS | vcmi | 7.20 | 46 | 35.2 | 0.33 | 107 |
+| Cg dump (i1_cg_dump) | 0.5u NMOS | vcmi | 7.20 | 46 | 35.3 | 0.33 | 107 |
+| Cs1 reference gates, YP (i1_cs1_ref) | 8u/16u | VREFP, VREFN | 0.602 | 2938 | 35.3 | 1.77 | 19.9 |
+| Cs1 reference gates, YN (i1_cs1_ref_yn) | 8u/16u | VREFP, VREFN | 0.602 | 2944 | 35.3 | 1.77 | 19.9 |
+| Cs1 top plate to vcmi (i1_cs1_top_reset) | 16u NMOS | vcmi | 0.115 | 2869 | 35.2 | 0.33 | 107 |
+| Cs1 top plate to summing node (i1_cs1_top_sum) | 10u NMOS | vcmi | 0.200 | 2867 | 35.3 | 0.57 | 61.6 |
+| trim line drivers, phase 1 (trim_line_ph1) | 4u/8u | VREFP, VREFN | 1.08 | 308 | 35.2 | 0.33 | 106 |
+| trim line drivers, phase 2 (trim_line_ph2) | 4u/8u | VREFP, VREFN | 1.08 | 309 | 35.3 | 0.33 | 106 |
+| trim unit select of bit 5, phase 1 (trim_select_ph1) | 1u/2u | VREFP, VREFN | 4.64 | 116 | 35.2 | 0.54 | 65.3 |
+| trim unit select of bit 5, phase 2 (trim_select_ph2) | 1u/2u | VREFP, VREFN | 4.64 | 116 | 35.3 | 0.54 | 65.7 |
+| trim top plates to vcmi (trim_top_reset) | 1u NMOS | vcmi | 3.11 | 220 | 35.2 | 0.68 | 51.6 |
+| trim top plates to summing node (trim_top_sum) | 1u NMOS | vcmi | 3.11 | 220 | 35.3 | 0.68 | 51.7 |
+
+At ss_cold vcmi is 0.300 V and VBN 0.348 V. The trim array runs at code 32, and
+its line drivers carry 63 units on each line at any code.
+
+On the same commit the smallest ratio is 2.93 at ss_cold and 13.8 at ss_hot, both
+on integ1's CMFB sampling gates, and 32.1 at tt and 71.4 at ff_hot, both on Cs1's
+reference gates. Every switch of integ2 and of the trim array keeps at least 15.7
+time constants at every corner, and the row misses at ss_cold only, on two groups
+of integ1:
+
+- **integ1's CMFB gates.** They are still 1u/2u at 9cd6ee1, and the 4u/8u gates
+  that integ1 is getting are not in this run. At 79 kohm over Cs_cm and its
+  wiring they hold 2.93 time constants at ss_cold and 13.8 at ss_hot.
+- **The Cg gates.** At 0.5u/1u they read 196 kohm at mid-rail over the 59 fF of
+  Cg's bottom plate, so a step keeps about 5% of itself when phase 1e falls. The
+  resistance falls toward the ends of the swing, so the shortfall also depends on
+  v2. Gates of 2u/4u, which read 32.5 kohm in integ2, would give about 18 time
+  constants if the node kept its present capacitance. They have not been
+  changed, since the change reaches integ1's layout as well as its schematic.
+
+The row stands in signoff/pending until both groups are widened.
+
+In phase 1 the charge of Cs2 and Cd2 also passes the top-plate switch to vcmi, and
+in phase 2 the summing-node switch, so a capacitor settles with the sum of both
+resistances. From the table, Cs2 has (3.78 + 1.35) kohm over 595 fF in phase 1, or
+11.5 time constants, Cd2 12.9, Cs2 in phase 2 13.8, Cs1 in phase 2 14.9 and
+integ2's Cs_cm 15.8 in phase 1, so those series paths would pass the row too. The
+input path of Cs1 in phase 1, through the bootstrapped switch and the 1 kohm
+source, is the bootswitch bench's.
+
+Each run took 58 to 80 s of CPU for the whole `signoff sim` call (tt 80 s, ss_cold
+64 s, ss_hot 58 s, ff_hot 73 s), most of it in the clock generator's transient,
+which carries the held copies along.
