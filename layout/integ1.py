@@ -34,8 +34,8 @@ NMOS_SWITCHES = [
     ("rn", 8.0, "BP", "YN", "VREFN", "BN", "YN", "VREFP"),
     ("tr", 16.0, "tp", "PH1E", "VCMI", "tn", "PH1E", "VCMI"),
     ("ts", 10.0, "tp", "PH2E", "SUMP", "tn", "PH2E", "SUMN"),
-    ("gs", 0.5, "gbp", "PH1", "V2P", "gbn", "PH1", "V2N"),
-    ("gc", 0.5, "gbp", "PH2", "VCM", "gbn", "PH2", "VCM"),
+    ("gs", 3.0, "gbp", "PH1", "V2P", "gbn", "PH1", "V2N"),
+    ("gc", 3.0, "gbp", "PH2", "VCM", "gbn", "PH2", "VCM"),
     ("gr", 0.5, "gtp", "PH1E", "VCMI", "gtn", "PH1E", "VCMI"),
     ("gd", 0.5, "gtp", "GD", "SUMN", "gtn", "GD", "SUMP"),
 ]
@@ -44,8 +44,8 @@ PMOS_SWITCHES = [
     ("cmr", 8.0, "cmap", "PH2B", "VCM", "cman", "PH2B", "VCM"),
     ("rp", 16.0, "BP", "YPB", "VREFP", "BN", "YPB", "VREFN"),
     ("rn", 16.0, "BP", "YNB", "VREFN", "BN", "YNB", "VREFP"),
-    ("gs", 1.0, "gbp", "PH1B", "V2P", "gbn", "PH1B", "V2N"),
-    ("gc", 1.0, "gbp", "PH2B", "VCM", "gbn", "PH2B", "VCM"),
+    ("gs", 6.0, "gbp", "PH1B", "V2P", "gbn", "PH1B", "V2N"),
+    ("gc", 6.0, "gbp", "PH2B", "VCM", "gbn", "PH2B", "VCM"),
 ]
 SWITCH_L = 0.13
 

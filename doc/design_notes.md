@@ -890,6 +890,66 @@ The clean-clone CI run at 6c06b3f, which also carries the new bootstrapped switc
 0.0308 at ff_hot, and 0.0588, 0.0457, 0.1167 and 0.0938 mV at the end of phase 2.
 The margin at ss_cold is the smallest, about 8%.
 
+## Second integrator's sampling gates at mid-rail
+
+The settle bench used to drive the modulator with an input and decision sequence
+from the ideal loop, in the 120-cycle window of smallest swing. There v1 stayed
+between -0.37 and +0.006 V, so the bench never saw v1 pass through zero, where
+both outputs of the first OTA sit near 0.55 V. The bench now runs the whole
+modulator closed through its comparator, with RES_EN low and the trim at mid code,
+on a 100 kHz tone at -3 dBFS held for one cycle at a time (benches/settle_stimulus.inc,
+written by scripts/settle_sequence.py). The first 22 cycles settle the common
+modes, and the 110 fitted cycles hold both peaks of the tone, so v1 covers about
+±0.4 V and the loop makes its largest steps. v1 is read where phase 1e falls, the
+instant the second integrator's top plates open, and the bench also prints the
+second integrator's own sampling error, v1 less the differential voltage of the
+Cs2 bottom plates.
+
+On the gates as they were, this bench reads 0.152 mV at ss_cold against the 0.05
+mV row and 0.024 mV at ff_hot (work tree at 4fe6142 with cells/integ2.sp of
+054c539). Cs2 tracked v1p and v1n through transmission gates of 2u NMOS and 4u
+PMOS at 0.13u. At 1.08 V and -20 C both devices sit near threshold at mid-rail. A
+1u/2u gate reads 74 kohm at 0.55 V, 16 kohm at 0.45 V and 3.1 kohm at 0.3 V (a
+scratch DC sweep at ss_cold), so the 2u/4u gate on Cs2 had a time constant of
+about 20 ns in a 35 ns window, and Cs2 was still charging when phase 1e fell. The
+first OTA supplies that current in phase 1 through its floating summing node,
+which moves v1, and the second integrator's sample fell short of v1 by up to 6.4
+mV. Both errors vanish at v1 = 0 and fade once both sides leave the slow region
+near mid-rail, so they are odd in v1 and do not fit out as a gain.
+
+Every gate that passes v1, v2 or vcm near mid-rail now keeps at least ten time
+constants in its window at ss_cold ("On-resistance of the mid-rail switches"). In
+integ2 the Cs2 sampling and reset gates are 12u/24u, the Cd2 vcm resets 10u/20u
+and the CMFB gates 2u/4u. In integ1 the CMFB gates are 4u/8u ("CMFB gates at
+mid-rail") and the Cg gates 3u/6u. The Cs2 and Cd2 bottom-plate gates open after
+the top-plate switches, so their larger charge injection does not depend on the
+signal. The wider gates add 0.1 to 0.3 pF to each of PH1, PH1B, PH2 and PH2B,
+against drivers sized for about 1 pF, and the clocks bench at tt still read a hold
+margin of 3.97 ns at d09d3e5.
+
+| Step | Circuit | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| before | Cs2 gates 2u/4u, integ1 CMFB 1u/2u | | 0.152 mV | | 0.024 mV | 4fe6142 with integ2 of 054c539 |
+| attempt 1 | integ2 gates widened | 0.021 mV | 0.026 mV | 0.028 mV | 0.027 mV | 4fe6142 |
+| attempt 2 | and integ1's CMFB gates 4u/8u, boosters on their own pins | 0.020 mV | 0.032 mV | 0.031 mV | 0.028 mV | 4daeb26 |
+
+Each figure is one `signoff sim signoff/yards.toml settle --corner C` run on the
+extracted first integrator. The second integrator's sampling error fell from 6.4
+mV to at most 0.035 mV at ss_cold (attempt 1) and 0.023 mV (attempt 2), and its
+part that a straight line in v1 does not explain from 2.5 mV to 0.006 mV. The
+residual moves by about 20% between runs of nearly the same circuit, because every
+change of the circuit changes the loop's decisions and so the sequence of steps
+that is fitted.
+
+The edge of phase 1e kicks the Cs2 bottom plates by up to 3 mV through the gate
+charge of the top-plate switches, and the kick flows back through the sampling
+gates within about 0.1 ns. The charge left on Cs2 is taken when the top plates
+open, so the kick is the same for every sample. The sampling error is therefore
+read 0.2 ns before phase 1e's 50% crossing (model/settle.py), where it falls from
+2.9 to 0.035 mV on the attempt-1 run at ss_cold. The kick also reaches v1 (about
+0.07 mV), and the row still reads v1 at the 50% crossing. Read 0.2 ns earlier, the
+same run gives 0.0226 mV instead of 0.0264 mV.
+
 ## Gain-boost loop stability
 
 Each NMOS cascode of the first OTA has its own booster, which closes a local loop
@@ -927,9 +987,9 @@ peak copy's N side read 11.9 dB at 10 Hz (ota1 at 3f44b4a) and reads 14.4 dB at
 10 kHz (d09d3e5, the same circuit), so the bench reads it at 10 kHz. The booster loops cross over at 20 to 26 MHz,
 below the main loop's 31 to 67 MHz, so the doublet they leave in the OTA lies
 inside the integrator's closed-loop bandwidth. Its slow settling is what the
-settle row judges. benches/settle.sp still instantiates integ1 with the 31 ports
-it had before, so ngspice stops on it at d09d3e5 ("Too few parameters for
-subcircuit type integ1"), and the settle bench was not run on these commits.
+settle row judges. The settle bench instantiated integ1 with its old 31 ports at
+d09d3e5, so it was not run on that commit. It now takes the whole modulator from
+cells/modulator.sp ("Second integrator's sampling gates at mid-rail").
 
 With the new instance lines the other decks ran at tt (d09d3e5): clocks read a
 hold margin of 3.97 ns, trimdac steps of 1.999 and 2.000 mV (least and greatest),
