@@ -18,6 +18,11 @@ vrn vrefn 0 {vcm-vref/2}
 ib vdd ibias dc 10u
 xbias vdd 0 ibias vrefp vrefn vcm vcmi vbp vbpc vbnc vbn bias
 
+* Starting guesses for the bias block. Without them the DC sweeps at ff_hot
+* converged with the kit's rppd model beyond its voltage range and vcm far off
+* its divider, so the sweeps below also check the bias nodes.
+.nodeset v(vcm)={vcm} v(vcmi)=0.3 v(vbn)=0.35 v(vbp)={vdd-0.45}
+
 * signal swing, the P side up and the N side down
 vsw swp 0 dc 0
 esw swn 0 swp 0 -1
@@ -30,7 +35,7 @@ ev2n v2n swn vcm 0 1
 esump sump 0 vcmi 0 1
 esumn sumn 0 vcmi 0 1
 
-* test current sign and ac drive, one pair per group of plates
+* test current scale and ac drive, one pair per group of plates
 vc1p c1p 0 dc 1
 vc1n c1n 0 dc 1
 vc2p c2p 0 dc 1
@@ -352,10 +357,15 @@ foreach t i1_cg_reset i1_cg_dump
   let win_{$t} = $w2g
 end
 
-* on-resistance over the swing, from the drop at both signs of the test current
+* on-resistance over the swing, from the drop at two test currents of one sign
 delete all
 option reltol=1e-7
-dc vsw -0.25 0.25 0.002
+dc vsw 0.25 -0.25 -0.002
+let vcm_error = vecmax(abs(v(vcm) - (v(vrefp) + v(vrefn)) / 2))
+if vcm_error gt 5m
+  echo "error: vcm is $&vcm_error V off in the first on-resistance sweep"
+  quit 1
+end
 set plus = $curplot
 foreach t $order
   let dv_{$t}_p = v(xt_{$t}_p.c) - v(xt_{$t}_p.s)
@@ -364,9 +374,19 @@ foreach t $order
   let di_{$t}_n = i(v.xt_{$t}_n.vs)
 end
 foreach src vc1p vc1n vc2p vc2n vc3p vc3n
-  alter {$src} dc = -1
+  alter {$src} dc = 2
 end
-dc vsw -0.25 0.25 0.002
+dc vsw 0.25 -0.25 -0.002
+let vcm_error = vecmax(abs(v(vcm) - (v(vrefp) + v(vrefn)) / 2))
+if vcm_error gt 5m
+  echo "error: vcm is $&vcm_error V off in the second on-resistance sweep"
+  quit 1
+end
+let bias_shift = vecmax(abs(v(vcmi) - {$plus}.v(vcmi))) + vecmax(abs(v(vbn) - {$plus}.v(vbn)))
+if bias_shift gt 1m
+  echo "error: vcmi and vbn moved by $&bias_shift V between the two on-resistance sweeps"
+  quit 1
+end
 set pdc = $curplot
 foreach t $order
   let rp = (v(xt_{$t}_p.c) - v(xt_{$t}_p.s) - {$plus}.dv_{$t}_p) / (i(v.xt_{$t}_p.vs) - {$plus}.di_{$t}_p)

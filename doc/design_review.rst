@@ -201,3 +201,41 @@ on its own at each corner. The cases below held for that schematic.
        on an ideal vcmi and summing node, now runs the switches inside the
        whole modulator, and the top-plate switch to vcmi was widened after it.
      - trimdac, clocks, ota1 and bootswitch benches at every corner.
+   * - R16
+     - The settle bench took the 120-cycle window of smallest swing, where v1
+       never crossed zero. Closed through the comparator with a -3 dBFS tone,
+       the residual read 0.100 to 0.152 mV at ss_cold, odd in v1. integ2's
+       2u/4u gates on the Cs2 bottom plates had about 32 kohm at 0.55 V at
+       ss_cold, so Cs2 was still charging when phase 1e fell, and the second
+       integrator's sample was short by up to 6.4 mV.
+     - serious
+     - The settle bench runs the whole modulator closed through its
+       comparator on a 100 kHz -3 dBFS tone and reads v1 where phase 1e
+       falls. Every gate that passes a signal near mid-rail keeps ten time
+       constants at ss_cold: Cs2 sampling and reset 12u/24u, Cd2 vcm reset
+       10u/20u, integ2 CMFB 2u/4u, integ1 CMFB 4u/8u and Cg 3u/6u. The
+       residual reads 0.020 to 0.032 mV (settle bench, four corners, 4daeb26;
+       0.031 mV at ss_cold on 85321e7), and the sample error at most 0.023 mV.
+     - settle bench at every corner (own row settle_residual, 0.05 mV), and
+       the switches bench at every corner (own row switch_settling, ten time
+       constants), both in signoff/yards.toml.
+   * - R19
+     - The first OTA's gain-boost amplifiers close two more loops with no
+       stability bench. Their crossover (20 to 26 MHz) lies below the main
+       loop's.
+     - moderate
+     - Each booster output (BGP_BOOST, BGN_BOOST) and its cascode gate (BGP,
+       BGN) are separate ports of integ1, joined in cells/modulator.sp. The
+       ota1 bench breaks each booster alone with Tian's probe in both phase
+       configurations and at the output peak. The smallest margin is 67.8 deg
+       at ss_cold (ota1 bench, four corners, d09d3e5).
+     - ota1 bench at every corner in both configurations, own row
+       ota1_boost_pm (60 deg).
+   * - R20
+     - The datasheet said Cs1 and Ci1 share a centroid. The layout puts Cs1
+       in the two bottom rows and Ci1 in the six above, about 105 um apart.
+     - moderate
+     - The datasheet now describes the arrays as drawn. Their ratio sets only
+       a1, and Cs1 takes both input and feedback, so the conversion's gain
+       does not depend on it.
+     - doc/datasheet.md, First integrator section.

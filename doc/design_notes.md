@@ -1030,9 +1030,14 @@ VBN are where the bias block sets them, the references sit at vcm ± 0.2 V, the
 summing nodes on vcmi and the CMFB gate nodes on VBN. A test current enters the
 capacitor side and returns through the signal terminal, so the bias nodes carry
 none of it, and the on-resistance is the change of the drop across the switch
-between the two signs of the current. Each figure is the worst over the sweep (2 mV
-steps) and over both sides. The DC sweeps run at reltol 1e-7, because at 1e-4 a
-drop of 0.4 mV read 4% off in a scratch run at ss_cold.
+between a test current and twice that current. Each figure is the worst over the
+sweep (2 mV steps) and over both sides. The DC sweeps run at reltol 1e-7, because
+at 1e-4 a drop of 0.4 mV read 4% off in a scratch run at ss_cold. At first the
+second sweep reversed the current, and at ff_hot its first point converged with
+the kit's rppd model beyond its voltage range and vcm at -18 mV, which read as a
+negative resistance. The sweeps now keep one sign, run from the top of the swing
+down from starting guesses for the bias nodes, and stop the run when vcm leaves
+its divider or vcmi and VBN move between the two sweeps.
 
 The capacitance comes from an ac run at 1 MHz, as imag(i/v) at the capacitor side,
 with the test currents of the two sides in antiphase so that vcm and vcmi stay
@@ -1053,73 +1058,63 @@ of phase 1 or 2, since both plates of Cs_cm open with it. The switch_settling ro
 asks for at least 10 time constants in every window, which settles a 0.25 V step
 to about 10 uV.
 
-Figures of the switches bench at ss_cold, run on 9cd6ee1 with the extracted
-integ1. Widths are NMOS/PMOS, all at L = 0.13 um, and each pair of devices stands
+Figures of the switches bench at ss_cold (`signoff sim`, extracted integ1), run
+on the work tree of 85321e7 with the sweeps as described above. Widths are NMOS/PMOS, all at L = 0.13 um, and each pair of devices stands
 for the P and N sides.
 
 | Switch (figure name) | Devices (W) | Signal | On-resistance (kohm) | Capacitance (fF) | Window (ns) | Time constant (ns) | Ratio |
 |---|---|---|---|---|---|---|---|
-| Cs2 phase 1 sampling (i2_cs2_sample) | 12u/24u | v1, vcm ± 0.25 V | 3.78 | 595 | 35.2 | 2.25 | 15.7 |
-| Cs2 phase 2 vcm reset (i2_cs2_reset) | 12u/24u | vcm | 3.72 | 595 | 35.3 | 2.22 | 15.9 |
-| Cs2 top plate to vcmi (i2_cs2_top_reset) | 2u NMOS | vcmi | 1.35 | 556 | 35.2 | 0.75 | 47.0 |
-| Cs2 top plate to summing node (i2_cs2_top_sum) | 4u NMOS | vcmi | 0.593 | 556 | 35.3 | 0.33 | 107 |
-| Cd2 phase 1 vcm reset (i2_cd2_reset) | 10u/20u | vcm | 4.82 | 442 | 35.2 | 2.13 | 16.5 |
-| Cd2 reference gates, YP (i2_cd2_ref) | 2u/4u | VREFP, VREFN | 2.14 | 441 | 35.3 | 0.94 | 37.4 |
-| Cd2 reference gates, YN (i2_cd2_ref_yn) | 2u/4u | VREFP, VREFN | 2.14 | 442 | 35.3 | 0.95 | 37.3 |
-| Cd2 top plate to vcmi (i2_cd2_top_reset) | 2u NMOS | vcmi | 1.35 | 418 | 35.2 | 0.56 | 62.5 |
-| Cd2 top plate to summing node (i2_cd2_top_sum) | 4u NMOS | vcmi | 0.593 | 419 | 35.3 | 0.25 | 142 |
+| Cs2 phase 1 sampling (i2_cs2_sample) | 12u/24u | v1, vcm ± 0.25 V | 3.77 | 595 | 35.2 | 2.24 | 15.7 |
+| Cs2 phase 2 vcm reset (i2_cs2_reset) | 12u/24u | vcm | 3.76 | 595 | 35.3 | 2.24 | 15.8 |
+| Cs2 top plate to vcmi (i2_cs2_top_reset) | 2u NMOS | vcmi | 1.37 | 556 | 35.2 | 0.76 | 46.3 |
+| Cs2 top plate to summing node (i2_cs2_top_sum) | 4u NMOS | vcmi | 0.596 | 556 | 35.3 | 0.33 | 107 |
+| Cd2 phase 1 vcm reset (i2_cd2_reset) | 10u/20u | vcm | 4.84 | 442 | 35.2 | 2.14 | 16.5 |
+| Cd2 reference gates, YP (i2_cd2_ref) | 2u/4u | VREFP, VREFN | 2.13 | 441 | 35.3 | 0.94 | 37.5 |
+| Cd2 reference gates, YN (i2_cd2_ref_yn) | 2u/4u | VREFP, VREFN | 2.13 | 443 | 35.3 | 0.94 | 37.4 |
+| Cd2 top plate to vcmi (i2_cd2_top_reset) | 2u NMOS | vcmi | 1.37 | 418 | 35.2 | 0.57 | 61.6 |
+| Cd2 top plate to summing node (i2_cd2_top_sum) | 4u NMOS | vcmi | 0.596 | 419 | 35.3 | 0.25 | 141 |
 | integ2 CMFB sampling (i2_cm_sample) | 2u/4u | v2, vcm ± 0.25 V | 32.5 | 63 | 36.9 | 2.05 | 18.0 |
-| integ2 CMFB reset (i2_cm_reset) | 2u/4u | vcm | 32.0 | 63 | 37.0 | 2.02 | 18.3 |
-| integ2 CMFB to the sink gates (i2_cm_ctl) | 1u NMOS | VBN | 4.55 | 55 | 36.9 | 0.25 | 148 |
-| integ2 CMFB to VBN (i2_cm_bias) | 1u NMOS | VBN | 4.55 | 55 | 37.0 | 0.25 | 149 |
-| integ1 CMFB sampling (i1_cm_sample) | 1u/2u | v1, vcm ± 0.25 V | 79.0 | 159 | 36.9 | 12.6 | 2.93 |
-| integ1 CMFB reset (i1_cm_reset) | 1u/2u | vcm | 74.5 | 159 | 37.0 | 11.9 | 3.12 |
-| integ1 CMFB to the sink gates (i1_cm_ctl) | 1u NMOS | VBN | 4.55 | 137 | 36.9 | 0.62 | 59.2 |
-| integ1 CMFB to VBN (i1_cm_bias) | 1u NMOS | VBN | 4.55 | 137 | 37.0 | 0.62 | 59.4 |
-| Cg sampling (i1_cg_sample) | 0.5u/1u | v2, vcm ± 0.25 V | 196 | 59 | 35.2 | 11.6 | 3.04 |
-| Cg vcm reset (i1_cg_reset) | 0.5u/1u | vcm | 175 | 59 | 35.3 | 10.3 | 3.41 |
-| Cg top plate to vcmi (i1_cg_top) | 0.5u NMOS | vcmi | 7.20 | 46 | 35.2 | 0.33 | 107 |
-| Cg dump (i1_cg_dump) | 0.5u NMOS | vcmi | 7.20 | 46 | 35.3 | 0.33 | 107 |
-| Cs1 reference gates, YP (i1_cs1_ref) | 8u/16u | VREFP, VREFN | 0.602 | 2938 | 35.3 | 1.77 | 19.9 |
-| Cs1 reference gates, YN (i1_cs1_ref_yn) | 8u/16u | VREFP, VREFN | 0.602 | 2944 | 35.3 | 1.77 | 19.9 |
-| Cs1 top plate to vcmi (i1_cs1_top_reset) | 16u NMOS | vcmi | 0.115 | 2869 | 35.2 | 0.33 | 107 |
-| Cs1 top plate to summing node (i1_cs1_top_sum) | 10u NMOS | vcmi | 0.200 | 2867 | 35.3 | 0.57 | 61.6 |
-| trim line drivers, phase 1 (trim_line_ph1) | 4u/8u | VREFP, VREFN | 1.08 | 308 | 35.2 | 0.33 | 106 |
-| trim line drivers, phase 2 (trim_line_ph2) | 4u/8u | VREFP, VREFN | 1.08 | 309 | 35.3 | 0.33 | 106 |
-| trim unit select of bit 5, phase 1 (trim_select_ph1) | 1u/2u | VREFP, VREFN | 4.64 | 116 | 35.2 | 0.54 | 65.3 |
-| trim unit select of bit 5, phase 2 (trim_select_ph2) | 1u/2u | VREFP, VREFN | 4.64 | 116 | 35.3 | 0.54 | 65.7 |
-| trim top plates to vcmi (trim_top_reset) | 1u NMOS | vcmi | 3.11 | 220 | 35.2 | 0.68 | 51.6 |
-| trim top plates to summing node (trim_top_sum) | 1u NMOS | vcmi | 3.11 | 220 | 35.3 | 0.68 | 51.7 |
+| integ2 CMFB reset (i2_cm_reset) | 2u/4u | vcm | 30.9 | 63 | 37.0 | 1.95 | 19.0 |
+| integ2 CMFB to the sink gates (i2_cm_ctl) | 1u NMOS | VBN | 4.6 | 55 | 36.9 | 0.25 | 146 |
+| integ2 CMFB to VBN (i2_cm_bias) | 1u NMOS | VBN | 4.6 | 55 | 37.0 | 0.25 | 147 |
+| integ1 CMFB sampling (i1_cm_sample) | 4u/8u | v1, vcm ± 0.25 V | 13.1 | 171 | 36.9 | 2.24 | 16.5 |
+| integ1 CMFB reset (i1_cm_reset) | 4u/8u | vcm | 13.1 | 171 | 37.0 | 2.24 | 16.5 |
+| integ1 CMFB to the sink gates (i1_cm_ctl) | 1u NMOS | VBN | 4.6 | 137 | 36.9 | 0.63 | 58.4 |
+| integ1 CMFB to VBN (i1_cm_bias) | 1u NMOS | VBN | 4.6 | 137 | 37.0 | 0.63 | 58.6 |
+| Cg sampling (i1_cg_sample) | 3u/6u | v2, vcm ± 0.25 V | 19.2 | 68 | 35.2 | 1.31 | 27.0 |
+| Cg vcm reset (i1_cg_reset) | 3u/6u | vcm | 19.2 | 66 | 35.3 | 1.27 | 27.9 |
+| Cg top plate to vcmi (i1_cg_top) | 0.5u NMOS | vcmi | 7.26 | 46 | 35.2 | 0.33 | 106 |
+| Cg dump (i1_cg_dump) | 0.5u NMOS | vcmi | 7.26 | 46 | 35.3 | 0.33 | 106 |
+| Cs1 reference gates, YP (i1_cs1_ref) | 8u/16u | VREFP, VREFN | 0.598 | 2949 | 35.3 | 1.76 | 20.0 |
+| Cs1 reference gates, YN (i1_cs1_ref_yn) | 8u/16u | VREFP, VREFN | 0.598 | 2944 | 35.3 | 1.76 | 20.0 |
+| Cs1 top plate to vcmi (i1_cs1_top_reset) | 16u NMOS | vcmi | 0.116 | 2869 | 35.2 | 0.33 | 106 |
+| Cs1 top plate to summing node (i1_cs1_top_sum) | 10u NMOS | vcmi | 0.201 | 2867 | 35.3 | 0.58 | 61.3 |
+| trim line drivers, phase 1 (trim_line_ph1) | 4u/8u | VREFP, VREFN | 1.07 | 308 | 35.2 | 0.33 | 107 |
+| trim line drivers, phase 2 (trim_line_ph2) | 4u/8u | VREFP, VREFN | 1.07 | 309 | 35.3 | 0.33 | 107 |
+| trim unit select of bit 5, phase 1 (trim_select_ph1) | 1u/2u | VREFP, VREFN | 4.76 | 116 | 35.2 | 0.55 | 63.6 |
+| trim unit select of bit 5, phase 2 (trim_select_ph2) | 1u/2u | VREFP, VREFN | 4.76 | 116 | 35.3 | 0.55 | 63.9 |
+| trim top plates to vcmi (trim_top_reset) | 1u NMOS | vcmi | 3.16 | 220 | 35.2 | 0.69 | 50.7 |
+| trim top plates to summing node (trim_top_sum) | 1u NMOS | vcmi | 3.16 | 220 | 35.3 | 0.69 | 50.8 |
 
 At ss_cold vcmi is 0.300 V and VBN 0.348 V. The trim array runs at code 32, and
 its line drivers carry 63 units on each line at any code.
 
-On the same commit the smallest ratio is 2.93 at ss_cold and 13.8 at ss_hot, both
-on integ1's CMFB sampling gates, and 32.1 at tt and 71.4 at ff_hot, both on Cs1's
-reference gates. Every switch of integ2 and of the trim array keeps at least 15.7
-time constants at every corner, and the row misses at ss_cold only, on two groups
-of integ1:
-
-- **integ1's CMFB gates.** They are still 1u/2u at 9cd6ee1, and the 4u/8u gates
-  that integ1 is getting are not in this run. At 79 kohm over Cs_cm and its
-  wiring they hold 2.93 time constants at ss_cold and 13.8 at ss_hot.
-- **The Cg gates.** At 0.5u/1u they read 196 kohm at mid-rail over the 59 fF of
-  Cg's bottom plate, so a step keeps about 5% of itself when phase 1e falls. The
-  resistance falls toward the ends of the swing, so the shortfall also depends on
-  v2. Gates of 2u/4u, which read 32.5 kohm in integ2, would give about 18 time
-  constants if the node kept its present capacitance. They have not been
-  changed, since the change reaches integ1's layout as well as its schematic.
-
-The row stands in signoff/pending until both groups are widened.
+On 9cd6ee1, before integ1's gates were widened, the row missed at ss_cold on two
+groups of integ1. Its CMFB gates, then 1u/2u, read 79 kohm over Cs_cm and its
+wiring, 2.93 time constants. The Cg gates, then 0.5u/1u, read 196 kohm over the 59
+fF of Cg's bottom plate, of which 45 fF is wiring, 3.04 time constants, so a step
+kept about 5% of itself when phase 1e fell. With 4u/8u and 3u/6u the smallest
+ratio is 15.7 at ss_cold (Cs2 sampling), 22.6 at ss_hot, 32.2 at tt and 71.4 at
+ff_hot, the same work tree.
 
 In phase 1 the charge of Cs2 and Cd2 also passes the top-plate switch to vcmi, and
 in phase 2 the summing-node switch, so a capacitor settles with the sum of both
-resistances. From the table, Cs2 has (3.78 + 1.35) kohm over 595 fF in phase 1, or
+resistances. From the table, Cs2 has (3.77 + 1.37) kohm over 595 fF in phase 1, or
 11.5 time constants, Cd2 12.9, Cs2 in phase 2 13.8, Cs1 in phase 2 14.9 and
 integ2's Cs_cm 15.8 in phase 1, so those series paths would pass the row too. The
 input path of Cs1 in phase 1, through the bootstrapped switch and the 1 kohm
 source, is the bootswitch bench's.
 
-Each run took 58 to 80 s of CPU for the whole `signoff sim` call (tt 80 s, ss_cold
-64 s, ss_hot 58 s, ff_hot 73 s), most of it in the clock generator's transient,
-which carries the held copies along.
+Each run takes about a minute on one core (52 to 58 s from the deck's writing to
+the last line of its log in the four runs above), most of it in the clock
+generator's transient, which carries the held copies along.
