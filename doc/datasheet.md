@@ -16,6 +16,12 @@ of its feedback through Cd2. A small capacitor Cg feeds v2 back into the first
 summing node with inverted sign once calibration is done, which moves the noise
 transfer zeros off DC.
 
+Every switch that passes a signal near mid-rail is a transmission gate wide
+enough to keep at least ten time constants in its phase at ss_cold, where both of
+its devices sit near threshold at 0.55 V. The gates that put Cs2 on v1 and back on
+vcm are 12u/24u (about 3.8 kohm there), and the switches bench checks every gate
+of that kind at each corner.
+
     v1[n+1] = v1[n] + a1·(x[n] − y[n]·Vref) − g·v2[n]
     v2[n+1] = v2[n] + a2·(v1[n] − b2·y[n]·Vref)
 
@@ -34,7 +40,11 @@ The first OTA is a PMOS-input folded cascode whose tail runs 230 uA at typical
 at least 9 uA more than half the tail at every corner, so the output slews with
 half the tail in both directions and neither NMOS cascode turns off when the pair
 is fully switched. The NMOS cascodes are gain boosted by small PMOS-input
-amplifiers, which hold each folding node on a reference near 0.15 V, and the PMOS
+amplifiers, which hold each folding node on a reference near 0.15 V. Each booster
+output and its cascode gate are separate ports of integ1 (BGP_BOOST and BGP, BGN_BOOST and
+BGN), joined in the modulator, so the ota1 bench can break each booster loop with
+a probe. Those loops cross over at 20 to 26 MHz with at least 67.8 degrees of
+margin. The PMOS
 loads and their cascodes run from their own low-density biases, so the outputs can
 swing 0.2 V above vcm at ss_hot. Switched-capacitor common-mode feedback with
 0.6 pF per side holds both outputs within 10 mV of vcm. The OTA and bias cell draw
