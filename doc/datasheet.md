@@ -44,13 +44,13 @@ amplifiers, which hold each folding node on a reference near 0.15 V. Each booste
 output and its cascode gate are separate ports of integ1 (BGP_BOOST and BGP,
 BGN_BOOST and BGN), joined in the modulator, so the ota1 bench can break each
 booster loop with a probe. Those loops cross over at 20 to 26 MHz with at least
-67.8 degrees of margin. The PMOS loads and their cascodes run from their own low-
-density biases, so the outputs can swing 0.2 V above vcm at ss_hot. Switched-
-capacitor common-mode feedback with 0.6 pF per side holds both outputs within 10
-mV of vcm. The OTA and bias cell draw 0.63 mA at typical on the ota1 bench. Cs1
-tracks the input through the 1 kohm source, the bootstrapped switch and a 16u
-reset switch on its top plate, and at ss_hot it ends phase 1 within about 0.03 mV
-of the input.
+67.8 degrees of margin. The PMOS loads and their cascodes run from their own
+low-density biases, so the outputs can swing 0.2 V above vcm at ss_hot.
+Switched-capacitor common-mode feedback with 0.6 pF per side holds both outputs
+within 10 mV of vcm. The OTA and bias cell draw 0.63 mA at typical on the ota1
+bench. Cs1 tracks the input through the 1 kohm source, the bootstrapped switch and
+a 16u reset switch on its top plate, and at ss_hot it ends phase 1 within about
+0.03 mV of the input.
 
 The first integrator is drawn from the kit's PCells by layout/integ1.py. The input
 pair, the folding sinks, both cascode pairs and the PMOS loads sit in rows in ABBA
