@@ -62,7 +62,7 @@ test: python
 # Crossed corners, outside CI. ff_wcs and ss_bcs cross the MOS process against
 # capacitors and resistors and exist only in corners/cross.toml. One run at a time.
 CROSSINGS      := ss_cold:vdd=1.32 ff_hot:vdd=1.08 ff_wcs:temp=85 ff_wcs:temp=-20 ss_bcs:temp=-20 ss_bcs:temp=85
-CROSS_BENCHES  := ota2 trimdac bootswitch clocks ota1 noise
+CROSS_BENCHES  := ota2 trimdac bootswitch clocks ota1 noise switches
 
 cross: cosim python extract
 	mkdir -p $(BUILD)/cross

@@ -37,7 +37,7 @@ fingers back into multi-finger devices (scripts/merge_fingers.py), and signoff
 matches that netlist against the schematic before it is simulated. The other
 blocks are schematics with estimated wire loads.
 
-The figures below come from the clean-clone CI run at 6c06b3f (`bash .ci/run`,
+The figures below come from the clean-clone CI run at 829ab33 (`bash .ci/run`,
 which ran `signoff run` on both configurations), unless the Run column names
 another. The worst corner is named where a row holds at every corner. Figures
 from signoff/yards.toml are on the extracted first integrator with the other
@@ -45,55 +45,60 @@ blocks as schematics.
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_pm | at least 60 deg | 67.1 deg | ss_cold (tt 73.1, ss_hot 73.8, ff_hot 70.6) | extracted | integ1 and yards, CI at 6c06b3f |
-| ota1_gain | at least 55 dB | 67.6 dB | ss_cold | extracted | integ1, CI at 6c06b3f |
-| ota1_cm_pm | at least 45 deg | 78.3 deg | ss_cold (tt 82.8, ss_hot 82.8, ff_hot 79.1) | extracted | integ1, CI at 6c06b3f |
-| noise | at most 30 uVrms | 26.2 uVrms (estimate from .noise and kT/C) | ff_hot (tt 22.0, ss_cold 19.0, ss_hot 24.8) | extracted | integ1, CI at 6c06b3f |
-| ota2_pm | at least 60 deg | 62.1 deg | ff_hot (tt 64.8, ss_cold 67.0, ss_hot 66.1) | schematic | yards, CI at 6c06b3f |
-| ota2_cm_pm | at least 45 deg | 67.8 deg | ss_cold | schematic | yards, CI at 6c06b3f |
-| convert_tt | at most 1% of span | 0.379% | tt, trim code 13 | extracted integ1 | yards, CI at 6c06b3f |
-| convert | at most 1% of span | 0.379% | tt and ss_hot (ss_cold 0.189%, ff_hot 0.095%) | extracted integ1 | yards, CI at 6c06b3f |
-| supply_current | at most 1.0 mA | 0.792 mA | tt (ss_cold 0.615, ss_hot 0.699, ff_hot 0.972) | extracted integ1 | yards, CI at 6c06b3f |
-| convert_mismatch | at most 1% of span | 0.189% | tt, worst of 3 samples (0, 0.189, 0.189) | extracted integ1 | yards, CI at 6c06b3f |
-| startup | at most 32 cycles | 19.0 cycles | ff_hot (tt 15.1, ss_cold 15.8, ss_hot 15.8) | extracted integ1 | yards, CI at 6c06b3f |
-| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | yards, CI at 6c06b3f |
+| ota1_pm | at least 60 deg | 69.9 deg | ff_hot (tt 71.1, ss_cold 74.3, ss_hot 73.4) | extracted | integ1 and yards, CI at 829ab33 |
+| ota1_gain | at least 55 dB | 67.6 dB | ss_cold | extracted | integ1, CI at 829ab33 |
+| ota1_cm_pm | at least 45 deg | 79.2 deg | ff_hot (tt 82.7, ss_cold 85.7, ss_hot 82.9) | extracted | integ1, CI at 829ab33 |
+| noise | at most 30 uVrms | 26.2 uVrms (estimate from .noise and kT/C) | ff_hot (tt 22.0, ss_cold 19.0, ss_hot 24.8) | extracted | integ1, CI at 829ab33 |
+| ota2_pm | at least 60 deg | 62.4 deg | ff_hot (tt 64.9, ss_cold 67.8, ss_hot 66.0) | schematic | yards, CI at 829ab33 |
+| ota2_cm_pm | at least 45 deg | 68.0 deg | ss_cold | schematic | yards, CI at 829ab33 |
+| convert_tt | at most 1% of span | 0% | tt, trim code 12 | extracted integ1 | yards, CI at 829ab33 |
+| convert | at most 1% of span | 0.473% | ff_hot (tt 0%, ss_cold 0.095%, ss_hot 0.095%) | extracted integ1 | yards, CI at 829ab33 |
+| supply_current | at most 1.0 mA | 0.795 mA | tt (ss_cold 0.618, ss_hot 0.702, ff_hot 0.976) | extracted integ1 | yards, CI at 829ab33 |
+| convert_mismatch | at most 1% of span | 0.284% | tt, worst of 3 samples (0, 0.284, 0.189) | extracted integ1 | yards, CI at 829ab33 |
+| startup | at most 32 cycles | 18.1 cycles | ff_hot (tt 15.2, ss_cold 14.8, ss_hot 14.8) | extracted integ1 | yards, CI at 829ab33 |
+| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | yards, CI at 829ab33 |
 | sndr, offset, offset_mismatch | 72 dB, 3 mV, 3 mV | not built | | | model |
 | model_agreement | at most 1% of span | not built | | | agree |
 | logic_failures, logic_checks | 0, at least 100 | not built | | | logic |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow |
 
 The convert bench calibrates against +40 mV with 32 cycles per bit and then steps
-the input by 0.1 V. At tt the search ended on trim code 13 and the 64-cycle sinc2
-mean came within 0.379% of span of the step. The figure moves in steps of about
-0.095%, one count of the sinc2 sum. The same deck at 8d31c58, before the capacitor
-arrays and the bootstrapped switch changed, ended on code 11 with 0.095% at tt,
-and on the previous OTA sizes (c0d6e8a) a scratch run with a 5 ns print step ended
-two codes away from the committed deck. A difference of a few counts between runs
-or corners comes as much from the calibration's decisions as from the circuit.
+the input by 0.1 V. At tt the search ended on trim code 12 and the 64-cycle sinc2
+mean landed on the step. The figure moves in steps of about 0.095%, one count of
+the sinc2 sum. The same deck at 6c06b3f, before the mid-rail switches were
+widened, ended on code 13 with 0.379% at tt, and at 8d31c58 on code 11 with
+0.095%. A difference of a few counts between runs or corners comes as much from
+the calibration's decisions as from the circuit.
 
 The project's own rows:
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | extracted | yards, CI at 6c06b3f |
-| settle_residual | at most 0.05 mV | 0.0458 mV | ss_cold (tt 0.0184, ss_hot 0.0229, ff_hot 0.0308) | extracted | yards, CI at 6c06b3f |
-| trim_lsb_min | at least 1.97 mV | 1.996 mV | ss_cold (tt 1.998, ss_hot 2.004, ff_hot 2.003) | extracted integ1 | yards, CI at 6c06b3f |
-| trim_lsb_max | at most 2.10 mV | 2.010 mV | ss_hot (tt 1.999, ss_cold 2.002, ff_hot 2.003) | extracted integ1 | yards, CI at 6c06b3f |
-| bootswitch_vmax | at most 1.6 V | 1.506 V | ff_hot, overload input (tt 1.408, ss_cold 1.321, ss_hot 1.287) | extracted integ1 | yards, CI at 6c06b3f |
-| bootswitch_track | at most 0.1 mV | 0.027 mV differential | ss_hot (tt 0.003, ss_cold 0.019, ff_hot 0.001) | extracted integ1 | yards, CI at 6c06b3f |
-| clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.74, ss_hot 6.02) | extracted integ1 | yards, CI at 6c06b3f |
-| ota1_boost_pm | at least 60 deg | 67.8 deg | ss_cold (tt 69.2, ss_hot 70.2, ff_hot 73.0) | extracted | integ1 (`signoff run`) and yards (`signoff sim`) at d09d3e5 |
+| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | extracted | yards, CI at 829ab33 |
+| ota1_boost_pm | at least 60 deg | 67.8 deg | ss_cold (tt 69.2, ss_hot 70.2, ff_hot 73.0) | extracted | integ1 and yards, CI at 829ab33 |
+| settle_residual | at most 0.05 mV | 0.0314 mV | ss_hot (tt 0.0194, ss_cold 0.0311, ff_hot 0.0283) | extracted | yards, CI at 829ab33 |
+| switch_settling | at least 10 time constants | 15.7 | ss_cold, Cs2 sampling gates (tt 32.2, ss_hot 22.6, ff_hot 71.4) | extracted integ1 | yards, CI at 829ab33 |
+| trim_lsb_min | at least 1.97 mV | 1.996 mV | ss_cold (tt 1.999, ss_hot 2.004, ff_hot 2.003) | extracted integ1 | yards, CI at 829ab33 |
+| trim_lsb_max | at most 2.10 mV | 2.011 mV | ss_hot (tt 2.000, ss_cold 2.002, ff_hot 2.003) | extracted integ1 | yards, CI at 829ab33 |
+| bootswitch_vmax | at most 1.6 V | 1.503 V | ff_hot, overload input (tt 1.408, ss_cold 1.322, ss_hot 1.287) | extracted integ1 | yards, CI at 829ab33 |
+| bootswitch_track | at most 0.1 mV | 0.027 mV differential | ss_hot (tt 0.003, ss_cold 0.019, ff_hot 0.001) | extracted integ1 | yards, CI at 829ab33 |
+| clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.75, ss_hot 6.03) | extracted integ1 | yards, CI at 829ab33 |
 
-The settle row is met at every corner on the extracted first integrator. On the
-first layout the residual read 0.34 mV at tt: Cs1 sat between the two halves of
-Ci1, and the summing node's wiring ran under Cs1's bottom plate, so 7.6 fF carried
-the last decision's reference straight onto the summing node. Cs1 now sits below
-Ci1. The bench reads v1 at the end of phase 1, where the second integrator samples
-it. Read at the end of phase 2 instead (printed as residual_ph2_mv, 0.046 to 0.117
-mV), a step that is still settling counts twice with opposite signs, which is a
-gain change and not the distortion the row looks for. At every crossed corner,
-outside CI, every row of the short benches holds (doc/datasheet.md). Everything not
-yet built is listed, with its reason, in signoff/pending.
+The settle bench runs the whole modulator closed through its comparator on a
+100 kHz tone at -3 dBFS, with the resonator off, and reads v1 where phase 1e falls,
+the instant the second integrator samples it. Over 110 cycles v1 covers both signs
+and the loop makes its largest steps. On this bench the second integrator's old
+2u/4u sampling gates read 0.152 mV at ss_cold: near mid-rail at 1.08 V and -20 C
+both of their devices sat near threshold, Cs2 was still charging when phase 1e
+fell, and the second integrator's own sample fell short of v1 by up to 6.4 mV.
+Every gate that passes a signal near mid-rail is now wide enough for ten time
+constants in its phase at ss_cold, which the switches bench checks, and the
+second integrator's sampling error is at most 0.023 mV (ss_cold). The design notes
+("Second integrator's sampling gates at mid-rail", "On-resistance of the mid-rail
+switches") give the attempts and every switch. The crossed corners of
+corners/cross.toml were last run on an earlier version (doc/datasheet.md) and not
+on this one. Everything not yet built is listed, with its reason, in
+signoff/pending.
 
 ## First integrator layout
 
@@ -102,9 +107,9 @@ yet built is listed, with its reason, in signoff/pending.
 The drawn first integrator is 365.1 x 312.2 um (0.114 mm2), of which the two
 unit-capacitor arrays with their dummy rings take most. Cs1 sits in the two bottom
 rows of each array and Ci1 in the six above it, so the summing node's wiring never
-runs under Cs1's bottom plate. The wiring adds 2.47 pF of extracted capacitance in
-all, 0.12 pF of it across Ci1. The picture is written
-by scripts/plot_layout.py from build/layout/integ1.gds.
+runs under Cs1's bottom plate. The wiring adds 2.45 pF of extracted capacitance in
+all (integ1.wiring_fF, CI at 829ab33). The picture is written by
+scripts/plot_layout.py from build/layout/integ1.gds.
 
 ## Running it
 
@@ -144,30 +149,33 @@ matplotlib, and scripts/plot_layout.py the klayout Python module.
 ## Simulation time
 
 Almost all of CI's time goes into the transient decks. The wall time of each run
-in the clean-clone CI run at 6c06b3f, on the 8-core design machine with every core
-busy, read from the times of its run folders (to the minute):
+in the clean-clone CI run at 829ab33, on the 8-core design machine with every core
+busy, read from the times of its run folders:
 
 | Bench | Runs in CI | Time per run |
 |---|---|---|
-| convert | 7 (four corners, three mismatch samples) | 59 to 61 min |
-| settle | 4 | 20 to 22 min |
-| bootswitch | 4 | 10 to 11 min (the whole modulator for 36 cycles at reltol 1e-4) |
-| startup | 4 | 9 to 10 min |
-| trimdac | 4, and again for the planted fault | 4 to 5 min |
-| clocks | 4 | about 1 min |
+| convert | 7 (four corners, three mismatch samples) | 18 min |
+| settle | 4 | 8 min (the whole modulator closed for 134 cycles) |
+| bootswitch | 4 | 3.5 to 4 min (the whole modulator for 36 cycles at reltol 1e-4) |
+| startup | 4 | 2.7 to 3.1 min |
+| trimdac | 4, and again for the planted fault | 1.4 to 1.5 min |
+| switches | 4 | 1.1 to 1.2 min (DC sweeps, ac runs and a three-cycle clock transient) |
+| clocks | 4 | under 1 min |
 | noise, ota1, ota2 | 4 each | under 1 min |
-| `signoff run signoff/integ1.toml` | 1 | under 2 min |
+| `signoff run signoff/integ1.toml` | 1 | under 1 min |
 
-That run took 5608 s (93 minutes): under 3 minutes for the build and
-signoff/integ1.toml, 87 minutes for signoff/yards.toml (of which about 5 minutes
-for the two planted faults) and a few seconds for the tests. The seven convert runs
-started together, while the eighth core ran the startup and trimdac benches. Only
-then did the bootswitch, clocks and settle runs spread over the cores, and the
-settle runs set the end. That is over the 60 minutes aimed at and within the
-120-minute limit. The benches take about 620 CPU minutes in all, so CI cannot come
-under 60 minutes on 8 cores without cutting a third of the simulation, and the
-convert runs alone take an hour when eight runs share the machine. The design notes
-("Run time of the long benches") list what was tried.
+That run took 1794 s (30 minutes) and 198 CPU minutes: about a minute for the build
+and signoff/integ1.toml, 28 minutes for signoff/yards.toml (of which 97 s for the
+two planted faults) and a few seconds for the tests. The seven convert runs started
+together, while the eighth core ran the startup and trimdac benches, and the
+bootswitch, clocks, settle and switches runs spread over the cores once the convert
+runs ended. The settle runs set the end. The same convert deck took 59 to 61
+minutes a run in the CI run at 6c06b3f (93 minutes in all, about 620 CPU minutes).
+The deck and the circuit changed little between the two runs, so most of that
+difference is the machine, and CI's time scales with it. The 198 CPU minutes of
+this version need at least 100 minutes on a 2-core machine of this speed.
+The design notes ("Run time of the long benches") list what was tried to shorten
+the long decks.
 
 ## Layout of the tree
 

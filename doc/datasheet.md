@@ -96,17 +96,19 @@ minimum reset time leaves the logic's own 32 settle cycles for the loop.
 
 The rows of the specification and their figures are in the README, each with the
 bench, corners, netlist and commit that produced it. In short, from the CI run at
-6c06b3f, with the first integrator extracted in every bench: the first OTA has
-60.4 to 67.6 dB of DC gain, at least 67.1 degrees of phase margin and 78.3 degrees
-of common-mode margin over the four corners, and the in-band noise estimate is at
-most 26.2 uVrms (ff_hot, limit 30 uVrms). The trim step lies between 1.996 and
-2.010 mV, and start-up from a supply ramp settles both integrators' common modes
-within 19.0 cycles (ff_hot). The calibrated conversion of a 0.1 V step after
-calibrating against +40 mV lies at most 0.379% of span off (tt and ss_hot, limit
-1%), at most 0.189% on three mismatch samples, and the modulator draws 0.792 mA at
-typical (0.972 mA at ff_hot). The first integrator's per-cycle update is linear to
-0.046 mV rms at ss_cold and 0.031 mV or better at the other corners over a -3 dBFS
-loop sequence (own limit 0.05 mV).
+829ab33, with the first integrator extracted in every bench: the first OTA has
+60.4 to 67.6 dB of DC gain, at least 69.9 degrees of phase margin, 79.2 degrees
+of common-mode margin and 67.8 degrees on its gain-boost loops over the four
+corners, and the in-band noise estimate is at most 26.2 uVrms (ff_hot, limit 30
+uVrms). The trim step lies between 1.996 and 2.011 mV, and start-up from a supply
+ramp settles both integrators' common modes within 18.1 cycles (ff_hot). The
+calibrated conversion of a 0.1 V step after calibrating against +40 mV lies at
+most 0.473% of span off (ff_hot, limit 1%), at most 0.284% on three mismatch
+samples, and the modulator draws 0.795 mA at typical (0.976 mA at ff_hot). In the
+whole modulator closed over a -3 dBFS tone, the first integrator's per-cycle update
+is linear to 0.031 mV rms or better at every corner (own limit 0.05 mV), and the
+second integrator samples v1 to within 0.023 mV. Every switch that passes a signal
+keeps at least 15.7 time constants in its phase (ss_cold).
 
 ![Trim search and bitstream average of the convert bench at tt, landed first OTA](convert_tt.png)
 
@@ -125,19 +127,22 @@ logic.
 
 ## What was run and what was not
 
-Run by CI at 6c06b3f at tt, ss_cold, ss_hot and ff_hot, with the first integrator
+Run by CI at 829ab33 at tt, ss_cold, ss_hot and ff_hot, with the first integrator
 drawn and extracted (its parallel fingers merged) and the other blocks as
 schematics with estimated wire loads: DRC, LVS and extraction of the first
-integrator, both phase configurations of each OTA's loop gain, the noise
-estimate, the whole modulator converting with the logic in co-simulation (also
-on three mismatch samples at tt), start-up from a supply ramp, the settle bench of
-the first integrator, the trim steps, the bootstrapped switches inside the whole
-modulator, and the clock and comparator timing with the real blocks as loads.
+integrator, both phase configurations of each OTA's loop gain and of the first
+OTA's gain-boost loops, the noise estimate, the whole modulator converting with
+the logic in co-simulation (also on three mismatch samples at tt), start-up from a
+supply ramp, the closed-loop settle bench, the on-resistance of the signal switches
+of both integrators and the trim array, the trim steps, the bootstrapped switches
+inside the whole modulator, and
+the clock and comparator timing with the real blocks as loads.
 The crossed corners
 (slow and cold at 1.32 V, fast and hot at 1.08 V, fast MOS against slow
 capacitors and resistors and the reverse, at -20 and 85 C) were run outside CI
 on the short benches with corners/cross.toml, the settings of `make cross`, and
-every row held at all six:
+every row held at all six. They were run before the mid-rail switches were widened
+and the booster ports were added (829ab33), and were not run again on this version:
 
 | Bench | Worst figures | Run |
 |---|---|---|

@@ -692,6 +692,12 @@ accuracy or stop the runs (above); and the scenario (calibration at 32 cycles pe
 bit, a 0.1 V step and a 64-cycle sinc2 mean) is the locked row's. The target is
 not met, and no further cut has been found.
 
+The clean-clone CI run at 829ab33 took 30 minutes and 198 CPU minutes on the
+8-core machine of that day, with the same convert deck at 18 minutes a run. The
+circuit had changed little (wider switches, the closed-loop settle bench and the
+one-minute switches bench), so the machine accounts for most of the threefold
+difference, and the 30-minute aim holds only on a machine of that speed.
+
 ## Settle residual at the slow corners
 
 To find where the residual of the settle bench comes from, we reran the whole bench
@@ -932,14 +938,23 @@ margin of 3.97 ns at d09d3e5.
 | before | Cs2 gates 2u/4u, integ1 CMFB 1u/2u | | 0.152 mV | | 0.024 mV | 4fe6142 with integ2 of 054c539 |
 | attempt 1 | integ2 gates widened | 0.021 mV | 0.026 mV | 0.028 mV | 0.027 mV | 4fe6142 |
 | attempt 2 | and integ1's CMFB gates 4u/8u, boosters on their own pins | 0.020 mV | 0.032 mV | 0.031 mV | 0.028 mV | 4daeb26 |
+| kept | and the Cg gates 3u/6u | 0.019 mV | 0.031 mV | 0.031 mV | 0.028 mV | CI at 829ab33 |
 
-Each figure is one `signoff sim signoff/yards.toml settle --corner C` run on the
-extracted first integrator. The second integrator's sampling error fell from 6.4
+Each figure up to attempt 2 is one `signoff sim signoff/yards.toml settle --corner
+C` run on the extracted first integrator, and the last line is the CI run. The
+row was met on the first attempt, so no further attempt was needed. The second integrator's sampling error fell from 6.4
 mV to at most 0.035 mV at ss_cold (attempt 1) and 0.023 mV (attempt 2), and its
 part that a straight line in v1 does not explain from 2.5 mV to 0.006 mV. The
 residual moves by about 20% between runs of nearly the same circuit, because every
 change of the circuit changes the loop's decisions and so the sequence of steps
 that is fitted.
+
+The ota1 bench's phase 1 copy carries Cs2 through a replica of its gates, which
+now follows the wider gates. Its margin at ss_cold rose from 67.1 deg (CI at
+6c06b3f) to 74.3 deg (ota1 at d09d3e5 and CI at 829ab33), while tt moved from 73.1
+to 71.1 deg. At ss_cold the old 37 kohm gate put a pole near 8 MHz in front of Cs2,
+so above it the OTA saw a lighter load and crossed over higher. The smallest
+margin is now 69.9 deg at ff_hot.
 
 The edge of phase 1e kicks the Cs2 bottom plates by up to 3 mV through the gate
 charge of the top-plate switches, and the kick flows back through the sampling
