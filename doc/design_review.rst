@@ -158,7 +158,8 @@ on its own at each corner. The cases below held for that schematic.
        integrator keeps its summing-node wiring clear of Cs1's bottom plate.
        With v1 read where the second integrator samples it, the extracted
        integrator meets the 0.05 mV own row at every corner (0.018 to
-       0.046 mV, CI at 6c06b3f).
+       0.046 mV, CI at 6c06b3f), and on the closed-loop bench of R16 (0.019
+       to 0.031 mV, CI at 829ab33).
      - settle bench at every corner on the extracted first integrator, own
        row settle_residual (0.05 mV rms). The model's sndr row, which takes
        its slewing parameters from the same bench, is pending with the
@@ -214,8 +215,8 @@ on its own at each corner. The cases below held for that schematic.
        falls. Every gate that passes a signal near mid-rail keeps ten time
        constants at ss_cold: Cs2 sampling and reset 12u/24u, Cd2 vcm reset
        10u/20u, integ2 CMFB 2u/4u, integ1 CMFB 4u/8u and Cg 3u/6u. The
-       residual reads 0.020 to 0.032 mV (settle bench, four corners, 4daeb26;
-       0.031 mV at ss_cold on 85321e7), and the sample error at most 0.023 mV.
+       residual reads 0.019 to 0.031 mV at the four corners and the sample
+       error at most 0.023 mV (CI at 829ab33).
      - settle bench at every corner (own row settle_residual, 0.05 mV), and
        the switches bench at every corner (own row switch_settling, ten time
        constants), both in signoff/yards.toml.
@@ -228,7 +229,7 @@ on its own at each corner. The cases below held for that schematic.
        BGN) are separate ports of integ1, joined in cells/modulator.sp. The
        ota1 bench breaks each booster alone with Tian's probe in both phase
        configurations and at the output peak. The smallest margin is 67.8 deg
-       at ss_cold (ota1 bench, four corners, d09d3e5).
+       at ss_cold (CI at 829ab33).
      - ota1 bench at every corner in both configurations, own row
        ota1_boost_pm (60 deg).
    * - R20
