@@ -95,9 +95,9 @@ Every gate that passes a signal near mid-rail is now wide enough for ten time
 constants in its phase at ss_cold, which the switches bench checks, and the
 second integrator's sampling error is at most 0.023 mV (ss_cold). The design notes
 ("Second integrator's sampling gates at mid-rail", "On-resistance of the mid-rail
-switches") give the attempts and every switch. The crossed corners of
-corners/cross.toml were last run on an earlier version (doc/datasheet.md) and not
-on this one. Everything not yet built is listed, with its reason, in
+switches") give the attempts and every switch. At every crossed corner of
+corners/cross.toml, outside CI, every row of the short benches holds
+(doc/datasheet.md). Everything not yet built is listed, with its reason, in
 signoff/pending.
 
 ## First integrator layout

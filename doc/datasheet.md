@@ -140,18 +140,19 @@ the clock and comparator timing with the real blocks as loads.
 The crossed corners
 (slow and cold at 1.32 V, fast and hot at 1.08 V, fast MOS against slow
 capacitors and resistors and the reverse, at -20 and 85 C) were run outside CI
-on the short benches with corners/cross.toml, the settings of `make cross`, and
-every row held at all six. They were run before the mid-rail switches were widened
-and the booster ports were added (829ab33), and were not run again on this version:
+on the short benches with corners/cross.toml and the settings of `make cross`,
+each as its own `signoff sim` call with eight running at once, and every
+row held at all six (runs at 4ddeaac, whose circuit is that of 829ab33):
 
-| Bench | Worst figures | Run |
-|---|---|---|
-| ota1 | gain 59.6 dB and margin 72.0 deg at ff_hot with 1.08 V, margin 66.6 deg at ss_bcs -20 C | extracted integ1 of ed92bc9 |
-| noise | 26.5 uVrms at ff_hot with 1.08 V | extracted integ1 of ed92bc9 |
-| ota2 | margin 63.0 deg at ff_hot with 1.08 V, common-mode margin 67.8 deg at ss_bcs -20 C | 32d53fe |
-| bootswitch | 1.564 V across a device at ss_cold with 1.32 V (limit 1.6 V), tracking within 0.007 mV | 6c06b3f, extracted integ1 of ed92bc9 |
-| clocks | hold margin 2.81 ns at ff_wcs -20 C | extracted integ1 of ed92bc9, bootswitch of 18b5bca |
-| trimdac | steps 1.991 to 2.009 mV | extracted integ1 of ed92bc9 |
+| Bench | Worst figures |
+|---|---|
+| ota1 | gain 59.6 dB and margin 70.7 deg at ff_hot with 1.08 V, common-mode margin 79.0 deg at ff_wcs 85 C, booster margin 67.6 deg at ss_cold with 1.32 V |
+| noise | 26.5 uVrms at ff_hot with 1.08 V |
+| ota2 | margin 63.2 deg at ff_hot with 1.08 V, common-mode margin 68.3 deg at ss_bcs -20 C |
+| bootswitch | 1.564 V across a device at ss_cold with 1.32 V (limit 1.6 V), tracking within 0.007 mV |
+| clocks | hold margin 2.82 ns at ff_wcs -20 C |
+| trimdac | steps 1.990 to 2.009 mV |
+| switches | 17.8 time constants at ss_cold with 1.32 V |
 
 Not built: the behavioural model and every row that rests on it (SNDR, residual
 offset over the input range, offset under mismatch, agreement with the
