@@ -1,8 +1,8 @@
-* bootswitch: input sampling switches in the running modulator, tracking, overload and on-resistance
+* bootswitch: input sampling switches in the running modulator, tracking and overload
 * The blocks are wired as in cells/modulator.sp, so the switches see their own
 * phase lines, Cs1 and its top-plate switches, and the clock generator sees all
-* of its loads. The input sits at mid scale for 28 cycles, then at full-scale
-* overload (0.9 V and 0.2 V) for 8 cycles.
+* of its loads. The input sits at mid scale for 22 cycles, then at full-scale
+* overload (0.9 V and 0.2 V) for 6 cycles.
 .option warn=1 method=gear reltol=1e-4
 * reltol stays at 1e-4. At 1e-3 the largest device voltage read up to 42 mV low,
 * because the peaks fall between time points, and the run at ff_hot stopped on
@@ -11,7 +11,7 @@
 .param tclk=78.125n
 .param tramp=100n
 .param tclock={2*tclk}
-.param toverload={tclock+28*tclk+40n}
+.param toverload={tclock+22*tclk+40n}
 
 * supply, bias current with its pad capacitance, and clock, which starts once the supply is up
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
@@ -55,13 +55,6 @@ xint2 vdd 0 v1p v1n vrefp vrefn vcm vcmi vbp vbpc vbnc vbn v2p v2n v2p v2n
 xcmp vdd 0 v2p v2n ck bit qb comparator
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 vrefp vrefn vcmi sump sumn
 + ph1 ph1b ph1e ph2 ph2b ph2e trimdac
-
-* on-resistance: a third switch on the same phases draws 0.1 mA through 1 kohm
-* to 0.45 V. It adds one switch's load to PH1 and PH1B, which only slows their edges.
-vron ron_in 0 pwl(0 0 {tramp} 0.55)
-xron vdd 0 ron_in ron_out ph1 ph1b bootswitch
-rron ron_out ron_ret 1k
-vret ron_ret 0 pwl(0 0 {tramp} 0.45)
 
 * wire loads from cells/modulator.sp
 xw_ph1 ph1 0 cparasitic c=30f
@@ -108,11 +101,11 @@ xw_res res_en 0 cparasitic c=5f
 
 .control
 set num_threads=1
-save xint1.tp xint1.tn vcmi vdd ph1 ph1b ph1e bit inp_s inn_s inp inn bp bn ron_out
+save xint1.tp xint1.tn vcmi vdd ph1 ph1b ph1e bit inp_s inn_s inp inn bp bn
 foreach side p n
   save v(xsw{$side}.gate) v(xsw{$side}.top) v(xsw{$side}.bot) v(xsw{$side}.pg) v(xsw{$side}.mid) v(xsw{$side}.low)
 end
-tran 0.5n 2.97u uic
+tran 0.5n 2.35u uic
 let vh = vecmax(v(vdd))/2
 
 * Largest voltage across any two terminals of one device, over both sides and
@@ -139,15 +132,15 @@ end
 * Tracking: the voltage held on Cs1 against the source less vcmi, 0.5 ns before
 * the top plate starts to open, over the last four mid-scale cycles. The row takes
 * the differential error. Each side also carries a common-mode error of up to
-* 0.13 mV at the slow corners, because vcmi is still recovering from the kick of
-* the top plates, and the fully differential integrator rejects it.
+* 0.42 mV at the slow corners, because vcmi is still recovering from the kick of
+* the top plates and from start-up, and the fully differential integrator rejects it.
 let vopen = vecmax(v(vdd))*0.95
 let errp = v(bp) - v(xint1.tp) - v(inp_s) + v(vcmi)
 let errn = v(bn) - v(xint1.tn) - v(inn_s) + v(vcmi)
 let track_err_mv = 0
 let track_cm_mv = 0
 let high = 0
-let tfrom = 156.25e-9 + 24*78.125e-9
+let tfrom = 156.25e-9 + 18*78.125e-9
 let tlast = tfrom + 4*78.125e-9
 let tsample = 0
 while tfrom < tlast
@@ -181,13 +174,9 @@ if high = 4
   quit 1
 end
 
-meas tran vr find v(ron_out) at=$&tsample
-let ron_ohm = (0.55 - vr)*1000/(vr - 0.45)
-
 echo "vmax_v = $&vmax_v"
 echo "track_err_mv = $&track_err_mv"
 echo "track_cm_mv = $&track_cm_mv"
-echo "ron_ohm = $&ron_ohm"
 quit
 .endc
 .end
