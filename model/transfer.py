@@ -8,20 +8,26 @@ VREF = 0.4
 WARMUP_CYCLES = 22
 
 # Grid steps in the order they are driven, as (v1 level, step) in volts. Each
-# is followed by the step that brings v1 to the next level. The pairs follow
-# where the -3 dBFS loop goes: large steps start near v1 = 0 and +/-0.12 V, and
-# at +/-0.25 V the steps mostly point back towards zero. Every step size has
-# both signs, and the order keeps every transition within 0.68 V.
+# is followed by the transition that brings v1 to the next level, and the
+# second half mirrors the first. Every pair lies where the -3 dBFS loop goes
+# (the +/-0.05 V steps where a larger input takes it), and the levels are
+# ordered so that the transitions land between the step knots (0.51, 0.57 and
+# 0.66 V of either sign) and stay within 0.68 V.
 GRID = (
-    (0.0, -0.68), (-0.25, 0.05), (-0.12, 0.6), (0.25, -0.45), (0.0, 0.68),
-    (0.25, -0.3), (0.12, 0.68), (0.12, -0.15), (0.25, 0.45), (0.25, -0.05),
-    (0.12, -0.3), (-0.12, 0.3), (0.12, -0.6), (-0.25, -0.45), (-0.25, 0.45),
-    (0.0, 0.6), (0.0, -0.6), (-0.25, 0.3), (-0.12, -0.68), (-0.12, 0.15),
+    (0.0, -0.15), (0.12, -0.3), (0.0, -0.3), (0.12, 0.6), (0.25, -0.05),
+    (0.12, -0.15), (-0.12, -0.68), (-0.12, 0.45), (0.0, 0.6), (0.0, 0.68),
+    (0.0, 0.15), (-0.12, 0.3), (0.0, 0.3), (-0.12, -0.6), (-0.25, 0.05),
+    (-0.12, 0.15), (0.12, 0.68), (0.12, -0.45), (0.0, -0.6), (0.0, -0.68),
 )
 
-# Knots of the interpolation. The v1 knots reach beyond the grid levels to
-# +/-0.4 V, which the transitions after the largest steps start from.
-STEP_KNOTS = np.array([-0.68, -0.6, -0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45, 0.6, 0.68])
+# Knots of the interpolation. In the loop the largest steps are vref + |x|,
+# 0.4 to 0.683 V, and the error there sets the third harmonic, which is a
+# small difference of large parts, so the step knots are dense there. The v1
+# knots reach beyond the grid levels to +/-0.4 V, which the transitions after
+# the largest steps start from. Outside the knots the outer segments go on
+# straight, because the loop's largest step lies just beyond 0.68 V.
+STEP_KNOTS = np.array([-0.68, -0.64, -0.6, -0.55, -0.5, -0.45, -0.4, -0.3, -0.15, 0.0,
+                       0.15, 0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.64, 0.68])
 LEVEL_KNOTS = np.array([-0.4, -0.25, -0.12, 0.0, 0.12, 0.25, 0.4])
 
 
@@ -68,12 +74,18 @@ def design_grid(a1, vref=VREF, warmup=WARMUP_CYCLES):
     }
 
 
-def hats(values, knots):
-    """Hat (piecewise-linear) basis on the knots, one column per knot, held
-    constant beyond the outer knots."""
+def interpolate(values, knots, levels):
+    """Piecewise-linear through (knots, levels), extended straight beyond the ends."""
     values = np.asarray(values, dtype=float)
-    identity = np.eye(knots.size)
-    return np.stack([np.interp(values, knots, column) for column in identity], axis=-1)
+    low = levels[0] + (values - knots[0]) * (levels[1] - levels[0]) / (knots[1] - knots[0])
+    high = levels[-1] + (values - knots[-1]) * (levels[-1] - levels[-2]) / (knots[-1] - knots[-2])
+    inside = np.interp(values, knots, levels)
+    return np.where(values < knots[0], low, np.where(values > knots[-1], high, inside))
+
+
+def hats(values, knots):
+    """Hat basis on the knots, one column per knot."""
+    return np.stack([interpolate(values, knots, column) for column in np.eye(knots.size)], axis=-1)
 
 
 @dataclass(frozen=True)
@@ -91,14 +103,14 @@ class Transfer:
 
     def error(self, step, v1):
         """Settling error E of the update, in volts."""
-        return (np.interp(step, STEP_KNOTS, self.step_values)
-                + np.interp(v1, LEVEL_KNOTS, self.level_values))
+        return (interpolate(step, STEP_KNOTS, self.step_values)
+                + interpolate(v1, LEVEL_KNOTS, self.level_values))
 
     def update(self, step, v1):
         return self.a1 * step + self.error(step, v1)
 
     def sample_error(self, v1, previous_update):
-        return np.interp(v1, LEVEL_KNOTS, self.error_values) + self.error_slope * previous_update
+        return interpolate(v1, LEVEL_KNOTS, self.error_values) + self.error_slope * previous_update
 
 
 def _check_coverage(name, values, knots):
@@ -151,7 +163,7 @@ def fit(v1, step, update, sample_error, a1):
     solution, update_residual = _solve("settling error", design, update - a1 * step)
     step_values = solution[:STEP_KNOTS.size]
     level_values = np.insert(solution[STEP_KNOTS.size:], zero, 0.0)
-    step_values = step_values - np.interp(0.0, STEP_KNOTS, step_values)
+    step_values = step_values - interpolate(0.0, STEP_KNOTS, step_values)
 
     # sample error, against v1 and the previous cycle's change of v1
     _check_coverage("v1 (sample error)", v1[1:], LEVEL_KNOTS)
