@@ -153,6 +153,9 @@ def fit(v1, step, update, sample_error, a1):
         raise ValueError(f"a1 must be positive and finite, got {a1}")
 
     v1, step, update, error = (arrays[name] for name in columns)
+    unknowns = STEP_KNOTS.size + LEVEL_KNOTS.size - 1
+    if v1.size < unknowns:
+        raise ValueError(f"{v1.size} transfer samples for {unknowns} knot values")
     _check_coverage("step", step, STEP_KNOTS)
     _check_coverage("v1", v1, LEVEL_KNOTS)
 
