@@ -40,6 +40,9 @@ extract: layout
 
 # Python environment for the post scripts and the tests. The venv sees the system
 # packages, and numpy or pytest is installed into it only when missing there.
+# pydsm builds from source against libopenblas-dev. It is only the outside
+# reference of one model test, which is marked as a miss where it cannot be
+# installed, so a failed install does not stop the build.
 python: $(VENV)/ready
 
 $(VENV)/ready:
@@ -50,6 +53,9 @@ $(VENV)/ready:
 		$(VPYTHON) -m pip install --quiet --disable-pip-version-check $$package || exit 1; \
 		$(VPYTHON) -c "import $$package" || exit 1; \
 	done
+	$(VPYTHON) -c "import pydsm" 2>/dev/null || \
+		$(VPYTHON) -m pip install --quiet --disable-pip-version-check pydsm || \
+		echo "python: pydsm could not be installed, so the model's pydsm test will be marked as a miss"
 	touch $@
 
 # The post scripts run as python3 from PATH, so the venv goes first there
