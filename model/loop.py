@@ -97,6 +97,7 @@ def run(params, x, seed, code=None, res_en=True, window=None, release_edge=0,
     v2 = np.broadcast_to(starts[1], (batch,)).copy()
     y = np.broadcast_to(starts[2], (batch,)).copy()
     v1_before = v1.copy()
+    previous_step = np.zeros(batch)
     deficit = np.zeros(batch)
     kinds = {"y": float, "v1": float, "v2": float, "code": int, "res_en": bool}
     if calibrating:
@@ -126,8 +127,9 @@ def run(params, x, seed, code=None, res_en=True, window=None, release_edge=0,
             update = a1 * step + (leak1 - 1.0) * v1
             error = 0.0
         else:
-            update = settling.update(step, v1)
+            update = settling.update(step, v1, previous_step)
             error = settling.sample_error(v1, v1 - v1_before)
+        previous_step = step
 
         trace["y"][n], trace["v1"][n], trace["v2"][n] = y, v1, v2
         trace["code"][n], trace["res_en"][n] = codes, enabled

@@ -90,24 +90,27 @@ def hats(values, knots):
 
 @dataclass(frozen=True)
 class Transfer:
-    """update = a1*step + E(step, v1), and the second integrator's sample error
-    e2 = P(v1) + k*(v1 - v1 before), both piecewise linear on the knots."""
+    """update = a1*step + E(step, v1) + memory*(previous step), and the second
+    integrator's sample error e2 = P(v1) + k*(v1 - v1 before), with E and P
+    piecewise linear on the knots."""
 
     a1: float
     step_values: np.ndarray
     level_values: np.ndarray
+    memory: float
     error_values: np.ndarray
     error_slope: float
     update_residual_v: float
     error_residual_v: float
 
-    def error(self, step, v1):
-        """Settling error E of the update, in volts."""
+    def error(self, step, v1, previous_step=0.0):
+        """Settling error of the update, in volts."""
         return (interpolate(step, STEP_KNOTS, self.step_values)
-                + interpolate(v1, LEVEL_KNOTS, self.level_values))
+                + interpolate(v1, LEVEL_KNOTS, self.level_values)
+                + self.memory * np.asarray(previous_step, dtype=float))
 
-    def update(self, step, v1):
-        return self.a1 * step + self.error(step, v1)
+    def update(self, step, v1, previous_step=0.0):
+        return self.a1 * step + self.error(step, v1, previous_step)
 
     def sample_error(self, v1, previous_update):
         return interpolate(v1, LEVEL_KNOTS, self.error_values) + self.error_slope * previous_update
@@ -133,9 +136,11 @@ def fit(v1, step, update, sample_error, a1):
     """Transfer from the grid cycles, by least squares on the knot values.
 
     No ridge is used. A grid that leaves a knot undetermined raises instead.
-    The v1 part of E is held at zero at v1 = 0, since a constant belongs to the
-    step part just as well, and E is then shifted to zero at step 0 and v1 = 0,
-    because offset_v already holds the whole loop's offset.
+    The update is fitted from the second grid cycle on, because the first one's
+    previous step belongs to the warm-up. The v1 part of E is held at zero at
+    v1 = 0, since a constant belongs to the step part just as well, and E is
+    then shifted to zero at step 0 and v1 = 0, because offset_v already holds
+    the whole loop's offset.
     """
     columns = {"v1": v1, "step": step, "update": update, "sample_error": sample_error}
     arrays = {}
@@ -153,32 +158,33 @@ def fit(v1, step, update, sample_error, a1):
         raise ValueError(f"a1 must be positive and finite, got {a1}")
 
     v1, step, update, error = (arrays[name] for name in columns)
-    unknowns = STEP_KNOTS.size + LEVEL_KNOTS.size - 1
-    if v1.size < unknowns:
+    unknowns = STEP_KNOTS.size + LEVEL_KNOTS.size
+    if v1.size - 1 < unknowns:
         raise ValueError(f"{v1.size} transfer samples for {unknowns} knot values")
-    _check_coverage("step", step, STEP_KNOTS)
-    _check_coverage("v1", v1, LEVEL_KNOTS)
+    _check_coverage("step", step[1:], STEP_KNOTS)
+    _check_coverage("v1", v1[1:], LEVEL_KNOTS)
 
-    # settling error of the update
+    # settling error of the update, with what the previous step leaves behind
     zero = int(np.flatnonzero(LEVEL_KNOTS == 0.0)[0])
-    level_basis = np.delete(hats(v1, LEVEL_KNOTS), zero, axis=1)
-    design = np.hstack([hats(step, STEP_KNOTS), level_basis])
-    solution, update_residual = _solve("settling error", design, update - a1 * step)
+    level_basis = np.delete(hats(v1[1:], LEVEL_KNOTS), zero, axis=1)
+    design = np.hstack([hats(step[1:], STEP_KNOTS), level_basis, step[:-1, None]])
+    solution, update_residual = _solve("settling error", design, update[1:] - a1 * step[1:])
     step_values = solution[:STEP_KNOTS.size]
-    level_values = np.insert(solution[STEP_KNOTS.size:], zero, 0.0)
+    level_values = np.insert(solution[STEP_KNOTS.size:-1], zero, 0.0)
     step_values = step_values - interpolate(0.0, STEP_KNOTS, step_values)
 
     # sample error, against v1 and the previous cycle's change of v1
     _check_coverage("v1 (sample error)", v1[1:], LEVEL_KNOTS)
     design = np.hstack([hats(v1[1:], LEVEL_KNOTS), np.diff(v1)[:, None]])
-    solution, error_residual = _solve("sample error", design, error[1:])
+    solution_error, error_residual = _solve("sample error", design, error[1:])
 
     return Transfer(
         a1=float(a1),
         step_values=step_values,
         level_values=level_values,
-        error_values=solution[:-1],
-        error_slope=float(solution[-1]),
+        memory=float(solution[-1]),
+        error_values=solution_error[:-1],
+        error_slope=float(solution_error[-1]),
         update_residual_v=update_residual,
         error_residual_v=error_residual,
     )

@@ -136,6 +136,9 @@ def synthetic_kink(v1):
     return 0.1e-3 * np.clip(v1 / 0.12, -1, 1)
 
 
+SYNTHETIC_MEMORY = -1e-4
+
+
 def synthetic_sample_error(v1, previous_update):
     return 2e-3 * np.clip(v1 / 0.12, -1, 1) + 0.01 * previous_update
 
@@ -144,11 +147,11 @@ def synthetic_sample_error(v1, previous_update):
 class SyntheticSettling:
     a1: float
 
-    def error(self, step, v1):
-        return synthetic_slew(step) + synthetic_kink(v1)
+    def error(self, step, v1, previous_step=0.0):
+        return synthetic_slew(step) + synthetic_kink(v1) + SYNTHETIC_MEMORY * np.asarray(previous_step)
 
-    def update(self, step, v1):
-        return self.a1 * step + self.error(step, v1)
+    def update(self, step, v1, previous_step=0.0):
+        return self.a1 * step + self.error(step, v1, previous_step)
 
     def sample_error(self, v1, previous_update):
         return synthetic_sample_error(v1, previous_update)
@@ -157,12 +160,12 @@ class SyntheticSettling:
 def grid_samples(settling, a1):
     """Drive the design grid through a settling function as the block deck would."""
     grid = transfer.design_grid(a1)
-    v1, previous = 0.0, 0.0
+    v1, previous, previous_step = 0.0, 0.0, 0.0
     rows = []
     for step in grid["step"]:
-        update = settling.update(step, v1)
+        update = settling.update(step, v1, previous_step)
         rows.append((v1, step, update, settling.sample_error(v1, previous)))
-        previous = update
+        previous, previous_step = update, step
         v1 += update
     columns = np.array(rows)[grid["grid"]].T
     return dict(zip(params.TRANSFER_KEYS, columns))
@@ -278,6 +281,7 @@ def test_transfer_recovers_a_slew_limit_and_a_kink():
     between = fitted.error(step, v1) - synthetic.error(step, v1)
     assert np.max(np.abs(between)) < 0.03e-3
     assert np.max(np.abs(synthetic.error(step, v1))) > 0.8e-3
+    assert fitted.memory == pytest.approx(SYNTHETIC_MEMORY, rel=1e-3)
     previous = np.linspace(-0.2, 0.2, v1.size).reshape(v1.shape)
     assert np.allclose(fitted.sample_error(v1, previous), synthetic_sample_error(v1, previous), atol=1e-9)
 
@@ -295,7 +299,7 @@ def test_transfer_lowers_sndr_as_the_synthetic_does():
 def test_transfer_fit_fails_on_a_poor_grid():
     a1 = 1 / 3
     samples = grid_samples(SyntheticSettling(a1), a1)
-    with pytest.raises(ValueError, match="samples for 25 knot values"):
+    with pytest.raises(ValueError, match="samples for 26 knot values"):
         transfer.fit(a1=a1, **{key: values[:12] for key, values in samples.items()})
     kept = np.abs(samples["step"]) <= 0.6 + 1e-9
     with pytest.raises(ValueError, match="between the knots"):
