@@ -9,8 +9,9 @@ import subprocess
 
 import numpy as np
 
-from model import noise
+from model import noise, params, transfer
 from model.measure import MeasureError, clock_edges, input_step, read_table, sample, time_average
+from model.settle import EDGE_GUARD, sampling_instants
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = "ihp-sg13g2"
@@ -187,19 +188,27 @@ def check_log(text, where):
         raise BlockError(f"{where}: ngspice did not finish")
 
 
-def run_deck(name, env, parameters=None, folder=None):
-    """Run one block deck with ngspice and return its folder and log text."""
-    folder = write_deck(name, env, parameters, folder)
+def read_log(folder):
+    """The checked ngspice log of a deck's folder."""
     log = os.path.join(folder, LOG_FILE)
-    with open(log, "w", encoding="utf-8") as handle:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK=KIT)).returncode
+    if not os.path.isfile(log):
+        raise BlockError(f"{log}: no such file")
     with open(log, encoding="utf-8", errors="replace") as handle:
         text = handle.read()
-    if status != 0:
-        raise BlockError(f"{log}: ngspice exited with {status}")
     check_log(text, log)
-    return folder, text
+    return text
+
+
+def run_deck(name, env, parameters=None, folder=None):
+    """Run one block deck with ngspice and return its folder."""
+    folder = write_deck(name, env, parameters, folder)
+    with open(os.path.join(folder, LOG_FILE), "w", encoding="utf-8") as handle:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK=KIT)).returncode
+    if status != 0:
+        raise BlockError(f"{os.path.join(folder, LOG_FILE)}: ngspice exited with {status}")
+    read_log(folder)
+    return folder
 
 
 def parse_figures(text, names, where="log"):
@@ -397,17 +406,19 @@ def charge_parameters(figures, table):
     return values
 
 
-def run_charge_deck(env):
-    """Run the charge deck and return its parameters: a1, trim_bit_v, offset_v, g,
-    cs1_f, a2, b2, ota1_gain and ota2_gain, and offset_spread_v."""
-    folder, text = run_deck("charge", env)
-    where = os.path.join(folder, LOG_FILE)
-    figures = parse_figures(text, CHARGE_FIGURES, where)
+def charge_results(folder):
+    figures = parse_figures(read_log(folder), CHARGE_FIGURES, os.path.join(folder, LOG_FILE))
     try:
         table = read_table(os.path.join(folder, "charge.dat"), CHARGE_COLUMNS)
         return charge_parameters(figures, table)
-    except MeasureError as error:
+    except (MeasureError, BlockError) as error:
         raise BlockError(f"{folder}: {error}") from None
+
+
+def run_charge_deck(env):
+    """Run the charge deck and return its parameters: a1, trim_bit_v, offset_v, g,
+    cs1_f, a2, b2, ota1_gain and ota2_gain, and offset_spread_v."""
+    return charge_results(run_deck("charge", env))
 
 
 # Comparator deck
@@ -490,26 +501,30 @@ def comparator_parameters(up, down):
     }
 
 
+def comparator_results(folder, ramp):
+    read_log(folder)
+    try:
+        table = read_table(os.path.join(folder, "comparator.dat"), COMPARATOR_COLUMNS)
+        return comparator_trips(table, ramp)
+    except (MeasureError, BlockError) as error:
+        raise BlockError(f"{folder}: {error}") from None
+
+
 def run_comparator_deck(env):
-    """Coarse ramps, then fine ramps around the two thresholds, on one draw."""
-    trips = None
-    for name, ramp in (("coarse", dict(COARSE_RAMP, hold_cycles=HOLD_CYCLES)), ("fine", None)):
-        if ramp is None:
-            ramp = dict(fine_ramp(*trips), hold_cycles=HOLD_CYCLES)
-        folder, _ = run_deck("comparator", env, ramp, f"comparator_{name}")
-        try:
-            table = read_table(os.path.join(folder, "comparator.dat"), COMPARATOR_COLUMNS)
-            trips = comparator_trips(table, ramp)
-        except (MeasureError, BlockError) as error:
-            raise BlockError(f"{folder}: {error}") from None
+    """Coarse ramps, then fine ramps around the two thresholds. Both runs have the
+    same netlist and seed, so they see one draw."""
+    coarse = dict(COARSE_RAMP, hold_cycles=HOLD_CYCLES)
+    trips = comparator_results(run_deck("comparator", env, coarse, "comparator_coarse"), coarse)
+    fine = dict(fine_ramp(*trips), hold_cycles=HOLD_CYCLES)
+    trips = comparator_results(run_deck("comparator", env, fine, "comparator_fine"), fine)
     return comparator_parameters(*trips)
 
 
 # Noise deck
 
-def run_noise_deck(env):
+def noise_results(folder):
     """In-band input-referred noise in V rms and its terms, by model.noise's estimate."""
-    folder, _ = run_deck("noise", env)
+    read_log(folder)
     try:
         parameters = noise.read_parameters(os.path.join(folder, LOG_FILE))
         bands = [noise.sum_by_kind(noise.read_totals(os.path.join(folder, noise.BAND_FILE.format(band))))
@@ -521,16 +536,94 @@ def run_noise_deck(env):
     return terms
 
 
+def run_noise_deck(env):
+    return noise_results(run_deck("noise", env))
+
+
 # Step grid deck
 
+GRID_COLUMNS = ("time", "clk", "ph1e", "y", "vin", "v1", "v2", "vs2")
+GRID_FIGURES = ("grid_cycles", "grid_warmup")
+
+
+def grid_design():
+    """The grid that scripts/grid_sequence.py wrote into the stimulus, for the
+    netlist's a1."""
+    ideal = params.ideal()
+    return transfer.design_grid(ideal.a1, ideal.vref)
+
+
+def grid_transfer(figures, table, vref, design=None):
+    """The transfer lists of the grid cycles, and the second integrator's largest v2.
+
+    Each cycle's input is read at the end of its phase 1 and its decision a
+    quarter into phase 2. Both must be those of the design. v1 and the second
+    integrator's sample are read where phase 1e falls, as model.settle reads them.
+    """
+    design = grid_design() if design is None else design
+    cycles = design["step"].size
+    warmup = int(np.count_nonzero(~design["grid"]))
+    if (figures["grid_cycles"], figures["grid_warmup"]) != (cycles, warmup):
+        raise BlockError(f"the stimulus has {figures['grid_cycles']:g} cycles after {figures['grid_warmup']:g} "
+                         f"of warm-up, the design {cycles} after {warmup}; run scripts/grid_sequence.py")
+    if abs(vref - transfer.VREF) > 1e-9:
+        raise BlockError(f"the grid is designed for vref = {transfer.VREF} V, the corner has {vref} V")
+
+    time = table["time"]
+    rising, period = cycle_edges(table, cycles + 1, FIRST_EDGE_S, PERIOD_S)
+    _, falling = clock_edges(time, table["clk"])
+    after = np.searchsorted(falling, rising)
+    if after[-1] >= falling.size:
+        raise BlockError("the table ends before the last cycle's phase 1")
+    falling = falling[after]
+    instants = sampling_instants(time, table["ph1e"], falling, period)
+
+    x = sample(time, table["vin"], falling[:cycles])
+    level = sample(time, table["y"], falling[:cycles] + 0.25 * period)
+    if np.any(np.abs(level) < 0.25 * float(np.max(np.abs(table["y"])))):
+        raise BlockError("a decision is neither high nor low a quarter into phase 2")
+    y = np.where(level > 0, 1.0, -1.0)
+    if np.any(np.abs(x - design["x"]) > 1e-6) or np.any(y != design["y"]):
+        raise BlockError("the driven inputs and decisions are not the design's; run scripts/grid_sequence.py")
+
+    v1 = sample(time, table["v1"], instants)
+    error = sample(time, table["v1"] - table["vs2"], instants[:cycles] - EDGE_GUARD)
+    keep = design["grid"]
+    lists = {
+        "v1": v1[:cycles][keep],
+        "step": (x - y * vref)[keep],
+        "update": np.diff(v1)[keep],
+        "sample_error": error[keep],
+    }
+    v2_peak = float(np.max(np.abs(sample(time, table["v2"], instants))))
+    return {key: [float(value) for value in values] for key, values in lists.items()}, v2_peak
+
+
+def grid_results(folder, vref):
+    figures = parse_figures(read_log(folder), GRID_FIGURES, os.path.join(folder, LOG_FILE))
+    try:
+        table = read_table(os.path.join(folder, "grid.dat"), GRID_COLUMNS)
+        return grid_transfer(figures, table, vref)
+    except (MeasureError, BlockError) as error:
+        raise BlockError(f"{folder}: {error}") from None
+
+
 def run_grid_deck(env):
-    raise BlockError("the step grid deck is not built yet")
+    """The settling transfer lists of the step grid, and the largest v2 on the way."""
+    return grid_results(run_deck("grid", env), env.vref)
 
 
 # params.json
 
-def params_dict(env, charge, comparator, noise_vrms, transfer):
+def params_dict(env, charge, comparator, noise_vrms, lists):
     """The model's parameters with exactly the interface's keys."""
+    needed = {"charge deck": (charge, ("a1", "g", "a2", "b2", "trim_bit_v", "offset_v", "ota1_gain",
+                                       "ota2_gain", "cs1_f")),
+              "comparator deck": (comparator, ("comparator_offset_v", "comparator_hysteresis_v"))}
+    for deck, (results, names) in needed.items():
+        missing = [name for name in names if name not in results]
+        if missing:
+            raise BlockError(f"the {deck} gave no {', '.join(missing)}")
     values = {
         "corner": env.corner,
         "seed": env.seed,
@@ -548,7 +641,7 @@ def params_dict(env, charge, comparator, noise_vrms, transfer):
         "comparator_hysteresis_v": comparator["comparator_hysteresis_v"],
         "noise_vrms": noise_vrms,
         "cs1_f": charge["cs1_f"],
-        "transfer": transfer,
+        "transfer": lists,
     }
     if len(values["trim_bit_v"]) != TRIM_BITS:
         raise BlockError(f"{len(values['trim_bit_v'])} trim steps, {TRIM_BITS} expected")
@@ -561,10 +654,10 @@ def params_dict(env, charge, comparator, noise_vrms, transfer):
         values["noise_vrms"] = float(noise_vrms)
         if not math.isfinite(values["noise_vrms"]) or values["noise_vrms"] < 0:
             raise BlockError(f"noise_vrms must be finite and not negative, got {noise_vrms}")
-    if transfer is not None:
-        if sorted(transfer) != sorted(TRANSFER_KEYS):
-            raise BlockError(f"transfer keys {sorted(transfer)}, {list(TRANSFER_KEYS)} expected")
-        lists = {key: [float(value) for value in transfer[key]] for key in TRANSFER_KEYS}
+    if lists is not None:
+        if sorted(lists) != sorted(TRANSFER_KEYS):
+            raise BlockError(f"transfer keys {sorted(lists)}, {list(TRANSFER_KEYS)} expected")
+        lists = {key: [float(value) for value in lists[key]] for key in TRANSFER_KEYS}
         if len({len(entries) for entries in lists.values()}) != 1 or not lists["v1"]:
             raise BlockError("transfer lists must be non-empty and of equal length")
         if not all(math.isfinite(value) for entries in lists.values() for value in entries):
@@ -588,9 +681,11 @@ def simulate_blocks(env, settling=True, noise=True):
     charge = run_charge_deck(env)
     comparator = run_comparator_deck(env)
     noise_terms = run_noise_deck(env) if noise and not env.sample else None
-    transfer = run_grid_deck(env) if settling and not env.sample else None
-    values = params_dict(env, charge, comparator, noise_terms and noise_terms["total"], transfer)
+    lists, v2_peak = run_grid_deck(env) if settling and not env.sample else (None, None)
+    values = params_dict(env, charge, comparator, noise_terms and noise_terms["total"], lists)
     extra = {key: value for key, value in {**charge, **comparator}.items() if key not in values}
+    if v2_peak is not None:
+        extra["grid_v2_peak_v"] = v2_peak
     if noise_terms:
         extra.update({f"noise_{name}": value for name, value in noise_terms.items()})
     return values, extra
