@@ -21,7 +21,7 @@ LOG_FILE = "run.log"
 
 # Every deck of a mismatch sample gets a seed of its own, so that no two decks
 # repeat one stream of draws in their netlist order.
-DECK_SEEDS = {"charge": 0, "integ2": 1, "comparator": 2, "noise": 3, "grid": 4}
+DECK_SEEDS = {"charge": 0, "comparator": 1, "noise": 2, "grid": 3}
 SEED_STRIDE = 8
 
 KEYS = ("corner", "seed", "sample", "vref", "a1", "g", "a2", "b2", "trim_bit_v", "offset_v",
