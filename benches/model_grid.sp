@@ -9,11 +9,13 @@ Yards model block: first integrator driven through the step grid
 * of the 10 ohm lines itself. The grid's decisions would walk v2 far beyond its swing,
 * so the second integrator takes its feedback from the comparator's own decisions,
 * gated by phase 2 as the clock generator gates them, which keeps v2 within about
-* 0.2 V. trtol is 3 as in the settle deck.
+* 0.3 V. trtol is 3 as in the settle deck.
+* The header's reltol of 1e-4 is kept. At tt the updates at 1e-3 were 22 uV rms and up
+* to 0.11 mV off a run at 1e-5, and those at 1e-4 within 2 uV of it.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/model_grid_stimulus.inc
-.option warn=1 reltol=1e-3 trtol=3
+.option warn=1 trtol=3
 
 .param tramp=100n
 

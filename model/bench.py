@@ -29,7 +29,7 @@ def settling_figures(settling, grid):
         "settle_error_mv": 1e3 * float(np.sqrt(np.mean(error ** 2))),
         "settle_error_peak_mv": 1e3 * float(np.max(np.abs(error))),
         "settle_fit_mv": 1e3 * settling.update_residual_v,
-        "settle_linear_residual_mv": 1e3 * float(np.sqrt(np.mean(residual ** 2))),
+        "settle_residual_mv": 1e3 * float(np.sqrt(np.mean(residual ** 2))),
         "sample_error_peak_mv": 1e3 * float(np.max(np.abs(sample_error))),
     }
 
