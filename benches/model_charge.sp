@@ -1,19 +1,14 @@
-Yards model block: charge transfer of both integrators, the trim steps, offset and resonator
-* The trimdac bench's circuit and stimulus, so a1, the trim steps and the pre-trim
-* offset come from the same cycles as there. Four more cycles follow at code 63 with
-* the resonator switched in and v2 driven to +d, -d, -d, +d, which gives g as the
-* change of v1 per volt of v2 in this deck's own Cg and Ci1. The second integrator
-* runs beside them on the same phases with its own v1 and decision sources. After the
-* common mode settles, four cycles with no decision take its v1 to +u, -u, -u, +u
-* (a2), and four with v1 at zero take its decision to +1, -1, -1, +1 (a2 b2). Each
-* order cancels a linear drift. Both OTA gains come from the summing nodes at the
-* end of phase 1. model/blocks.py does every read but the trim steps from the table.
+Yards model block: charge transfer of both integrators, trim steps, offset and resonator
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+
+* the trimdac bench's circuit and trim sequence, cycles 0 to 53
 .include $ROOT/benches/trimdac_body.inc
 .include $ROOT/benches/trimdac_stimulus.inc
 
-* cycle n starts at the rising edge 156.25 ns + n tclk; the trim sequence ends in cycle 53
+* Resonator, cycles 54 to 57 at code 63. v2 goes to +d, -d, -d, +d, so g comes from this
+* deck's own Cg and Ci1, and the order cancels the drift of the code 63 ramp. Cycle n
+* starts at the rising edge at 156.25 ns + n tclk.
 .param tfirst=156.25n
 .param tres={tfirst + 54*tclk + 10n}
 .param tv2a={tfirst + 54*tclk - 20n}
@@ -30,7 +25,9 @@ vres res_en 0 pwl(0 0 {tres} 0 {tres+0.1n} {vdd})
 iv2 v2n v2p pwl(0 0 {tv2a} 0 {tv2a+1n} 1m {tv2b} 1m {tv2b+1n} -1m {tv2c} -1m {tv2c+1n} 1m
 + {tv2d} 1m {tv2d+1n} 0)
 
-* second integrator on nets of its own (w1 in, w2 out), the comparator as its load
+* Second integrator on nets of its own (w1 in, w2 out), with the comparator as its load.
+* Cycles 16 to 19 take its v1 to +u, -u, -u, +u with no decision (a2), and cycles 20 to
+* 23 its decision to +1, -1, -1, +1 with v1 at zero (a2 b2).
 .param u=0.2
 .param first_a2=16
 .param first_b2=20
@@ -68,6 +65,8 @@ bzpb zpb 0 v=v(vdd)-v(zp)
 bzn zn 0 v=v(ph2)*v(zqb)
 bznb znb 0 v=v(vdd)-v(zn)
 
+* Every read but the trim steps is done by model/blocks.py from the table. The OTA gains
+* come from the summing nodes at the end of phase 1.
 .control
 set num_threads=1
 save clk v1p v1n v2p v2n sump sumn inp_s inn_s i(vinp) vrefp vrefn zq zqb w1p w1n w2p w2n xint2.sump xint2.sumn

@@ -1,13 +1,12 @@
 Yards model block: comparator offset and hysteresis from a slow ramp up and down
-* The differential input is held low for a few cycles, ramps up by one step a cycle,
-* is held high, and ramps down again. The up ramp finds the threshold after low
-* decisions and the down ramp the one after high decisions, each within a step.
-* model/blocks.py runs this deck twice, first with the coarse ramps below, then with
-* fine ramps around the two thresholds found, through the ramp parameters.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .option warn=1
 
+* The input is held low for a few cycles, ramps up one step a cycle, is held high and
+* ramps down again, so the up ramp finds the threshold after low decisions and the down
+* ramp the one after high decisions, each within a step. model/blocks.py runs the deck
+* with these coarse ramps, then with fine ones around the two thresholds found.
 .param tclk=78.125n
 .param tramp=100n
 .param tfirst=156.25n

@@ -1,20 +1,11 @@
 Yards model block: first integrator driven through the step grid
-* The modulator's blocks as cells/modulator.sp wires them, with the first integrator's
-* decision driven into the clock generator from the grid instead of the comparator.
-* The input comes through 1 kohm per side and the bootstrapped switches, the trim sits
-* at code 32 and the resonator is off. After a warm-up for the common mode, every cycle
-* is a step of the grid (scripts/grid_sequence.py). model/blocks.py reads v1 and the
-* Cs2 bottom plates where phase 1e falls, as the settle bench does.
-* The references come straight from their sources, because the model adds the droop
-* of the 10 ohm lines itself. The grid's decisions would walk v2 far beyond its swing,
-* so the second integrator takes its feedback from the comparator's own decisions,
-* gated by phase 2 as the clock generator gates them, which keeps v2 within about
-* 0.3 V. trtol is 3 as in the settle deck.
-* The header's reltol of 1e-4 is kept. At tt the updates at 1e-3 were 22 uV rms and up
-* to 0.11 mV off a run at 1e-5, and those at 1e-4 within 2 uV of it.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/model_grid_stimulus.inc
+
+* The header's reltol of 1e-4 is kept. At tt the updates at 1e-3 were 22 uV rms and up
+* to 0.11 mV off a run at 1e-5, and those at 1e-4 within 2 uV of it. trtol is 3 as in
+* the settle deck.
 .option warn=1 trtol=3
 
 .param tramp=100n
@@ -27,7 +18,8 @@ cpad ibias 0 1p
 vclock clk_s 0 pulse(0 {vdd} {grid_first} 100p 100p 38.9625n {grid_period})
 rclock clk_s clk 50
 
-* references
+* references straight from their sources, because the model adds the droop of the
+* 10 ohm lines itself
 vrp vrefp 0 pwl(0 0 {tramp} {vcm+vref/2})
 vrn vrefn 0 pwl(0 0 {tramp} {vcm-vref/2})
 
@@ -47,6 +39,8 @@ vt1 t1 0 0
 vt0 t0 0 0
 vres res_en 0 0
 
+* The blocks as cells/modulator.sp wires them, with the first integrator's decision
+* driven into the clock generator by the grid (q, qb) instead of the comparator.
 xbias vdd 0 ibias vrefp vrefn vcm vcmi vbp vbpc vbnc vbn bias
 xclk vdd 0 clk q qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
 xswp vdd 0 inp bp ph1 ph1b bootswitch
@@ -61,8 +55,10 @@ xw_cmp_qb cmp_qb 0 cparasitic c=8f
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 vrefp vrefn vcmi sump sumn
 + ph1 ph1b ph1e ph2 ph2b ph2e trimdac
 
-* The second integrator's DAC selects. The comparator's outputs change only at the
-* start of phase 1, while phase 2 is low.
+* The grid's decisions would walk v2 far beyond its swing, so the second integrator's
+* DAC selects take the comparator's own decisions, gated by phase 2 as the clock
+* generator gates them. That keeps v2 within about 0.3 V. The comparator's outputs
+* change only at the start of phase 1, while phase 2 is low.
 bzp zp 0 v=v(ph2)*v(cmp_q)/v(vdd)
 bzpb zpb 0 v=v(vdd)-v(zp)
 bzn zn 0 v=v(ph2)*v(cmp_qb)/v(vdd)
@@ -111,6 +107,8 @@ xw_t4 t4 0 cparasitic c=5f
 xw_t5 t5 0 cparasitic c=5f
 xw_res res_en 0 cparasitic c=5f
 
+* model/blocks.py reads v1 and the Cs2 bottom plates where phase 1e falls, as the
+* settle bench does
 .control
 set num_threads=1
 save clk q qb gx ph1e v1p v1n v2p v2n xint2.bsp xint2.bsn
