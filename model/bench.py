@@ -91,6 +91,9 @@ def main(argv=None):
                   "its own, so the blocks of this sample are independent draws")
             print("note: settling and noise are left out at a mismatch sample, whose only row is the offset")
         print("note: the model's figures come from the block parameters in params.json of this run")
+        if extra["comparator_hysteresis_read_v"] < 0:
+            print("note: the comparator's hysteresis reads below zero by less than a ramp step, "
+                  "and the model takes none")
         print_figures(block_figures(values, extra))
         print_figures(model_figures(model, values))
     except (blocks.BlockError, ValueError) as error:
