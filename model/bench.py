@@ -86,15 +86,17 @@ def main(argv=None):
         values, extra = blocks.simulate_blocks(env)
         path = blocks.write_params(os.path.join(env.folder, blocks.PARAMS_FILE), values)
         model = parameters.load(path)
-        if env.sample:
-            print(f"note: mismatch sample {env.seed}: every block deck draws its own devices with a seed of "
-                  "its own, so the blocks of this sample are independent draws")
-            print("note: settling and noise are left out at a mismatch sample, whose only row is the offset")
-        print("note: the model's figures come from the block parameters in params.json of this run")
+        print(f"note: the model's figures come from the block parameters in {path}")
         if extra["comparator_hysteresis_read_v"] < 0:
             print("note: the comparator's hysteresis reads below zero by less than a ramp step, "
                   "and the model takes none")
-        print_figures(block_figures(values, extra))
+        if env.sample:
+            print(f"note: mismatch sample {env.seed}: every block deck draws its own devices with a seed of "
+                  "its own, so the blocks of this sample are independent draws")
+            print("note: settling and noise are left out at a mismatch sample, whose only row is the offset, "
+                  "so only the offset figures are printed")
+        else:
+            print_figures(block_figures(values, extra))
         print_figures(model_figures(model, values))
     except (blocks.BlockError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

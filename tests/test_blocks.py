@@ -484,3 +484,56 @@ def test_grid_stimulus_holds_each_cycle_of_the_design():
     qb = np.interp(edges + 0.75 * PERIOD, *pwl_points(lines, "vgqb"))
     assert x == pytest.approx(design["x"], abs=1e-6)
     assert np.all(q == (design["y"] > 0)) and np.all(qb == (design["y"] < 0))
+
+
+# Bench figures
+
+def grid_lists(error):
+    design, _, table = grid_case(error)
+    lists, _ = blocks.grid_transfer(grid_figures(design), table, 0.4)
+    return lists
+
+
+def test_settling_figures_of_a_gain_error_and_of_a_cubic():
+    from model import bench
+
+    gain = grid_lists(lambda step, v1: 2e-3 * step)
+    step = np.array(gain["step"])
+    fitted = transfer.fit(*(np.array(gain[key]) for key in blocks.TRANSFER_KEYS), a1=1 / 3)
+    figures = bench.settling_figures(fitted, gain)
+    assert figures["settle_error_mv"] == pytest.approx(2.0 * np.sqrt(np.mean(step ** 2)), rel=1e-6)
+    assert figures["settle_error_peak_mv"] == pytest.approx(2.0 * np.max(np.abs(step)), rel=1e-6)
+    assert figures["settle_residual_mv"] == pytest.approx(0.0, abs=1e-9)
+
+    cubic = grid_lists(lambda step, v1: -4e-3 * step ** 3)
+    step, v1 = np.array(cubic["step"]), np.array(cubic["v1"])
+    basis = np.column_stack([step, v1, np.ones_like(step)])
+    target = -4e-3 * step ** 3
+    residual = target - basis @ np.linalg.lstsq(basis, target, rcond=None)[0]
+    fitted = transfer.fit(*(np.array(cubic[key]) for key in blocks.TRANSFER_KEYS), a1=1 / 3)
+    figures = bench.settling_figures(fitted, cubic)
+    assert figures["settle_residual_mv"] == pytest.approx(1e3 * np.sqrt(np.mean(residual ** 2)), rel=1e-6)
+    assert figures["sample_error_peak_mv"] == pytest.approx(10 * np.max(np.abs(v1)), rel=1e-6)
+
+
+def test_block_figures_carry_their_units():
+    from model import bench
+
+    values = dict(charge_values(), **comparator_values(), vref=0.4, noise_vrms=22e-6, transfer=None)
+    extra = {"comparator_hysteresis_read_v": 2e-5, "comparator_step_v": 2e-5, "offset_spread_v": 5e-5}
+    figures = bench.block_figures(values, extra)
+    assert figures["cs1_pf"] == pytest.approx(2.6)
+    assert figures["ota1_gain_db"] == pytest.approx(20 * np.log10(1800.0))
+    assert figures["comparator_offset_mv"] == pytest.approx(-0.1)
+    assert figures["noise_uvrms"] == pytest.approx(22.0)
+    assert figures["trim_bit5_mv"] == pytest.approx(64.0)
+
+
+def test_bench_fails_outside_signoff(monkeypatch, capsys):
+    from model import bench
+
+    for name in list(os.environ):
+        if name.startswith("SIGNOFF_"):
+            monkeypatch.delenv(name)
+    assert bench.main([]) == 1
+    assert "not set" in capsys.readouterr().err
