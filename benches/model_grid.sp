@@ -45,7 +45,7 @@ xbias vdd 0 ibias vrefp vrefn vcm vcmi vbp vbpc vbnc vbn bias
 xclk vdd 0 clk q qb res_en ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd ck clockgen
 xswp vdd 0 inp bp ph1 ph1b bootswitch
 xswn vdd 0 inn bn ph1 ph1b bootswitch
-xint1 vdd 0 bp bn vrefp vrefn vcm vcmi vbp vbpc vbnc vbn sump sumn v2p v2n v1p v1n v1p v1n
+xint1 vdd 0 bp bn vrefp vrefn vcm vcmi vbp vbpc vbnc vbn sump sumn g2p g2n v1p v1n v1p v1n
 + ph1 ph1b ph1e ph2 ph2b ph2e yp ypb yn ynb gd bg1p bg1n bg1p bg1n integ1
 xint2 vdd 0 v1p v1n vrefp vrefn vcm vcmi vbp vbpc vbnc vbn v2p v2n v2p v2n
 + ph1 ph1b ph1e ph2 ph2b ph2e zp zpb zn znb integ2
@@ -54,6 +54,15 @@ xw_cmp_q cmp_q 0 cparasitic c=8f
 xw_cmp_qb cmp_qb 0 cparasitic c=8f
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 vrefp vrefn vcmi sump sumn
 + ph1 ph1b ph1e ph2 ph2b ph2e trimdac
+
+* The first integrator's resonator inputs sit at vcm through 100 ohm, as in the trimdac
+* bench. v2 reaches v1 through the extracted wiring even with RES_EN low, about 48 uV
+* per decision of the second integrator at tt. Here those decisions are its own, and
+* the coupling left 53 uV rms of scatter in the grid that no function of step and v1
+* holds (24 uV with these inputs at vcm). In the loop one decision drives both
+* integrators, so there the coupling moves with y and v1 instead of scattering.
+rg2p vcm g2p 100
+rg2n vcm g2n 100
 
 * The grid's decisions would walk v2 far beyond its swing, so the second integrator's
 * DAC selects take the comparator's own decisions, gated by phase 2 as the clock

@@ -88,8 +88,8 @@ def main(argv=None):
         model = parameters.load(path)
         print(f"note: the model's figures come from the block parameters in {path}")
         if extra["comparator_hysteresis_read_v"] < 0:
-            print("note: the comparator's hysteresis reads below zero by less than a ramp step, "
-                  "and the model takes none")
+            print(f"note: the comparator's up threshold lies {-1e3 * extra['comparator_hysteresis_read_v']:.4g} mV "
+                  "below its down threshold, and the model takes no hysteresis")
         if env.sample:
             print(f"note: mismatch sample {env.seed}: every block deck draws its own devices with a seed of "
                   "its own, so the blocks of this sample are independent draws")

@@ -308,9 +308,11 @@ def test_comparator_fails_when_the_ramp_misses_a_threshold():
         blocks.comparator_trips(comparator_table(coarse, 0.06, 0.0), coarse)
 
 
-def test_comparator_fails_on_thresholds_in_the_wrong_order():
-    with pytest.raises(blocks.BlockError):
-        blocks.comparator_parameters((0.0, 20e-6), (200e-6, 180e-6))
+def test_comparator_keeps_thresholds_in_the_wrong_order_as_no_hysteresis():
+    result = blocks.comparator_parameters((0.0, 20e-6), (200e-6, 180e-6))
+    assert result["comparator_hysteresis_v"] == 0.0
+    assert result["comparator_hysteresis_read_v"] == pytest.approx(-180e-6)
+    assert result["comparator_offset_v"] == pytest.approx(-100e-6)
 
 
 def test_ramp_trip_needs_exactly_one_change():
