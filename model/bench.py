@@ -87,9 +87,10 @@ def main(argv=None):
         path = blocks.write_params(os.path.join(env.folder, blocks.PARAMS_FILE), values)
         model = parameters.load(path)
         print(f"note: the model's figures come from the block parameters in {path}")
-        if extra["comparator_hysteresis_read_v"] < 0:
-            print(f"note: the comparator's up threshold lies {-1e3 * extra['comparator_hysteresis_read_v']:.4g} mV "
-                  "below its down threshold, and the model takes no hysteresis")
+        crossed = -extra["comparator_hysteresis_read_v"]
+        if crossed > 0:
+            print(f"note: the comparator's up threshold is {1e3 * crossed:.4g} mV below its down threshold, "
+                  "and the model takes no hysteresis")
         if env.sample:
             print(f"note: mismatch sample {env.seed}: every block deck draws its own devices with a seed of "
                   "its own, so the blocks of this sample are independent draws")

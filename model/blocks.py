@@ -562,8 +562,9 @@ def grid_transfer(figures, table, vref, design=None):
     cycles = design["step"].size
     warmup = int(np.count_nonzero(~design["grid"]))
     if (figures["grid_cycles"], figures["grid_warmup"]) != (cycles, warmup):
-        raise BlockError(f"the stimulus has {figures['grid_cycles']:g} cycles after {figures['grid_warmup']:g} "
-                         f"of warm-up, the design {cycles} after {warmup}; run scripts/grid_sequence.py")
+        raise BlockError(f"the stimulus has {figures['grid_cycles']:g} cycles after "
+                         f"{figures['grid_warmup']:g} of warm-up, the design {cycles} after {warmup}; "
+                         "run scripts/grid_sequence.py")
     if abs(vref - transfer.VREF) > 1e-9:
         raise BlockError(f"the grid is designed for vref = {transfer.VREF} V, the corner has {vref} V")
 

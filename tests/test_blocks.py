@@ -201,7 +201,8 @@ def charge_case(a1=0.33, g=2.0e-3, a2=0.5, b2=0.75, gain1=1800.0, gain2=400.0, c
     after = np.where(within < 0.55, index, np.clip(cycle + 1, 0, cycles - 1))
     vd = np.where(cycle < 0, 0.0, v1[after])
     w2_wave = np.where(cycle < 0, 0.0, w2[after])
-    vin = np.where(cycle > step_cycle, 0.02, np.where(cycle == step_cycle, np.where(within > 0.56, 0.02, 0.0), 0.0))
+    stepped = (cycle > step_cycle) | ((cycle == step_cycle) & (within > 0.56))
+    vin = np.where(stepped, 0.02, 0.0)
     current = np.zeros_like(time)
     pulse = (cycle == step_cycle) & (within > 0.56) & (within < 0.6)
     current[pulse] = -cs1 * 0.01 / (0.04 * PERIOD)
@@ -220,8 +221,8 @@ def charge_case(a1=0.33, g=2.0e-3, a2=0.5, b2=0.75, gain1=1800.0, gain2=400.0, c
         "vref": np.full_like(time, vref),
     }
     figures = {f"lsb{bit}_mv": lsb * 1e3 for bit in range(blocks.TRIM_BITS)}
-    figures.update(ratio=1 / a1, code0_step_v=a1 * (offset - 32 * lsb), code63_step_v=a1 * (offset + 31 * lsb),
-                   stimulus_end_s=4.3e-6)
+    figures.update(ratio=1 / a1, stimulus_end_s=4.3e-6,
+                   code0_step_v=a1 * (offset - 32 * lsb), code63_step_v=a1 * (offset + 31 * lsb))
     return figures, table
 
 
@@ -281,7 +282,7 @@ def comparator_table(ramp, up_threshold, down_threshold):
     return {
         "time": time,
         "ck": square_clock(cycle, within),
-        "bit": np.where((cycle < 0) | ((cycle == 0) & (within < 0.02)), 0.0, 1.2 * np.array(decisions)[index]),
+        "bit": np.where(cycle < 0, 0.0, 1.2 * np.array(decisions)[index]),
         "held": np.array(levels)[index],
     }
 
@@ -402,8 +403,9 @@ def test_grid_transfer_fails_without_phase_1e():
 # params.json
 
 def charge_values():
-    return {"a1": 0.331, "g": 2.1e-3, "a2": 0.496, "b2": 0.749, "trim_bit_v": [2e-3 * 2 ** b for b in range(6)],
-            "offset_v": 1e-3, "ota1_gain": 1800.0, "ota2_gain": 410.0, "cs1_f": 2.6e-12, "offset_spread_v": 5e-5}
+    return {"a1": 0.331, "g": 2.1e-3, "a2": 0.496, "b2": 0.749, "offset_v": 1e-3, "offset_spread_v": 5e-5,
+            "trim_bit_v": [2e-3 * 2 ** bit for bit in range(6)], "ota1_gain": 1800.0, "ota2_gain": 410.0,
+            "cs1_f": 2.6e-12}
 
 
 def comparator_values():
