@@ -556,7 +556,8 @@ def grid_transfer(figures, table, vref, design=None):
 
     Each cycle's input is read at the end of its phase 1 and its decision a
     quarter into phase 2. Both must be those of the design. v1 and the second
-    integrator's sample are read where phase 1e falls, as model.settle reads them.
+    integrator's sample are read EDGE_GUARD before phase 1e falls, where
+    model.settle reads the sample.
     """
     design = grid_design() if design is None else design
     cycles = design["step"].size
@@ -585,7 +586,9 @@ def grid_transfer(figures, table, vref, design=None):
     if np.any(np.abs(x - design["x"]) > 1e-6) or np.any(y != design["y"]):
         raise BlockError("the driven inputs and decisions are not the design's; run scripts/grid_sequence.py")
 
-    v1 = sample(time, table["v1"], instants)
+    # The falling edge itself kicks v1 by up to 0.1 mV at ss_cold, which read
+    # on the edge scattered the updates by 0.016 mV rms instead of 0.006 mV.
+    v1 = sample(time, table["v1"], instants - EDGE_GUARD)
     error = sample(time, table["v1"] - table["vs2"], instants[:cycles] - EDGE_GUARD)
     keep = design["grid"]
     lists = {
