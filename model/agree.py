@@ -29,6 +29,10 @@ SETTLE_CYCLES = 12
 WINDOW = 64
 MODEL_SEED = 1
 
+# clock timing of benches/agree.sp, which the cycle count of the model relies on
+PERIOD_S = 78.125e-9
+FIRST_EDGE_S = 2 * PERIOD_S
+
 AGREE_COLUMNS = ("time", "clk", "bit", "vin") + TRIM_BITS
 LEVEL_TOLERANCE_V = 1e-4
 # BIT is read mid-cycle, about 35 ns after the comparator fired, so a read away
@@ -50,8 +54,13 @@ def read_instants(time_s, clock):
     held by the latch through phase 2, so the falling edge reads it settled.
     """
     rising, falling = clock_edges(time_s, clock)
-    if rising.size == 0:
-        raise MeasureError("clock never rises")
+    if rising.size < 2:
+        raise MeasureError(f"{rising.size} rising clock edges, at least 2 needed")
+    period = float(np.median(np.diff(rising)))
+    if abs(period - PERIOD_S) > 1e-3 * PERIOD_S:
+        raise MeasureError(f"clock period {period:.6g} s, {PERIOD_S:.6g} s expected")
+    if abs(rising[0] - FIRST_EDGE_S) > 0.05 * PERIOD_S:
+        raise MeasureError(f"first rising clock edge at {rising[0]:.6g} s, {FIRST_EDGE_S:.6g} s expected")
     instants = []
     for index, edge in enumerate(rising):
         after = falling[falling > edge]

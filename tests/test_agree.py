@@ -26,7 +26,7 @@ def window_patterns():
     return (ones, middle, early), expected
 
 
-def write_agree_table(path, code=32, bit_level=None, vin_shift=0.0, flip_cycle=None):
+def write_agree_table(path, code=32, bit_level=None, vin_shift=0.0, flip_cycle=None, delay=2 * PERIOD):
     """Synthetic agree.dat, one decision a cycle, clock starting two periods in."""
     patterns, _ = window_patterns()
     cycles = START + 3 * (SETTLE + WINDOW) + 6
@@ -37,7 +37,7 @@ def write_agree_table(path, code=32, bit_level=None, vin_shift=0.0, flip_cycle=N
         bits[first:first + WINDOW] = pattern
 
     time = np.arange((cycles + 2) * ROWS_PER_CYCLE) * PERIOD / ROWS_PER_CYCLE
-    clock_time = time - 2 * PERIOD
+    clock_time = time - delay
     cycle = np.floor(clock_time / PERIOD + 1e-9).astype(int)
     phase = clock_time - cycle * PERIOD
     clk = np.where((cycle >= 0) & (phase < PERIOD / 2 - 1e-15), VDD, 0.0)
@@ -86,6 +86,11 @@ def test_window_one_cycle_early_gives_another_mean(tmp_path):
     _, expected = window_patterns()
     shifted = agree.transistor_means(table, 32, LEVELS, START - 1, SETTLE, WINDOW)
     assert shifted[2] != pytest.approx(expected[2], abs=1e-3)
+
+
+def test_late_clock_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="first rising clock edge"):
+        means_of(write_agree_table(tmp_path / "agree.dat", delay=3 * PERIOD))
 
 
 def test_unsettled_bit_fails(tmp_path):
