@@ -1,16 +1,13 @@
 * agree: the modulator on transistors at a fixed trim code, three DC levels in turn
 *
-* model.agree writes the top deck, which includes the corner header, the cells and
-* cells/modulator.sp, sets the parameters below and then includes this file:
-*   code                        trim code held on T5..T0
-*   level0, level1, level2      differential input of each level in volts
-*   start_cycles                cycles from the first clock edge before level 0 settles
-*   settle_cycles, window       cycles each level settles, then cycles of its sinc2 window
-* Level 0 is on from power-up, through the start-up cycles. Every later level starts
-* a quarter period before its first rising edge, while phase 2 holds the input
-* switches open, so the step reaches the loop in exactly that cycle. The
-* comparator closes the loop alone, with RES_EN high and no calibration logic.
-* trtol is held at 3, as in the settle deck.
+* model.agree writes the top deck. It includes the corner's header, the cells and
+* cells/modulator.sp, and sets the trim code, the three levels (level0 to level2, in
+* volts differential) and the cycle counts before it includes this body.
+*
+* Level 0 is applied from power-up. Each later level starts a quarter period before
+* its first rising edge, while phase 2 holds the input switches open, so the step
+* reaches the loop in exactly that cycle. The comparator closes the loop on its own,
+* with RES_EN high and no calibration logic. trtol is held at 3, as in the settle deck.
 .option warn=1 reltol=1e-3 trtol=3
 
 .param tclk=78.125n
