@@ -40,9 +40,10 @@ extract: layout
 
 # Python environment for the post scripts and the tests. The venv sees the system
 # packages, and numpy or pytest is installed into it only when missing there.
-# pydsm builds from source against libopenblas-dev. It is only the outside
-# reference of one model test, which is marked as a miss where it cannot be
-# installed, so a failed install does not stop the build.
+# pydsm builds from source against libopenblas-dev, which is taken from apt where
+# it is missing and apt can be used. It is only the outside reference of two model
+# tests, which are marked as misses where it cannot be installed, so a failed
+# install does not stop the build.
 python: $(VENV)/ready
 
 $(VENV)/ready:
@@ -53,6 +54,9 @@ $(VENV)/ready:
 		$(VPYTHON) -m pip install --quiet --disable-pip-version-check $$package || exit 1; \
 		$(VPYTHON) -c "import $$package" || exit 1; \
 	done
+	dpkg -s libopenblas-dev >/dev/null 2>&1 || \
+		{ command -v apt-get >/dev/null && apt-get update -qq && apt-get install -y -qq libopenblas-dev; } || \
+		echo "python: libopenblas-dev could not be installed, so pydsm will not build"
 	$(VPYTHON) -c "import pydsm" 2>/dev/null || \
 		$(VPYTHON) -m pip install --quiet --disable-pip-version-check pydsm || \
 		echo "python: pydsm could not be installed, so the model's pydsm test will be marked as a miss"

@@ -1140,7 +1140,7 @@ The model takes the first integrator's settling from the grid deck
 (benches/model_grid.sp), 40 designed steps after 22 warm-up cycles, and its SNDR
 is very sensitive to what that transfer holds. An error of 0.1 mV in one cycle's
 update of v1 is 0.3 mV at the input, and it is not shaped by the loop. The first
-corner runs of the model bench (model-blocks branch at 0b47255) read 67.3 dB at
+corner runs of the model bench (at 0b47255) read 67.3 dB at
 ss_cold and 69.8 dB at ff_hot, against 74.9 and 74.4 dB with ideal settling. A
 straight line in step and v1 left 0.058 mV rms of the grid's updates at ss_cold,
 twice the closed-loop settle bench's 0.031 mV there, and the interpolation with 25
@@ -1154,8 +1154,7 @@ The scatter had three causes.
   comparator, so v2 wanders much further than in the loop. v2 reaches the summing
   node through the extracted wiring of Cg even with RES_EN low, about 48 uV per
   decision at tt. The grid deck now holds integ1's resonator inputs at vcm. The
-  straight-line residual at tt fell from 0.053 to 0.024 mV (model-blocks at
-  8a7ad89).
+  straight-line residual at tt fell from 0.053 to 0.024 mV (at 8a7ad89).
 - v1 was read on phase 1e's falling edge, which kicks v1 by up to 0.1 mV at
   ss_cold. It is now read 0.2 ns before the edge, like the second integrator's
   sample. On the same ss_cold grid table the fit residual fell from 0.016 to
@@ -1168,8 +1167,8 @@ A scratch copy of the grid deck at ss_cold that ran the 40 grid cycles twice gav
 the same residual on both passes (correlation 0.98, difference 0.006 mV rms), so
 what is left is a property of the circuit and its history rather than of the
 simulator. A warm-up of 60 cycles instead of 22 changed the residual by less than
-1 uV. With all three changes the interpolation on the same tables (model-blocks at
-979417c, refitted with the model at 5eb072f) gives 73.8 dB at tt, 74.0 dB at
+1 uV. With all three changes the interpolation on the same tables (at 979417c, refitted
+with the model at 5eb072f) gives 73.8 dB at tt, 74.0 dB at
 ss_cold, 72.7 dB at ss_hot and 72.8 dB at ff_hot, and the knot sets tried on the
 ss_cold table (11 to 19 step knots, 5 or 7 v1 knots) all land within 73.6 to
 74.4 dB.
