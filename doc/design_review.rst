@@ -24,9 +24,9 @@ case, or the part of the work that still has to bring it.
      - Resonator Cg (g about 1.6e-3 at a2 = 0.5) and b2 about 2.25·a1, worth
        75 to 76 dB on the ideal loop. The thermal target drops to 20 uVrms,
        so Cs1 grows to about 2.4 pF (2.49 pF as drawn).
-     - Still to come with the model: a test that the ideal loop with the
-       chosen g and b2 reaches 75 dB, and the model bench's sndr row at every
-       corner. Both are on the pending list.
+     - tests/test_model.py: the ideal loop with the netlist's g and b2 reaches
+       at least 75 dB at -3 dBFS (75.8 dB over six seeds). The model bench's
+       sndr row at every corner.
    * - R2
      - Clearing a bit on S > 0 truncates. At 64 cycles per bit an input of
        -42.35 mV ends on code 51 with -2.73 mV left, and noisy sweeps reach
@@ -34,9 +34,11 @@ case, or the part of the work that still has to bring it.
      - serious
      - Clear on S > T(N) with T = 0, 0, 2, 10 for N = 16, 32, 64, 128, the
        same in the RTL and the model.
-     - The threshold table is in rtl/yards_cal.sv. The model test on that
-       input (must end on code 52), the 0.02 mV offset sweeps and the logic
-       bench come with the model and are pending.
+     - The threshold table is in rtl/yards_cal.sv and model/calibration.py.
+       tests/test_model.py runs that input on the ideal loop and requires code
+       52. The model bench sweeps DC from -50 to +50 mV in 0.02 mV steps from
+       seeded starting states at every corner and on ten mismatch samples.
+       The logic bench is pending.
    * - R3
      - In phase 1 the integrator holds with Ci alone (feedback factor near
        0.9) and a lighter load, so its crossover is about twice as high. A
@@ -86,24 +88,26 @@ case, or the part of the work that still has to bring it.
      - Cs1 is sized from the simulated unit (1.4 um square, 3.16 fF, so
        Cs1 = 2.49 pF for a 2.03 mV step).
      - trimdac bench: the step of each bit in mV, held between 1.97 and
-       2.10 mV at every corner. The model reading the capacitors from the
-       netlist is pending.
+       2.10 mV at every corner. The model bench measures every trim bit and
+       Cs1 by charge in its own run, which sees a sample's draws.
    * - R9
      - At 32 cycles per bit the sinc2 sum moves in 2.94 mV steps, and the
        ideal loop already uses 6.1 to 6.8 mV of the convert row's 8 mV at
        +40 mV.
      - moderate
      - None in the circuit, because the window is the specification's.
-     - convert bench at every corner and on mismatch samples. The model's
-       prediction of the same scenario at every corner is pending.
+     - convert bench at every corner and on mismatch samples. The model bench
+       prints the same scenario's predicted error (convert_error_pct) at
+       every corner.
    * - R10
      - Read one way, Cs2 both sampled v1 and took the DAC feedback while Cd2
        added more, which gives b2 = 1 + 2·a1 and 66 dB on the ideal loop.
      - moderate
      - Cs2 samples v1 only, its bottom plate goes to vcm in phase 2, and all
        feedback goes through Cd2.
-     - cells/integ2.sp wires it so. The model reading Cs2 and Cd2 from the
-       netlist, and the agree bench, are pending.
+     - cells/integ2.sp wires it so. The model bench measures a2 and b2 by
+       charge, and the agree bench compares the model with the transistors at
+       three DC levels.
    * - S1
      - The shared Cs1 draws reference current that contains x². With 50 ohm
        per reference line, the droop times the bitstream makes a third
@@ -113,8 +117,8 @@ case, or the part of the work that still has to bring it.
      - The reference source is limited to 10 ohm per line with 10 nF across
        the pins (a fifth of the droop, about 8 uVrms of third harmonic), and
        the transistor benches use exactly that network.
-     - convert and startup benches use the network. The droop in the model's
-       SNDR run is pending with the model.
+     - convert and startup benches use the network, and model/loop.py carries
+       its droop (10 ohm per line, 10 nF) in every model run.
    * - S2
      - With no minimum reset time, a user who releases RST_N as soon as the
        supply is valid can start the MSB trial while the integrators still
@@ -161,9 +165,9 @@ on its own at each corner. The cases below held for that schematic.
        0.046 mV, CI at 6c06b3f), and on the closed-loop bench of R16 (0.019
        to 0.031 mV, CI at 829ab33).
      - settle bench at every corner on the extracted first integrator, own
-       row settle_residual (0.05 mV rms). The model's sndr row, which takes
-       its slewing parameters from the same bench, is pending with the
-       model.
+       row settle_residual (0.05 mV rms), and the model bench's sndr row,
+       which carries the first integrator's settling and slewing measured on
+       the step grid into the loop.
    * - R12
      - The noise bench integrated OTA1's noise as if continuous-time and
        left out the trim array's kT/C, so 11.9 uVrms read low by about
@@ -179,8 +183,8 @@ on its own at each corner. The cases below held for that schematic.
      - moderate
      - Every trim unit is its own instance, and so is every unit of Cs1,
        Ci1 and Cg.
-     - trimdac bench at every corner. The model's offset_mismatch row is
-       pending with the model.
+     - trimdac bench at every corner, and the model bench's offset_mismatch
+       row on ten mismatch samples.
    * - R14
      - OTA1 DC gain was 55.15 dB at ss_cold against the 55 dB row and 52.4
        to 54.6 dB at the other corners, with the PMOS current source at
@@ -240,3 +244,72 @@ on its own at each corner. The cases below held for that schematic.
        a1, and Cs1 takes both input and feedback, so the conversion's gain
        does not depend on it.
      - doc/datasheet.md, First integrator section.
+
+Review of the drawn first integrator and of the model plan
+-----------------------------------------------------------
+
+The drawn and extracted first integrator, and then the plan for the model, were
+reviewed again, independently of their design. R16, R19 and R20 are in the table
+above. The remaining cases are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A linear-fit residual does not bound SNDR. Synthetic errors put back
+       into the loop equations gave 72.0 dB for a cubic error with 0.021 mV
+       of residual and 58.2 dB for a slew-like error that read only
+       0.040 mV.
+     - serious
+     - The settle figure stays as an own row, and the sndr row judges the
+       settling through the model, which carries the transfer measured on
+       the step grid into the loop.
+     - tests/test_model.py: a synthetic transfer with a known slew limit, a
+       kink and a memory term, sampled on the grid, is recovered and lowers
+       the model's SNDR by the synthetic's own drop within 1 dB.
+   * - R18
+     - The model, agree and model-fault runs did not fit CI's 120 minutes as
+       first planned (106 to 115 minutes on 8 cores).
+     - serious
+     - The model takes its settling from a 40-cycle step grid, and at a
+       mismatch sample it runs only the charge and comparator decks and
+       prints only the offset figures. The agree bench needs no closed-loop
+       run for its model. The model-row fault is aimed at the calibrate bench,
+       one short run at tt. The bootswitch bench keeps only its two rows'
+       cycles (28 instead of 36).
+     - README gives every bench's minutes per run and CI's wall time.
+   * - R21
+     - A settling fit on a short closed-loop run cannot decide the sndr row:
+       the prediction for an error-free loop spread from 69.8 to 75.9 dB.
+     - serious
+     - model/transfer.py interpolates the transfer measured on a designed
+       grid (benches/model_grid.sp, 22 warm-up and 40 grid cycles), with v1
+       and the Cs2 bottom plates read just before phase 1e falls, and a
+       memory term for what the previous step leaves. The grid holds integ1's
+       resonator inputs at vcm, because v2 reaches the summing node through
+       Cg's wiring even with RES_EN low (design notes, "Scatter of the step
+       grid").
+     - model bench at every corner. The synthetic transfer test of R17.
+   * - R22
+     - Block measurements in separate decks draw separate chips, so a figure
+       that combines two decks' view of one device would not belong to one
+       chip.
+     - moderate
+     - Each device's parameters come from one deck only, each deck of a
+       sample takes its own seed, and the bench prints that a sample's
+       blocks are independent draws.
+     - model/blocks.py and the model bench's output at every sample.
+   * - R23
+     - An outside reference that cannot be installed would turn CI red.
+     - moderate
+     - `make python` and .ci/run install pydsm (with libopenblas-dev from
+       apt). Where it cannot be installed, its two tests are marked as
+       listed misses that do not fail CI.
+     - tests/test_model.py against pydsm's simulateDSM on the textbook loop,
+       within 0.5 dB.
