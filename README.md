@@ -37,28 +37,34 @@ fingers back into multi-finger devices (scripts/merge_fingers.py), and signoff
 matches that netlist against the schematic before it is simulated. The other
 blocks are schematics with estimated wire loads.
 
-The figures below come from the clean-clone CI run at 829ab33 (`bash .ci/run`,
+The figures below come from the clean-clone CI run at 1861430 (`bash .ci/run`,
 which ran `signoff run` on both configurations), unless the Run column names
-another. The worst corner is named where a row holds at every corner. Figures
+another. Every transistor row read the same there as at 829ab33, except the
+bootswitch rows, whose bench was shortened in between. The worst corner is named where a row holds at every corner. Figures
 from signoff/yards.toml are on the extracted first integrator with the other
 blocks as schematics.
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_pm | at least 60 deg | 69.9 deg | ff_hot (tt 71.1, ss_cold 74.3, ss_hot 73.4) | extracted | integ1 and yards, CI at 829ab33 |
-| ota1_gain | at least 55 dB | 67.6 dB | ss_cold | extracted | integ1, CI at 829ab33 |
-| ota1_cm_pm | at least 45 deg | 79.2 deg | ff_hot (tt 82.7, ss_cold 85.7, ss_hot 82.9) | extracted | integ1, CI at 829ab33 |
-| noise | at most 30 uVrms | 26.2 uVrms (estimate from .noise and kT/C) | ff_hot (tt 22.0, ss_cold 19.0, ss_hot 24.8) | extracted | integ1, CI at 829ab33 |
-| ota2_pm | at least 60 deg | 62.4 deg | ff_hot (tt 64.9, ss_cold 67.8, ss_hot 66.0) | schematic | yards, CI at 829ab33 |
-| ota2_cm_pm | at least 45 deg | 68.0 deg | ss_cold | schematic | yards, CI at 829ab33 |
-| convert_tt | at most 1% of span | 0% | tt, trim code 12 | extracted integ1 | yards, CI at 829ab33 |
-| convert | at most 1% of span | 0.473% | ff_hot (tt 0%, ss_cold 0.095%, ss_hot 0.095%) | extracted integ1 | yards, CI at 829ab33 |
-| supply_current | at most 1.0 mA | 0.795 mA | tt (ss_cold 0.618, ss_hot 0.702, ff_hot 0.976) | extracted integ1 | yards, CI at 829ab33 |
-| convert_mismatch | at most 1% of span | 0.284% | tt, worst of 3 samples (0, 0.284, 0.189) | extracted integ1 | yards, CI at 829ab33 |
-| startup | at most 32 cycles | 18.1 cycles | ff_hot (tt 15.2, ss_cold 14.8, ss_hot 14.8) | extracted integ1 | yards, CI at 829ab33 |
-| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | yards, CI at 829ab33 |
-| sndr, offset, offset_mismatch | 72 dB, 3 mV, 3 mV | not built | | | model |
-| model_agreement | at most 1% of span | not built | | | agree |
+| ota1_pm | at least 60 deg | 69.9 deg | ff_hot (tt 71.1, ss_cold 74.3, ss_hot 73.4) | extracted | integ1 and yards, CI at 1861430 |
+| ota1_gain | at least 55 dB | 67.6 dB | ss_cold | extracted | integ1, CI at 1861430 |
+| ota1_cm_pm | at least 45 deg | 79.2 deg | ff_hot (tt 82.7, ss_cold 85.7, ss_hot 82.9) | extracted | integ1, CI at 1861430 |
+| noise | at most 30 uVrms | 26.2 uVrms (estimate from .noise and kT/C) | ff_hot (tt 22.0, ss_cold 19.0, ss_hot 24.8) | extracted | integ1, CI at 1861430 |
+| ota2_pm | at least 60 deg | 62.4 deg | ff_hot (tt 64.9, ss_cold 67.8, ss_hot 66.0) | schematic | yards, CI at 1861430 |
+| ota2_cm_pm | at least 45 deg | 68.0 deg | ss_cold | schematic | yards, CI at 1861430 |
+| convert_tt | at most 1% of span | 0% | tt, trim code 12 | extracted integ1 | yards, CI at 1861430 |
+| convert | at most 1% of span | 0.473% | ff_hot (tt 0%, ss_cold 0.095%, ss_hot 0.095%) | extracted integ1 | yards, CI at 1861430 |
+| supply_current | at most 1.0 mA | 0.795 mA | tt (ss_cold 0.618, ss_hot 0.702, ff_hot 0.976) | extracted integ1 | yards, CI at 1861430 |
+| convert_mismatch | at most 1% of span | 0.284% | tt, worst of 3 samples (0, 0.284, 0.189) | extracted integ1 | yards, CI at 1861430 |
+| startup | at most 32 cycles | 18.1 cycles | ff_hot (tt 15.2, ss_cold 14.8, ss_hot 14.8) | extracted integ1 | yards, CI at 1861430 |
+| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | yards, CI at 1861430 |
+| sndr | at least 72 dB | 72.7 dB | ss_hot (tt 73.8, ss_cold 74.0, ff_hot 72.8) | model, extracted integ1 | yards, CI at 1861430 |
+| offset | at most 3 mV | 2.25 mV | ff_hot (tt 2.24, ss_cold 2.18, ss_hot 2.20) | model, extracted integ1 | yards, CI at 1861430 |
+| offset_mismatch | at most 3 mV | 2.25 mV | tt, worst of 10 samples (2.09 to 2.25) | model, extracted integ1 | yards, CI at 1861430 |
+| model_agreement | at most 1% of span | 0.379% | tt, trim code 32, levels +0.291, +0.013 and -0.289 V | model and transistors, extracted integ1 | yards, CI at 1861430 |
+| sndr_typ (stretch) | at least 76 dB | 73.8 dB, missed | tt | model, extracted integ1 | yards, CI at 1861430 |
+| offset_32 (stretch) | at most 3 mV | 6.05 mV, missed | tt (ss_cold 5.90, ss_hot 5.81, ff_hot 5.76) | model, extracted integ1 | yards, CI at 1861430 |
+| model_agreement_tight (stretch) | at most 0.75% of span | 0.379% | tt | model and transistors, extracted integ1 | yards, CI at 1861430 |
 | logic_failures, logic_checks | 0, at least 100 | not built | | | logic |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow |
 
@@ -74,15 +80,55 @@ The project's own rows:
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | extracted | yards, CI at 829ab33 |
-| ota1_boost_pm | at least 60 deg | 67.8 deg | ss_cold (tt 69.2, ss_hot 70.2, ff_hot 73.0) | extracted | integ1 and yards, CI at 829ab33 |
-| settle_residual | at most 0.05 mV | 0.0314 mV | ss_hot (tt 0.0194, ss_cold 0.0311, ff_hot 0.0283) | extracted | yards, CI at 829ab33 |
-| switch_settling | at least 10 time constants | 15.7 | ss_cold, Cs2 sampling gates (tt 32.2, ss_hot 22.6, ff_hot 71.4) | extracted integ1 | yards, CI at 829ab33 |
-| trim_lsb_min | at least 1.97 mV | 1.996 mV | ss_cold (tt 1.999, ss_hot 2.004, ff_hot 2.003) | extracted integ1 | yards, CI at 829ab33 |
-| trim_lsb_max | at most 2.10 mV | 2.011 mV | ss_hot (tt 2.000, ss_cold 2.002, ff_hot 2.003) | extracted integ1 | yards, CI at 829ab33 |
-| bootswitch_vmax | at most 1.6 V | 1.503 V | ff_hot, overload input (tt 1.408, ss_cold 1.322, ss_hot 1.287) | extracted integ1 | yards, CI at 829ab33 |
-| bootswitch_track | at most 0.1 mV | 0.027 mV differential | ss_hot (tt 0.003, ss_cold 0.019, ff_hot 0.001) | extracted integ1 | yards, CI at 829ab33 |
-| clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.75, ss_hot 6.03) | extracted integ1 | yards, CI at 829ab33 |
+| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | extracted | yards, CI at 1861430 |
+| ota1_boost_pm | at least 60 deg | 67.8 deg | ss_cold (tt 69.2, ss_hot 70.2, ff_hot 73.0) | extracted | integ1 and yards, CI at 1861430 |
+| settle_residual | at most 0.05 mV | 0.0314 mV | ss_hot (tt 0.0194, ss_cold 0.0311, ff_hot 0.0283) | extracted | yards, CI at 1861430 |
+| switch_settling | at least 10 time constants | 15.7 | ss_cold, Cs2 sampling gates (tt 32.2, ss_hot 22.6, ff_hot 71.4) | extracted integ1 | yards, CI at 1861430 |
+| trim_lsb_min | at least 1.97 mV | 1.996 mV | ss_cold (tt 1.999, ss_hot 2.004, ff_hot 2.003) | extracted integ1 | yards, CI at 1861430 |
+| trim_lsb_max | at most 2.10 mV | 2.011 mV | ss_hot (tt 2.000, ss_cold 2.002, ff_hot 2.003) | extracted integ1 | yards, CI at 1861430 |
+| bootswitch_vmax | at most 1.6 V | 1.505 V | ff_hot, overload input (tt 1.411, ss_cold 1.324, ss_hot 1.288) | extracted integ1 | yards, CI at 1861430 |
+| bootswitch_track | at most 0.1 mV | 0.029 mV differential | ss_hot (tt 0.003, ss_cold 0.022, ff_hot 0.001) | extracted integ1 | yards, CI at 1861430 |
+| clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.75, ss_hot 6.03) | extracted integ1 | yards, CI at 1861430 |
+| calibration_tt | at most 3 mV | 2.28 mV | tt, worst input -46.7 mV on code 56 | model on the charge deck, extracted integ1 | yards, CI at 1861430 |
+
+The behavioural model (model/) runs the two integrators as difference equations,
+with the calibration logic bit-true beside them, and takes every parameter from
+block simulations that the model bench makes in the same run, at the same corner
+and seed. A charge deck on the first integrator, the trim array and the second
+integrator gives a1, g, a2, b2, Cs1, both OTA gains, every trim bit's step and the
+pre-trim offset, a slow ramp gives the comparator's offset and hysteresis, the
+noise bench's method gives the input-referred noise, and the first integrator
+driven through a grid of 40 designed steps of both signs, up to 0.68 V and at
+five levels of v1, gives its settling transfer. The model interpolates that
+transfer, with what each step leaves for the next, and carries it with the
+second integrator's sampling error, kT/C and OTA noise, the reference droop of
+10 ohm and 10 nF and the comparator into the loop. At a mismatch sample only the
+charge and comparator decks run, because only the offset rows are judged there.
+
+At -3 dBFS the model reads 72.7 dB at ss_hot and 72.8 dB at ff_hot, 0.7 dB above
+the row, against 76.0 dB for the ideal loop on the same three seeds. Run again
+on the same block parameters with one term at a time left out, the largest term
+is the noise (1.5 dB at ss_hot with 24.8 uVrms, 1.9 dB at ff_hot with 26.2
+uVrms). The next is the resonator: the charge deck reads g = 2.1 to 2.2e-3,
+against 1.7e-3 from Cg/Ci1, because the extracted wiring adds to Cg, which costs
+up to 0.9 dB (ff_hot). The settling transfer takes 0.7 dB at ss_hot and nothing
+measurable at ff_hot. The first runs of the bench read 67.3 dB at ss_cold,
+because the grid's updates scattered by 0.058 mV rms and the interpolation bent
+through that scatter. The design notes ("Scatter of the step grid") give the
+three causes and their fixes. The stretch rows miss: 73.8 dB at tt against 76 dB,
+and 5.4 to 6.0 mV of residual offset at 32 cycles per bit against 3 mV, where the
+sinc2 sum only moves in steps of 2.94 mV.
+
+The agree bench runs the whole modulator on transistors at tt with the trim held
+at code 32, no calibration and the resonator in, over three DC levels of 12
+settling and 64 window cycles each, and the model over the same cycles with the
+block parameters of its own run. The 64-cycle sinc2 means differ by at most
+0.379% of span (+0.291 V, 0.290 on transistors against 0.293 on the model),
+which is about what the single-bit quantization of one window allows. The
+calibrate bench calibrates the model at 64 cycles per bit on the charge deck's
+capacitors alone, in about two minutes, and is where the trim-unit fault aims.
+The model predicts the convert scenario within 0.095 to 0.189% of span at the four
+corners, against 0 to 0.473% on transistors.
 
 The settle bench runs the whole modulator closed through its comparator on a
 100 kHz tone at -3 dBFS, with the resonator off, and reads v1 where phase 1e falls,
@@ -123,7 +169,12 @@ The tests of the project's own measurement code:
 
 Both set themselves up on a fresh machine: they build a Python environment in
 build/venv that sees the system's packages and installs numpy and pytest from
-PyPI only where they are missing, and `make convert` builds the co-simulation
+PyPI only where they are missing, and pydsm (a Python port of the delta-sigma
+toolbox, which builds against libopenblas-dev from apt). pydsm is only the outside
+reference of two model tests, which compare the model's textbook loop and its
+SNDR measure with pydsm's simulateDSM. Where it cannot be installed those two
+tests are reported as expected failures (xfail) with the reason, and CI does not
+fail on them. On this machine it installs and both pass. `make convert` builds the co-simulation
 library and the first integrator's netlist first. `make layout` draws the first
 integrator into build/layout/integ1.gds, `make extract` extracts it and merges its
 fingers into build/extracted/integ1_merged.spice, and `bash .ci/run` builds all of
@@ -149,33 +200,41 @@ matplotlib, and scripts/plot_layout.py the klayout Python module.
 ## Simulation time
 
 Almost all of CI's time goes into the transient decks. The wall time of each run
-in the clean-clone CI run at 829ab33, on the 8-core design machine with every core
-busy, read from the times of its run folders:
+in the clean-clone CI run at 1861430, on the 8-core design machine with every core
+busy, read from the times of its run folders. Every run is one ngspice thread, so
+its wall time is its CPU time.
 
 | Bench | Runs in CI | Time per run |
 |---|---|---|
-| convert | 7 (four corners, three mismatch samples) | 18 min |
-| settle | 4 | 8 min (the whole modulator closed for 134 cycles) |
-| bootswitch | 4 | 3.5 to 4 min (the whole modulator for 36 cycles at reltol 1e-4) |
-| startup | 4 | 2.7 to 3.1 min |
-| trimdac | 4, and again for the planted fault | 1.4 to 1.5 min |
-| switches | 4 | 1.1 to 1.2 min (DC sweeps, ac runs and a three-cycle clock transient) |
+| convert | 7 (four corners, three mismatch samples) | 12.8 to 13.6 min |
+| agree | 1 (tt) | 17.4 min (block decks with the step grid, then 260 cycles of the whole modulator) |
+| model | 4 corners | 7.4 to 8.0 min (charge, comparator, noise and grid decks, then the model) |
+| model | 10 mismatch samples | 1.9 to 2.0 min (charge and comparator decks, then the offset sweeps) |
+| settle | 4 | 5.2 to 5.4 min (the whole modulator closed for 134 cycles) |
+| startup | 4 | 2.1 to 2.2 min |
+| bootswitch | 4 | 1.8 to 2.0 min (the whole modulator for 28 cycles at reltol 1e-4) |
+| calibrate | 1 (tt), and again for the planted trim fault | 1.6 min |
+| trimdac | 4, and again for the planted fault | 1.1 to 1.2 min |
+| switches | 4 | 0.7 to 0.8 min (DC sweeps, ac runs and a three-cycle clock transient) |
 | clocks | 4 | under 1 min |
 | noise, ota1, ota2 | 4 each | under 1 min |
 | `signoff run signoff/integ1.toml` | 1 | under 1 min |
 
-That run took 1794 s (30 minutes) and 198 CPU minutes: about a minute for the build
-and signoff/integ1.toml, 28 minutes for signoff/yards.toml (of which 97 s for the
-two planted faults) and a few seconds for the tests. The seven convert runs started
-together, while the eighth core ran the startup and trimdac benches, and the
-bootswitch, clocks, settle and switches runs spread over the cores once the convert
-runs ended. The settle runs set the end. The same convert deck took 59 to 61
-minutes a run in the CI run at 6c06b3f (93 minutes in all, about 620 CPU minutes).
-The deck and the circuit changed little between the two runs, so most of that
-difference is the machine, and CI's time scales with it. The 198 CPU minutes of
-this version need at least 100 minutes on a 2-core machine of this speed.
-The design notes ("Run time of the long benches") list what was tried to shorten
-the long decks.
+That run took 1886 s (31 minutes) and 211 CPU minutes: about a minute for the
+build and signoff/integ1.toml, 28 minutes for the benches of signoff/yards.toml,
+129 s for its three planted faults and 18 s for the tests. signoff queues the runs
+in the order of the locked rows, so the four model corners and four of its samples
+took the eight cores first, the agree run started at 3.9 minutes and the convert
+runs between 5.3 and 8.0 minutes, and the project's own benches followed as the
+convert runs ended at 18 to 21 minutes. The settle runs, which started at 22.5
+minutes, set the end. The bootswitch bench now runs only the cycles its two rows
+read (22 mid-scale and 6 overload cycles instead of 28 and 8, without its
+on-resistance switch), which took it from 3.5 to 2 minutes a run. The same convert
+deck took 59 to 61 minutes a run in the CI run at 6c06b3f (93 minutes in all, about
+620 CPU minutes), so most of the change since is the machine, and CI's time scales
+with it. The 211 CPU minutes of this version need at least 106 minutes on a 2-core
+machine of this speed. The design notes ("Run time of the long benches") list
+what was tried to shorten the long decks.
 
 ## Layout of the tree
 
@@ -185,7 +244,7 @@ the long decks.
 | layout/ | the KLayout script that draws the first integrator from the kit's PCells |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks, one per bench, and the generated stimulus of the settle and trimdac benches |
-| model/ | measurement code read by the bench post steps (the behavioural model is still to come) |
+| model/ | the behavioural model, the model, agree and calibrate benches' commands, and the measurement code read by the bench post steps |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | corners/ | the crossed-corner configuration, run by `make cross` and not by CI |
 | scripts/ | the stimulus generators of the settle and trimdac benches, and the plot scripts |

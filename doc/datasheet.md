@@ -110,6 +110,16 @@ is linear to 0.031 mV rms or better at every corner (own limit 0.05 mV), and the
 second integrator samples v1 to within 0.023 mV. Every switch that passes a signal
 keeps at least 15.7 time constants in its phase (ss_cold).
 
+On the behavioural model, with every parameter from block simulations of the same
+run, the modulator reaches 72.7 dB SNDR at -3 dBFS at its worst corner (ss_hot,
+73.8 dB at tt, limit 72 dB). After calibration at 64 cycles per bit the residual
+input offset is at most 2.25 mV for any DC input from -50 to +50 mV at every
+corner and on ten mismatch samples (limit 3 mV), from a pre-trim offset of 0.9 to
+1.0 mV at the corners and -0.09 to 2.59 mV on the samples. At 32 cycles per bit the
+residual reaches 5.4 to 6.0 mV, which misses the 3 mV stretch target. At a fixed
+trim code the model and the transistors agree on the 64-cycle sinc2 mean within
+0.379% of span at three DC levels (limit 1%).
+
 ![Trim search and bitstream average of the convert bench at tt, landed first OTA](convert_tt.png)
 
 The plot is written by scripts/plot_convert.py from the convert run at tt at commit
@@ -127,7 +137,7 @@ logic.
 
 ## What was run and what was not
 
-Run by CI at 829ab33 at tt, ss_cold, ss_hot and ff_hot, with the first integrator
+Run by CI at 1861430 at tt, ss_cold, ss_hot and ff_hot, with the first integrator
 drawn and extracted (its parallel fingers merged) and the other blocks as
 schematics with estimated wire loads: DRC, LVS and extraction of the first
 integrator, both phase configurations of each OTA's loop gain and of the first
@@ -154,11 +164,14 @@ row held at all six (runs at 4ddeaac, whose circuit is that of 829ab33):
 | trimdac | steps 1.990 to 2.009 mV |
 | switches | 17.8 time constants at ss_cold with 1.32 V |
 
-Not built: the behavioural model and every row that rests on it (SNDR, residual
-offset over the input range, offset under mismatch, agreement with the
-transistors), the logic bench against the model and the OpenROAD flow of the
-logic. Distortion is not measured on transistors beyond the settle bench.
-Mismatch was run only on the convert bench. The crossed corners ran the short
+Run by CI at 1861430 on the behavioural model: the model bench at the four
+corners (SNDR at -3 dBFS, the residual offset at 64 and 32 cycles per bit over DC
+inputs from -50 to +50 mV in 0.02 mV steps, the pre-trim offset and the convert
+scenario) and on ten mismatch samples at tt (offsets only, with settling and
+noise left out), the agree bench at tt, and the calibrate bench at tt. Not built:
+the logic bench against the model's decision sequences and the OpenROAD flow of
+the logic. Distortion is not measured on transistors beyond the settle bench.
+Mismatch was run on the convert bench (three samples) and the model bench (ten). The crossed corners ran the short
 benches only, never the convert, startup or settle benches. The noise figure is an
 estimate from .noise and kT/C, since ngspice has no periodic noise analysis: it
 adds OTA1's in-band noise, its white noise sampled over the closed-loop bandwidth,
