@@ -243,10 +243,10 @@ what was tried to shorten the long decks.
 | cells/ | one SPICE subcircuit per block; modulator.sp wires them and is only included by the decks |
 | layout/ | the KLayout script that draws the first integrator from the kit's PCells |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks, one per bench, and the generated stimulus of the settle and trimdac benches |
+| benches/ | ngspice decks, one per bench, the model bench's block decks and the agree deck's body (included by their commands), and the generated stimulus of the settle, trimdac and step-grid decks |
 | model/ | the behavioural model, the model, agree and calibrate benches' commands, and the measurement code read by the bench post steps |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | corners/ | the crossed-corner configuration, run by `make cross` and not by CI |
-| scripts/ | the stimulus generators of the settle and trimdac benches, and the plot scripts |
+| scripts/ | the stimulus generators of the settle, trimdac and step-grid decks, and the plot scripts |
 | tests/ | pytest tests, the Icarus reset test and the planted faults |
 | doc/ | datasheet, review table, design notes and plots |
