@@ -105,19 +105,23 @@ second integrator's sampling error, kT/C and OTA noise, the reference droop of
 10 ohm and 10 nF and the comparator into the loop. At a mismatch sample only the
 charge and comparator decks run, because only the offset rows are judged there.
 
-At -3 dBFS the model reads 72.7 dB at ss_hot and 72.8 dB at ff_hot, 0.7 dB above
-the row, against 76.0 dB for the ideal loop on the same three seeds. Run again
-on the same block parameters with one term at a time left out, the largest term
-is the noise (1.5 dB at ss_hot with 24.8 uVrms, 1.9 dB at ff_hot with 26.2
-uVrms). The next is the resonator: the charge deck reads g = 2.1 to 2.2e-3,
-against 1.7e-3 from Cg/Ci1, because the extracted wiring adds to Cg, which costs
-up to 0.9 dB (ff_hot). The settling transfer takes 0.7 dB at ss_hot and nothing
-measurable at ff_hot. The first runs of the bench read 67.3 dB at ss_cold,
-because the grid's updates scattered by 0.058 mV rms and the interpolation bent
-through that scatter. The design notes ("Scatter of the step grid") give the
-three causes and their fixes. The stretch rows miss: 73.8 dB at tt against 76 dB,
-and 5.4 to 6.0 mV of residual offset at 32 cycles per bit against 3 mV, where the
-sinc2 sum only moves in steps of 2.94 mV.
+At -3 dBFS the model reads 72.7 dB at ss_hot and 72.8 dB at ff_hot, 0.7 and 0.8 dB
+above the row, against 76.0 dB for the ideal loop on the same three seeds. Each
+seed also sets the loop's starting state, and single seeds spread by about 1 dB,
+so the row's figure is the mean of three. On the same block parameters (the CI
+run's params.json) the triples of seeds 4 to 12 read 72.5 to 72.8 dB at ss_hot
+and 72.8 to 73.4 dB at ff_hot. Run again with one term at a time left out, the
+largest term is the noise (1.5 dB at ss_hot with 24.8 uVrms, 1.9 dB at ff_hot
+with 26.2 uVrms). The next is the loop's coefficients as measured, mostly g,
+which the charge deck reads as 2.1 to 2.2e-3 against 1.7e-3 from Cg/Ci1 because
+the extracted wiring adds to Cg: the ideal loop with the ff_hot coefficients
+reads 0.7 dB below the ideal loop over six seeds. The settling transfer takes 0.7
+dB at ss_hot and nothing measurable at ff_hot. The first runs of the bench read
+67.3 dB at ss_cold, because the grid's updates scattered by 0.058 mV rms and the
+interpolation bent through that scatter. The design notes ("Scatter of the step
+grid") give the three causes and their fixes. Two stretch rows miss: 73.8 dB at
+tt against 76 dB, and 5.4 to 6.05 mV of residual offset at 32 cycles per bit
+against 3 mV, where the sinc2 sum only moves in steps of 2.94 mV.
 
 The agree bench runs the whole modulator on transistors at tt with the trim held
 at code 32, no calibration and the resonator in, over three DC levels of 12
