@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -164,17 +163,7 @@ def model_means(params, code=CODE, levels=LEVELS_V, start=START_CYCLES, settle=S
 def run_transient(env):
     """Write the agree deck into the run folder, run it and return its table."""
     deck = write_deck(env.folder, env.header, env.netlist)
-    with open(os.path.join(env.folder, ".spiceinit"), "w", encoding="utf-8") as handle:
-        handle.write(blocks.spiceinit())
-    log = os.path.join(env.folder, LOG_FILE)
-    with open(log, "w", encoding="utf-8") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=env.folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK=blocks.KIT)).returncode
-    with open(log, encoding="utf-8", errors="replace") as handle:
-        text = handle.read()
-    if status != 0:
-        raise MeasureError(f"{log}: ngspice exited with {status}")
-    blocks.check_log(text, log)
+    blocks.run_ngspice(env.folder, deck.name, LOG_FILE)
     return read_table(os.path.join(env.folder, "agree.dat"), AGREE_COLUMNS)
 
 

@@ -174,8 +174,6 @@ def write_deck(name, env, parameters=None, folder=None):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w", encoding="utf-8") as handle:
         handle.write("\n".join(lines) + "\n")
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
-        handle.write(spiceinit())
     return folder
 
 
@@ -188,9 +186,9 @@ def check_log(text, where):
         raise BlockError(f"{where}: ngspice did not finish")
 
 
-def read_log(folder):
+def read_log(folder, name=LOG_FILE):
     """The checked ngspice log of a deck's folder."""
-    log = os.path.join(folder, LOG_FILE)
+    log = os.path.join(folder, name)
     if not os.path.isfile(log):
         raise BlockError(f"{log}: no such file")
     with open(log, encoding="utf-8", errors="replace") as handle:
@@ -199,16 +197,32 @@ def read_log(folder):
     return text
 
 
+def run_ngspice(folder, deck, log=LOG_FILE):
+    """Run ngspice in batch on a deck in its folder, with the kit's OSDI models and
+    one thread, and return the checked log's text."""
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
+        handle.write(spiceinit())
+    with open(os.path.join(folder, log), "w", encoding="utf-8") as handle:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK=KIT)).returncode
+    if status != 0:
+        raise BlockError(f"{os.path.join(folder, log)}: ngspice exited with {status}")
+    return read_log(folder, log)
+
+
 def run_deck(name, env, parameters=None, folder=None):
     """Run one block deck with ngspice and return its folder."""
     folder = write_deck(name, env, parameters, folder)
-    with open(os.path.join(folder, LOG_FILE), "w", encoding="utf-8") as handle:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK=KIT)).returncode
-    if status != 0:
-        raise BlockError(f"{os.path.join(folder, LOG_FILE)}: ngspice exited with {status}")
-    read_log(folder)
+    run_ngspice(folder, "run.sp")
     return folder
+
+
+def table_results(folder, data, columns, compute):
+    """compute() of a deck's table, with any reading error named by its folder."""
+    try:
+        return compute(read_table(os.path.join(folder, data), columns))
+    except (MeasureError, BlockError) as error:
+        raise BlockError(f"{folder}: {error}") from None
 
 
 def parse_figures(text, names, where="log"):
@@ -408,11 +422,8 @@ def charge_parameters(figures, table):
 
 def charge_results(folder):
     figures = parse_figures(read_log(folder), CHARGE_FIGURES, os.path.join(folder, LOG_FILE))
-    try:
-        table = read_table(os.path.join(folder, "charge.dat"), CHARGE_COLUMNS)
-        return charge_parameters(figures, table)
-    except (MeasureError, BlockError) as error:
-        raise BlockError(f"{folder}: {error}") from None
+    return table_results(folder, "charge.dat", CHARGE_COLUMNS,
+                         lambda table: charge_parameters(figures, table))
 
 
 def run_charge_deck(env):
@@ -501,11 +512,8 @@ def comparator_parameters(up, down):
 
 def comparator_results(folder, ramp):
     read_log(folder)
-    try:
-        table = read_table(os.path.join(folder, "comparator.dat"), COMPARATOR_COLUMNS)
-        return comparator_trips(table, ramp)
-    except (MeasureError, BlockError) as error:
-        raise BlockError(f"{folder}: {error}") from None
+    return table_results(folder, "comparator.dat", COMPARATOR_COLUMNS,
+                         lambda table: comparator_trips(table, ramp))
 
 
 def run_comparator_deck(env):
@@ -603,11 +611,7 @@ def grid_transfer(figures, table, vref, design=None):
 
 def grid_results(folder, vref):
     figures = parse_figures(read_log(folder), GRID_FIGURES, os.path.join(folder, LOG_FILE))
-    try:
-        table = read_table(os.path.join(folder, "grid.dat"), GRID_COLUMNS)
-        return grid_transfer(figures, table, vref)
-    except (MeasureError, BlockError) as error:
-        raise BlockError(f"{folder}: {error}") from None
+    return table_results(folder, "grid.dat", GRID_COLUMNS, lambda table: grid_transfer(figures, table, vref))
 
 
 def run_grid_deck(env):
