@@ -105,11 +105,11 @@ second integrator's sampling error, kT/C and OTA noise, the reference droop of
 10 ohm and 10 nF and the comparator into the loop. At a mismatch sample only the
 charge and comparator decks run, because only the offset rows are judged there.
 
-At -3 dBFS the model reads 72.7 dB at ss_hot and 72.8 dB at ff_hot, 0.7 and 0.8 dB
-above the row, against 76.0 dB for the ideal loop on the same three seeds. Each
+At -3 dBFS the model reads 72.7 dB at ss_hot and 72.8 dB at ff_hot (CI at 1861430),
+0.7 and 0.8 dB above the row, against 76.0 dB for the ideal loop on the same three seeds. Each
 seed also sets the loop's starting state, and single seeds spread by about 1 dB,
-so the row's figure is the mean of three. On the same block parameters (the CI
-run's params.json) the triples of seeds 4 to 12 read 72.5 to 72.8 dB at ss_hot
+so the row's figure is the mean of three. On the same block parameters (the
+params.json of that run) the triples of seeds 4 to 12 read 72.5 to 72.8 dB at ss_hot
 and 72.8 to 73.4 dB at ff_hot. Run again with one term at a time left out, the
 largest term is the noise (1.5 dB at ss_hot with 24.8 uVrms, 1.9 dB at ff_hot
 with 26.2 uVrms). The next is the loop's coefficients as measured, mostly g,
@@ -127,12 +127,12 @@ The agree bench runs the whole modulator on transistors at tt with the trim held
 at code 32, no calibration and the resonator in, over three DC levels of 12
 settling and 64 window cycles each, and the model over the same cycles with the
 block parameters of its own run. The 64-cycle sinc2 means differ by at most
-0.379% of span (+0.291 V, 0.290 on transistors against 0.293 on the model),
+0.379% of span (CI at 1861430) (+0.291 V, 0.290 on transistors against 0.293 on the model),
 which is about what the single-bit quantization of one window allows. The
 calibrate bench calibrates the model at 64 cycles per bit on the charge deck's
 capacitors alone, in about two minutes, and is where the trim-unit fault aims.
 The model predicts the convert scenario within 0.095 to 0.189% of span at the four
-corners, against 0 to 0.473% on transistors.
+corners, against 0 to 0.473% on transistors (both CI at 1861430).
 
 The settle bench runs the whole modulator closed through its comparator on a
 100 kHz tone at -3 dBFS, with the resonator off, and reads v1 where phase 1e falls,

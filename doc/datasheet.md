@@ -111,7 +111,7 @@ second integrator samples v1 to within 0.023 mV. Every switch that passes a sign
 keeps at least 15.7 time constants in its phase (ss_cold).
 
 On the behavioural model, with every parameter from block simulations of the same
-run, the modulator reaches 72.7 dB SNDR at -3 dBFS at its worst corner (ss_hot,
+run (CI at 1861430), the modulator reaches 72.7 dB SNDR at -3 dBFS at its worst corner (ss_hot,
 73.8 dB at tt, limit 72 dB). After calibration at 64 cycles per bit the residual
 input offset is at most 2.25 mV for any DC input from -50 to +50 mV at every
 corner and on ten mismatch samples (limit 3 mV), from a pre-trim offset of 0.9 to
