@@ -1172,3 +1172,61 @@ with the model at 5eb072f) gives 73.8 dB at tt, 74.0 dB at
 ss_cold, 72.7 dB at ss_hot and 72.8 dB at ff_hot, and the knot sets tried on the
 ss_cold table (11 to 19 step knots, 5 or 7 v1 knots) all land within 73.6 to
 74.4 dB.
+
+## Stretch rows out of reach
+
+Two stretch rows miss, sndr_typ (at least 76 dB at tt) and offset_32 (at most 3 mV
+at 32 cycles per bit). Neither gates a release, but each stays in signoff/pending
+until it is shown out of reach, so we tried three changes on each in the model.
+Every run below is the model at 16b0e02 on the block parameters of the tt
+corner from the CI run at ab8e5cd (build/ci-ab8e5cd/spec/model/tt/params.json),
+with throwaway scripts that were not kept. The SNDR figures are means over the
+seed triples (1, 2, 3) to (10, 11, 12), twelve seeds in all, because one triple
+spreads by about 0.5 dB. The offset figures use the bench's sweep, seed 1.
+
+### sndr_typ, 73.8 dB against 76 dB
+
+| Attempt | SNDR, mean of 12 seeds | Range of the four triples |
+|---|---|---|
+| As run (g = 2.16e-3, 22.0 uVrms) | 73.81 dB | 73.51 to 74.01 dB |
+| 1. g at its design value 1.7e-3 (Cg shrunk for its wiring) | 73.99 dB | 73.80 to 74.15 dB |
+| 2. Noise halved (Cs1 and Ci1 four times larger) | 74.88 dB | 74.46 to 75.54 dB |
+| 2. Noise halved and g at 1.7e-3 | 75.21 dB | 74.91 to 75.64 dB |
+| Noise left out, coefficients as run | 75.10 dB | 74.81 to 75.26 dB |
+| 3. Ideal loop, no noise, a1 = 1/3, b2 = 0.75 (design) | 75.86 dB | 75.46 to 76.24 dB |
+| 3. Ideal loop, a1 = 1/3 or 0.5, b2 from 0.5 to 1.25 (fifteen settings) | at most 75.89 dB (a1 = 1/3, b2 = 0.8) | 75.67 to 76.33 dB |
+
+The ideal single-bit second-order loop itself reaches only 75.9 dB at -3 dBFS and
+OSR 64, because the tone sits close to the level where a second-order loop with a
+one-bit quantizer starts to overload and its in-band quantization noise rises. No
+scaling of the loop that we tried lifts that ceiling (attempt 3), and every circuit
+term only takes from it. Halving the noise would cost four times the capacitance of
+Cs1 and Ci1, whose arrays already take most of the 0.114 mm2 of integ1, and about
+four times the first OTA's current for the same settling, against a supply limit of
+1 mA where the modulator draws 0.795 mA. Even that gains only 1.4 dB (attempt 2).
+The row is therefore out of reach without a higher-order loop or a multi-bit
+quantizer, which the specification does not ask for. Best figure: 73.8 dB at tt
+(CI at ab8e5cd).
+
+### offset_32, 6.05 mV against 3 mV
+
+| Attempt | Worst residual, tt | Worst residual, ideal loop | Inputs over 3 mV, tt |
+|---|---|---|---|
+| As run (T(32) = 0) | 6.05 mV | 5.77 mV (seeds 1 to 3: 5.57 to 5.77) | 8.0% |
+| Noise left out | 5.86 mV | | 8.0% |
+| 1. Threshold T(32) = -2, 2 or 4 counts | 7.68, 8.40, 11.96 mV | 7.59, 8.57, 11.92 mV | 39 to 98% |
+| 2. One correction trial of 32 cycles after the search, moving the code by one step when the sum is above 2 or below -4 | 5.26 mV | 5.40 mV | 6.0% |
+| 3. Two or three such correction trials, or thresholds of 0 and -2 | 4.70 mV | 4.71 to 5.18 mV | 2.7 to 4.6% |
+
+With N = 32 the triangle weights add up to 272, so the sinc2 sum moves in steps of
+2 counts, which is 2.94 mV of input. A trial cannot tell apart two inputs that
+close, and what the integrators carry from the previous trial adds to that. The
+search has no redundancy, so a bit decided wrongly by that much is never undone,
+and the final residual reaches the estimation error plus about half a trim step.
+That is 5.6 to 5.8 mV on the ideal, noise-free loop, so neither noise nor the
+circuit is the cause. The threshold of 0 is already the best rounding (attempt 1).
+Correction trials after the search, which add 32 to 96 cycles, only bring the worst
+case to 4.7 mV (attempts 2 and 3), because each of them carries the same 2.94 mV
+step. Meeting 3 mV would take a longer window, which is what the 64-cycle offset row
+uses, or a redundant trim array with overlapping bit ranges. Best figure: 5.76 to
+6.05 mV over the corners (CI at ab8e5cd).
