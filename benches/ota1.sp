@@ -374,6 +374,15 @@ echo cm_ugf_ph2_mhz = $&u4
 echo loop_gain_ph1_db = $&lf_dm1
 echo loop_gain_ph2_db = $&lf_dm2
 
+* loop gain table for scripts/plot_ota1.py
+let dm1_db = db(magdm1)
+let dm2_db = db(magdm2)
+let cm1_db = db(magcm1)
+let cm2_db = db(magcm2)
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop.dat dm1_db phdm1 dm2_db phdm2 cm1_db phcm1 cm2_db phcm2
+
 * Each booster loop is broken alone, with the other booster and the main loops closed
 * as they run. The P side of every copy is broken at once, then the N side. The
 * smallest margin counts the copy held at the peak too. Their loop gain is read at
