@@ -91,25 +91,29 @@ cross: cosim python extract
 # Plots of the datasheet, remade from kept run folders and not run in CI. The
 # model plots read the params.json of each corner under PLOT_MODEL. The ota1
 # tables come from PLOT_OTA1, which is simulated at tt and ff_hot when it holds
-# no run yet. Give a run's own name in PLOT_MODEL_RUN or PLOT_OTA1_RUN when
-# pointing either at another folder, as it is printed in the plot's title.
+# no run yet, and the commit of that run is kept in its folder. Give the name of
+# the run in PLOT_MODEL_RUN or PLOT_OTA1_RUN when pointing either at another
+# folder, as it is printed in the plot's title.
 PLOT_MODEL     ?= $(BUILD)/ci-ab8e5cd/spec/model
 PLOT_MODEL_RUN ?= CI run at ab8e5cd
 PLOT_OTA1      ?= $(BUILD)/signoff/plot_ota1
-PLOT_OTA1_RUN  ?= integ1.toml run at $(shell git rev-parse --short HEAD)
+PLOT_OTA1_RUN  ?=
 
 plots: python $(PLOT_OTA1)/spec/values.csv
 	$(VPYTHON) scripts/plot_spectrum.py --params $(PLOT_MODEL)/ss_hot/params.json \
 		--run "$(PLOT_MODEL_RUN)" --output doc/spectrum_ss_hot.png
 	$(VPYTHON) scripts/plot_offset.py --params $(PLOT_MODEL)/ff_hot/params.json \
 		--run "$(PLOT_MODEL_RUN)" --output doc/offset_sweep.png
+	run="$(PLOT_OTA1_RUN)"; \
+	[ -n "$$run" ] || run="integ1.toml run at $$(cat $(PLOT_OTA1)/commit)" || exit 1; \
 	$(VPYTHON) scripts/plot_ota1.py $(PLOT_OTA1)/spec/ota1/tt/ota1_loop.dat \
-		$(PLOT_OTA1)/spec/ota1/ff_hot/ota1_loop.dat --run "$(PLOT_OTA1_RUN)" --output doc/ota1_loop.png
+		$(PLOT_OTA1)/spec/ota1/ff_hot/ota1_loop.dat --run "$$run" --output doc/ota1_loop.png
 
 # signoff empties the --out folder first, so both corners go in one run
 $(PLOT_OTA1)/spec/values.csv:
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/integ1.toml ota1 \
 		--corner tt,ff_hot -j 2 --out $(PLOT_OTA1)
+	git describe --always --dirty > $(PLOT_OTA1)/commit
 
 reset:
 	SIGNOFF_DIR=$(BUILD)/reset sh tests/reset_test.sh
