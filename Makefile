@@ -89,13 +89,15 @@ cross: cosim python extract
 	exit $$status
 
 # Plots of the datasheet, remade from kept run folders and not run in CI. The
-# model plots read the params.json of each corner under PLOT_MODEL. The ota1
+# model plots read the params.json of each corner under PLOT_MODEL, by default
+# that of the last whole run of signoff/yards.toml, so name that run in
+# PLOT_MODEL_RUN (the committed plots took the CI run at ab8e5cd). The ota1
 # tables come from PLOT_OTA1, which is simulated at tt and ff_hot when it holds
 # no run yet, and the commit of that run is kept in its folder. Give the name of
 # the run in PLOT_MODEL_RUN or PLOT_OTA1_RUN when pointing either at another
 # folder, as it is printed in the plot's title.
-PLOT_MODEL     ?= $(BUILD)/ci-ab8e5cd/spec/model
-PLOT_MODEL_RUN ?= CI run at ab8e5cd
+PLOT_MODEL     ?= $(BUILD)/signoff/yards/spec/model
+PLOT_MODEL_RUN ?= last signoff run
 PLOT_OTA1      ?= $(BUILD)/signoff/plot_ota1
 PLOT_OTA1_RUN  ?=
 
