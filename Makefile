@@ -8,7 +8,7 @@ PYTHON   ?= python3
 VENV     := $(BUILD)/venv
 VPYTHON  := $(VENV)/bin/python3
 
-.PHONY: all cosim layout extract python convert test reset cross clean
+.PHONY: all cosim layout extract python convert test reset logic logic-cases cross clean
 
 all: cosim
 
@@ -90,6 +90,13 @@ cross: cosim python extract
 
 reset:
 	SIGNOFF_DIR=$(BUILD)/reset sh tests/reset_test.sh
+
+logic:
+	SIGNOFF_DIR=$(BUILD)/logic sh tests/logic_test.sh
+
+# The logic bench's cases come from the model, and are committed with it
+logic-cases: python
+	$(VPYTHON) scripts/logic_cases.py
 
 clean:
 	rm -rf $(BUILD)

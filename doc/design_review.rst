@@ -69,8 +69,9 @@ case, or the part of the work that still has to bring it.
        weights or an overrun window and up to 64 mV of residual.
      - moderate
      - WIN is latched when RST_N is released and held until the next reset.
-     - rtl/yards_cal.sv latches it. The logic-bench case that toggles WIN in
-       mid-trial comes with the logic bench, which is pending.
+     - rtl/yards_cal.sv latches it. The logic bench's cases win_change_win0
+       and win_change_win1 move WIN to each other value every 7 edges after
+       the latch edge, and expect the outputs of the latched window.
    * - R7
      - The plan counted 8 long transients where the rows ask for 9, and
        assumed 15 minutes per convert run against an estimate of 8 to 35.

@@ -83,13 +83,18 @@ def clock(logic, bit, win):
     return after
 
 
-def replay(bits, win, release_edge=0):
+def replay(bits, win, release_edge=0, rst_n=None):
     """TRIM, RES_EN, CAL_DONE and BS after every edge for a given BIT sequence.
 
     bits holds BIT as sampled on each rising edge, shape (edges,) or (edges,
     batch), as 0/1 or booleans, and win is WIN, one value or one per edge. RST_N
     is released before edge release_edge, so the registers keep their reset
     values through the edges before it.
+
+    rst_n, where given, is the level of RST_N at every edge and takes the place
+    of release_edge. An edge that sees it low leaves every register at its reset
+    value, as the asynchronous reset does, so a reset can be asserted and
+    released again in mid-calibration.
     """
     bits = np.asarray(bits)
     if bits.ndim == 1:
@@ -100,6 +105,13 @@ def replay(bits, win, release_edge=0):
         raise ValueError("bits must be 0 or 1")
     if not 0 <= release_edge <= bits.shape[0]:
         raise ValueError(f"release edge {release_edge} is outside the {bits.shape[0]} edges")
+    if rst_n is None:
+        rst_n = np.arange(bits.shape[0]) >= release_edge
+    elif release_edge:
+        raise ValueError("give either release_edge or rst_n, not both")
+    rst_n = np.asarray(rst_n)
+    if rst_n.shape != (bits.shape[0],) or not np.all((rst_n == 0) | (rst_n == 1)):
+        raise ValueError(f"rst_n must be one 0 or 1 for each of the {bits.shape[0]} edges")
     win = np.asarray(win, dtype=int)
     if win.ndim == 0:
         win = np.full(bits.shape[0], win)
@@ -110,8 +122,10 @@ def replay(bits, win, release_edge=0):
     names = ("trim", "res_en", "cal_done", "bs")
     trace = {name: np.empty(bits.shape, dtype=logic[name].dtype) for name in names}
     for edge in range(bits.shape[0]):
-        if edge >= release_edge:
+        if rst_n[edge]:
             logic = clock(logic, bits[edge].astype(bool), win[edge])
+        else:
+            logic = reset(bits.shape[1])
         for name in names:
             trace[name][edge] = logic[name]
     return trace

@@ -511,6 +511,33 @@ def test_replay_rejects_garbled_bits():
         calibration.replay([0, 1, 1], [0, 1])
 
 
+def test_replay_with_reset_levels():
+    edges = 300
+    bits = np.random.default_rng(5).integers(0, 2, edges)
+    levels = np.arange(edges) >= 4
+    released = calibration.replay(bits, 1, release_edge=4)
+    for name, values in calibration.replay(bits, 1, rst_n=levels).items():
+        assert np.array_equal(values, released[name])
+
+    # a reset in mid-calibration starts again from the next release, with the WIN seen there
+    levels[120:123] = False
+    win = np.where(np.arange(edges) < 120, 1, 0)
+    again = calibration.replay(bits, win, rst_n=levels)
+    fresh = calibration.replay(bits[123:], 0)
+    assert np.all(again["trim"][120:123] == 0b100000) and not np.any(again["bs"][120:123])
+    for name, values in fresh.items():
+        assert np.array_equal(again[name][123:], values)
+
+
+def test_replay_rejects_bad_reset_levels():
+    with pytest.raises(ValueError):
+        calibration.replay([0, 1, 1], 0, rst_n=[1, 1])
+    with pytest.raises(ValueError):
+        calibration.replay([0, 1, 1], 0, rst_n=[0, 2, 1])
+    with pytest.raises(ValueError):
+        calibration.replay([0, 1, 1], 0, release_edge=1, rst_n=[0, 1, 1])
+
+
 # Scenarios
 
 @pytest.mark.parametrize("values, index", [([2.0, -3.0], 1), ([-3.0, 2.0], 0), ([3.0, -2.0], 0),

@@ -65,7 +65,7 @@ blocks as schematics.
 | sndr_typ (stretch) | at least 76 dB | 73.8 dB, missed | tt | model, extracted integ1 | yards, CI at 1861430 |
 | offset_32 (stretch) | at most 3 mV | 6.05 mV, missed | tt (ss_cold 5.90, ss_hot 5.81, ff_hot 5.76) | model, extracted integ1 | yards, CI at 1861430 |
 | model_agreement_tight (stretch) | at most 0.75% of span | 0.379% | tt | model and transistors, extracted integ1 | yards, CI at 1861430 |
-| logic_failures, logic_checks | 0, at least 100 | not built | | | logic |
+| logic_failures, logic_checks | 0, at least 100 | 0 failures in 8003 checks | Icarus, no corner | | logic, `signoff sim` at tt outside CI |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow |
 
 The convert bench calibrates against +40 mV with 32 cycles per bit and then steps
@@ -187,6 +187,26 @@ them, runs
 runs the tests. `make cross` reruns the short benches at the crossed corners
 of corners/cross.toml, which CI does not run.
 
+The calibration logic against the model, in Icarus (under a second):
+
+    make logic
+
+Each case in tests/cases/logic holds one clock cycle a line, with the inputs
+the bench drives and the outputs the model expects after that rising edge. The
+cases come from the ideal loop with the logic in it, and are rewritten by
+`make logic-cases` after a change to the model. A test fails when the committed
+cases differ from what scripts/logic_cases.py writes. The columns of a line are:
+
+| Column | Meaning |
+|---|---|
+| rst_n | RST_N level at the edge |
+| rst_ns | time in ns from the edge at which RST_N takes that level, negative and after the previous edge's check |
+| win, bit | WIN and BIT at the edge, driven 1.5 ns after the previous edge as the comparator does |
+| trim, res_en, cal_done, bs | outputs the bench expects 0.5 ns after the edge |
+
+A release 1 ns after edge 3, for example, is written on the line of edge 4 with
+rst_ns = -77.125, so edge 3 still sees reset and edge 4 is the first clocked.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
@@ -251,6 +271,6 @@ what was tried to shorten the long decks.
 | model/ | the behavioural model, the model, agree and calibrate benches' commands, and the measurement code read by the bench post steps |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | corners/ | the crossed-corner configuration, run by `make cross` and not by CI |
-| scripts/ | the stimulus generators of the settle, trimdac and step-grid decks, and the plot scripts |
-| tests/ | pytest tests, the Icarus reset test and the planted faults |
+| scripts/ | the stimulus generators of the settle, trimdac and step-grid decks, the logic bench's case generator, and the plot scripts |
+| tests/ | pytest tests, the Icarus reset test, the Icarus logic bench with its cases in tests/cases/logic, and the planted faults |
 | doc/ | datasheet, review table, design notes and plots |

@@ -168,9 +168,10 @@ Run by CI at 1861430 on the behavioural model: the model bench at the four
 corners (SNDR at -3 dBFS, the residual offset at 64 and 32 cycles per bit over DC
 inputs from -50 to +50 mV in 0.02 mV steps, the pre-trim offset and the convert
 scenario) and on ten mismatch samples at tt (offsets only, with settling and
-noise left out), the agree bench at tt, and the calibrate bench at tt. Not built:
-the logic bench against the model's decision sequences and the OpenROAD flow of
-the logic. Distortion is not measured on transistors beyond the settle bench.
+noise left out), the agree bench at tt, and the calibrate bench at tt. The logic
+bench (the RTL in Icarus against 25 cases of the model's decisions, 8003 cycles)
+was run with `signoff sim` at tt outside CI and found no failure. Not built: the
+OpenROAD flow of the logic. Distortion is not measured on transistors beyond the settle bench.
 Mismatch was run on the convert bench (three samples) and the model bench (ten). The crossed corners ran the short
 benches only, never the convert, startup or settle benches. The noise figure is an
 estimate from .noise and kT/C, since ngspice has no periodic noise analysis: it
