@@ -8,7 +8,7 @@ PYTHON   ?= python3
 VENV     := $(BUILD)/venv
 VPYTHON  := $(VENV)/bin/python3
 
-.PHONY: all cosim layout extract python convert test reset cross plots clean
+.PHONY: all cosim layout extract python convert test reset logic logic-cases cross plots clean
 
 all: cosim
 
@@ -119,6 +119,13 @@ $(PLOT_OTA1)/spec/values.csv:
 
 reset:
 	SIGNOFF_DIR=$(BUILD)/reset sh tests/reset_test.sh
+
+logic:
+	SIGNOFF_DIR=$(BUILD)/logic sh tests/logic_test.sh
+
+# The logic bench's cases come from the model, and are committed with it
+logic-cases: python
+	$(VPYTHON) scripts/logic_cases.py
 
 clean:
 	rm -rf $(BUILD)
