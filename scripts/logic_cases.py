@@ -29,12 +29,13 @@ NEAR_EDGE_NS = 1.0
 RESET_EDGES = 2
 TAIL_EDGES = 4
 
-# Range ends and beyond, in mV
+# DC inputs across the trim range, its ends and beyond, in mV
+ACROSS_MV = (-31.7, -7.9, 8.3, 32.9)
 RANGE_MV = {
-    0: (-72, -64, 64, 72),
-    1: (-72, -64, 64, 72),
-    2: (-72, 72),
-    3: (-72, 72),
+    0: (-72, -64, *ACROSS_MV, 64, 72),
+    1: (-72, -64, *ACROSS_MV, 64, 72),
+    2: (-72, *ACROSS_MV, 72),
+    3: (-72, *ACROSS_MV, 72),
 }
 
 # Threshold scan in 0.01 mV steps. Of the inputs that land on a sum, the one
