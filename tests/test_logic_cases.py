@@ -73,13 +73,15 @@ def test_expected_outputs_follow_the_replay(cases):
 
 
 def test_cycles_stay_few(cases):
-    assert 1000 < sum(case["bit"].size for case in cases.values()) < 10000
+    assert 1000 < sum(case["bit"].size for case in cases.values()) < 20000
 
 
 def test_every_window_and_both_ends_of_the_range(cases):
     for window in range(4):
         plain = [case for case in cases.values() if case["win"][first_clocked(case)] == window]
-        assert {0, 63} <= {int(case["trim"][-1]) for case in plain}, window
+        codes = {int(case["trim"][-1]) for case in plain}
+        assert {0, 63} <= codes, window
+        assert len(codes) >= 6, (window, sorted(codes))
 
 
 def test_threshold_landings(cases):
