@@ -38,7 +38,8 @@ case, or the part of the work that still has to bring it.
        tests/test_model.py runs that input on the ideal loop and requires code
        52. The model bench sweeps DC from -50 to +50 mV in 0.02 mV steps from
        seeded starting states at every corner and on ten mismatch samples.
-       The logic bench is pending.
+       The logic bench's threshold cases end a trial exactly on T(N) and on
+       T(N) + 2 at every WIN, and the RTL must keep and clear the bit there.
    * - R3
      - In phase 1 the integrator holds with Ci alone (feedback factor near
        0.9) and a lighter load, so its crossover is about twice as high. A
