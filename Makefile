@@ -8,7 +8,7 @@ PYTHON   ?= python3
 VENV     := $(BUILD)/venv
 VPYTHON  := $(VENV)/bin/python3
 
-.PHONY: all cosim layout extract python convert test reset cross clean
+.PHONY: all cosim layout extract python convert test reset flow cross clean
 
 all: cosim
 
@@ -90,6 +90,10 @@ cross: cosim python extract
 
 reset:
 	SIGNOFF_DIR=$(BUILD)/reset sh tests/reset_test.sh
+
+# OpenROAD flow of the calibration logic, from $(FLOW_HOME). NUM_CORES=3 limits its threads.
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)
