@@ -8,7 +8,7 @@ PYTHON   ?= python3
 VENV     := $(BUILD)/venv
 VPYTHON  := $(VENV)/bin/python3
 
-.PHONY: all cosim layout extract python convert test reset logic logic-cases cross plots clean
+.PHONY: all cosim layout extract python convert test reset logic logic-cases flow cross plots clean
 
 all: cosim
 
@@ -126,6 +126,10 @@ logic:
 # The logic bench's cases come from the model, and are committed with it
 logic-cases: python
 	$(VPYTHON) scripts/logic_cases.py
+
+# OpenROAD flow of the calibration logic, from $(FLOW_HOME). NUM_CORES=3 limits its threads.
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)
