@@ -38,8 +38,9 @@ extract: layout
 	signoff extract signoff/integ1.toml integ1 -D integ1_merged= --to $(BUILD)/extracted/magic
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/magic/integ1.spice $(BUILD)/extracted/integ1_merged.spice
 
-# Python environment for the post scripts and the tests. The venv sees the system
-# packages, and numpy or pytest is installed into it only when missing there.
+# Python environment for the post scripts, the plots and the tests. The venv sees
+# the system packages, and numpy, pytest or matplotlib is installed into it only
+# when missing there.
 # pydsm builds from source against libopenblas-dev, which is taken from apt where
 # it is missing and apt can be used. It is only the outside reference of two model
 # tests, which are marked as misses where it cannot be installed, so a failed
@@ -49,7 +50,7 @@ python: $(VENV)/ready
 $(VENV)/ready:
 	rm -rf $(VENV)
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	for package in numpy pytest; do \
+	for package in numpy pytest matplotlib; do \
 		$(VPYTHON) -c "import $$package" 2>/dev/null && continue; \
 		$(VPYTHON) -m pip install --quiet --disable-pip-version-check $$package || exit 1; \
 		$(VPYTHON) -c "import $$package" || exit 1; \
