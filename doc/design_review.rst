@@ -315,3 +315,35 @@ above. The remaining cases are these.
        listed misses that do not fail CI.
      - tests/test_model.py against pydsm's simulateDSM on the textbook loop,
        within 0.5 dB.
+
+Calibration logic in the flow
+-----------------------------
+
+One more case came up when the logic was taken through the OpenROAD flow, and
+its fix changed the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - RST_N is released asynchronously into every register. A release
+       inside the recovery window can let the state leave IDLE while the
+       window register keeps its reset value, so WIN = 2 or 3 would run the
+       whole search with 16-cycle trials.
+     - moderate
+     - The release passes a two-register synchroniser, and IDLE waits for it
+       before it latches WIN, so every other register leaves reset on one
+       clock edge. The settle count drops from 32 to 30, which keeps the first
+       trial 33 edges after the release in the RTL, the model and the convert
+       bench. flow/constraint.sdc bounds RST_N and WIN to 20 ns rather than
+       timing their recovery.
+     - The logic bench's release_before_edge and release_after_edge cases
+       release RST_N 1 ns on either side of a rising edge with WIN at another
+       value until the latch edge. The RTL without the synchroniser fails
+       them and both WIN-change cases (420 mismatches). The reset test.

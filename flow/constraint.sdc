@@ -29,8 +29,9 @@ set_output_delay -clock CLK -max [expr {$clk_period - 10.0}] [all_outputs]
 set_output_delay -clock CLK -min 0.0 [all_outputs]
 
 # Static pins
-# RST_N is released at any time and WIN is only latched in the first cycle
-# after the release, so neither has a cycle to meet. A 20 ns bound keeps their
-# wires short, and their hold and removal checks are dropped.
+# RST_N is released at any time. Its release passes a two-register synchroniser,
+# and WIN is latched on the edge after that, so neither has a cycle to meet. A
+# 20 ns bound keeps their wires short, and their hold and removal checks are
+# dropped.
 set_max_delay 20.0 -ignore_clock_latency -from [get_ports {RST_N WIN[*]}]
 set_false_path -hold -from [get_ports {RST_N WIN[*]}]

@@ -9,7 +9,12 @@ which is the comparator's decision of the cycle before.
 import numpy as np
 
 IDLE, SETTLE, TRIAL, DONE = range(4)
-SETTLE_CYCLES = 32
+SYNC_EDGES = 2
+SETTLE_CYCLES = 30
+
+# Edges from the release of RST_N to the first trial: the synchroniser, the
+# edge that latches WIN, and the settle cycles
+START_EDGES = SYNC_EDGES + 1 + SETTLE_CYCLES
 MID_CODE = 0b100000
 THRESHOLDS = np.array([0, 0, 2, 10])
 
@@ -21,6 +26,7 @@ def trial_length(window):
 def reset(batch):
     """Register values while RST_N is low."""
     return {
+        "sync": np.zeros(batch, dtype=int),
         "state": np.full(batch, IDLE),
         "window": np.zeros(batch, dtype=int),
         "count": np.zeros(batch, dtype=int),
@@ -43,13 +49,14 @@ def clock(logic, bit, win):
     after = {name: values.copy() for name, values in logic.items()}
     after["bs"] = bit.copy()
 
-    # IDLE latches WIN
-    idle = state == IDLE
+    # Reset synchroniser, and IDLE latches WIN once it has passed
+    after["sync"] = np.minimum(logic["sync"] + 1, SYNC_EDGES)
+    idle = (state == IDLE) & (logic["sync"] == SYNC_EDGES)
     after["window"][idle] = win[idle]
     after["count"][idle] = 0
     after["state"][idle] = SETTLE
 
-    # SETTLE counts 32 edges
+    # SETTLE counts its edges
     settle = state == SETTLE
     settled = settle & (count == SETTLE_CYCLES - 1)
     after["count"][settle] = np.where(settled, 0, count + 1)[settle]

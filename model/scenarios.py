@@ -75,7 +75,7 @@ def calibrate(params, x_v, window_code, release_edge, seed, cycles=None, **start
     """The loop with the logic from reset, over `cycles` (default: until the last
     decision). x_v has shape (cycles, batch) or (1, batch)."""
     length = int(calibration.trial_length(window_code))
-    last_edge = release_edge + 1 + calibration.SETTLE_CYCLES + 6 * length - 1
+    last_edge = release_edge + calibration.START_EDGES + 6 * length - 1
     cycles = last_edge + 1 if cycles is None else cycles
     x = np.asarray(x_v, dtype=float)
     x = np.broadcast_to(x, (cycles, x.shape[1]))

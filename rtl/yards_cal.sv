@@ -1,12 +1,14 @@
 // Offset calibration for the Yards modulator.
 //
-// After reset is released the logic latches WIN, holds TRIM at 100000 for 32
-// settle cycles, then resolves the trim code from the MSB down with one trial
-// of N = 16*2^WIN cycles per bit. A trial sets its bit, sums the bitstream with
-// triangle (sinc2) weights w_n = min(n+1, N-n), and clears the bit again when
-// the sum exceeds T(N) = 0, 0, 2, 10, because a positive sum means too much
-// trim. TRIM is also 100000 in reset, so the loop sees no step at release, and
-// CAL_DONE and RES_EN rise with the last decision and hold until reset.
+// RST_N is released asynchronously, so it first passes a two-register
+// synchroniser. On the edge after that the logic latches WIN and holds TRIM at
+// 100000 for 30 settle cycles, then resolves the trim code from the MSB down
+// with one trial of N = 16*2^WIN cycles per bit. A trial sets its bit, sums the
+// bitstream with triangle (sinc2) weights w_n = min(n+1, N-n), and clears the
+// bit again when the sum exceeds T(N) = 0, 0, 2, 10, because a positive sum
+// means too much trim. TRIM is also 100000 in reset, so the loop sees no step
+// at release, and CAL_DONE and RES_EN rise with the last decision and hold
+// until reset.
 
 `timescale 1ns / 1ps
 
@@ -21,7 +23,9 @@ module yards_cal (
     output logic       CAL_DONE
 );
 
-    localparam int SETTLE_CYCLES = 32;
+    // Two synchroniser edges, the latch edge and 30 settle edges come before
+    // the first trial, 33 edges in all.
+    localparam int SETTLE_CYCLES = 30;
     localparam logic [5:0] MID_CODE = 6'b100000;
 
     typedef enum logic [1:0] {IDLE, SETTLE, TRIAL, DONE} state_t;
@@ -63,6 +67,19 @@ module yards_cal (
         last_sample = (8'(count) == length - 8'd1);
     end
 
+    // Reset release
+    // Only these two registers see RST_N rise at an arbitrary time. The rest
+    // leave IDLE together on an edge after release_sync[1] is set, so a
+    // release inside a recovery window cannot split the state from WIN.
+    logic [1:0] release_sync;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
     // Bitstream
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N)
@@ -85,9 +102,11 @@ module yards_cal (
         end else begin
             case (state)
                 IDLE: begin
-                    window <= WIN;
-                    count  <= 7'd0;
-                    state  <= SETTLE;
+                    if (release_sync[1]) begin
+                        window <= WIN;
+                        count  <= 7'd0;
+                        state  <= SETTLE;
+                    end
                 end
 
                 SETTLE: begin

@@ -66,7 +66,7 @@ def trial_length(window):
 
 
 def calibration_edges(window):
-    return 1 + calibration.SETTLE_CYCLES + 6 * trial_length(window)
+    return calibration.START_EDGES + 6 * trial_length(window)
 
 
 def run_loop(window, inputs_mv, cycles, release_edge, **start):
@@ -91,7 +91,7 @@ def outputs_of(trace, column=0, edges=slice(None)):
 def trial_sums(bits, window, release_edge):
     """Final sum of each trial, MSB first, for a calibration released before release_edge."""
     length = trial_length(window)
-    first = release_edge + 1 + calibration.SETTLE_CYCLES
+    first = release_edge + calibration.START_EDGES
     bits = np.asarray(bits)
     signs = 2 * bits[first:first + 6 * length] - 1
     n = np.arange(length)
@@ -196,11 +196,12 @@ def win_change_cases():
     for window, input_mv in WIN_CHANGES:
         cycles = RESET_EDGES + calibration_edges(window) + TAIL_EDGES
         others = [value for value in range(4) if value != window]
+        latch = RESET_EDGES + calibration.SYNC_EDGES
         win = np.full(cycles, window)
-        after = np.arange(cycles - RESET_EDGES - 1)
-        win[RESET_EDGES + 1:] = np.array(others)[(after // WIN_CHANGE_EDGES) % len(others)]
-        win[:RESET_EDGES] = others[-1]
-        about = (f"{input_mv:+g} mV DC, WIN {window} latched at release, then moved among "
+        after = np.arange(cycles - latch - 1)
+        win[latch + 1:] = np.array(others)[(after // WIN_CHANGE_EDGES) % len(others)]
+        win[:latch] = others[-1]
+        about = (f"{input_mv:+g} mV DC, WIN {window} latched on edge {latch}, then moved among "
                  f"{', '.join(map(str, others))} every {WIN_CHANGE_EDGES} edges")
         case = plain_case(f"win_change_win{window}", about, window, input_mv, win=win)
         cases.append(case)
@@ -214,7 +215,7 @@ def reset_case():
     loop has no noise, droop or settling memory, so the parts join exactly.
     """
     window, input_mv = RESET_FIRST
-    stop = RESET_EDGES + 1 + calibration.SETTLE_CYCLES + RESET_TRIAL * trial_length(window) + RESET_INTO_TRIAL
+    stop = RESET_EDGES + calibration.START_EDGES + RESET_TRIAL * trial_length(window) + RESET_INTO_TRIAL
     first = run_loop(window, input_mv, stop + 1, RESET_EDGES)
     start = {"v1_start": first["v1"][stop], "v2_start": first["v2"][stop], "y_start": first["y"][stop - 1]}
     cycles = RESET_HOLD_EDGES + calibration_edges(RESET_SECOND_WINDOW) + TAIL_EDGES
@@ -236,8 +237,9 @@ def reset_case():
 def release_cases():
     """RST_N released 1 ns before edge 3, and 1 ns after it.
 
-    WIN is another value until the first edge clocked, so a register that
-    leaves reset on the wrong edge latches the wrong trial length.
+    WIN is another value until the edge that latches it, two edges after the
+    first edge clocked, so a synchroniser that passes the release an edge early
+    latches the wrong trial length.
     """
     cases = []
     for side, first_clocked, offset_ns in (("before", RELEASE_EDGE, -NEAR_EDGE_NS),
@@ -245,7 +247,8 @@ def release_cases():
         cycles = first_clocked + calibration_edges(RELEASE_WINDOW) + TAIL_EDGES
         rst_ns = np.full(cycles, MID_CYCLE_NS)
         rst_ns[first_clocked] = offset_ns
-        win = np.where(np.arange(cycles) < first_clocked, RELEASE_WIN_BEFORE, RELEASE_WINDOW)
+        win = np.where(np.arange(cycles) < first_clocked + calibration.SYNC_EDGES,
+                       RELEASE_WIN_BEFORE, RELEASE_WINDOW)
         about = (f"{RELEASE_MV:+g} mV DC, WIN {RELEASE_WINDOW}, RST_N released {NEAR_EDGE_NS:g} ns {side} "
                  f"edge {RELEASE_EDGE}, first edge clocked {first_clocked}")
         case = plain_case(f"release_{side}_edge", about, RELEASE_WINDOW, RELEASE_MV,

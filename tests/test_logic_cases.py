@@ -39,11 +39,14 @@ def first_clocked(case):
     return int(np.flatnonzero(case["rst_n"])[0])
 
 
+def latched_window(case):
+    return case["win"][first_clocked(case) + calibration.SYNC_EDGES]
+
+
 def trial_sums(case):
     """Final sum of each trial after the first release, MSB first."""
-    window = case["win"][first_clocked(case)]
-    length = 16 << window
-    start = first_clocked(case) + 1 + 32
+    length = 16 << latched_window(case)
+    start = first_clocked(case) + calibration.START_EDGES
     n = np.arange(length)
     weights = np.minimum(n + 1, length - n)
     signs = 2 * case["bit"][start:start + 6 * length] - 1
@@ -78,7 +81,7 @@ def test_cycles_stay_few(cases):
 
 def test_every_window_and_both_ends_of_the_range(cases):
     for window in range(4):
-        plain = [case for case in cases.values() if case["win"][first_clocked(case)] == window]
+        plain = [case for case in cases.values() if latched_window(case) == window]
         codes = {int(case["trim"][-1]) for case in plain}
         assert {0, 63} <= codes, window
         assert len(codes) >= 6, (window, sorted(codes))
@@ -86,7 +89,7 @@ def test_every_window_and_both_ends_of_the_range(cases):
 
 def test_threshold_landings(cases):
     for window, threshold in enumerate(THRESHOLDS):
-        sums = [total for case in cases.values() if case["win"][first_clocked(case)] == window
+        sums = [total for case in cases.values() if latched_window(case) == window
                 for total in trial_sums(case)]
         assert threshold in sums and threshold + 2 in sums, window
         # every sum is even, so T + 1 cannot occur
@@ -96,13 +99,13 @@ def test_threshold_landings(cases):
 def test_win_changes_in_mid_trial(cases):
     found = 0
     for case in cases.values():
-        latch = first_clocked(case)
-        if not np.all(case["rst_n"][latch:]):
+        first = first_clocked(case)
+        if not np.all(case["rst_n"][first:]):
             continue
-        window = case["win"][latch]
+        window = latched_window(case)
         done = int(np.flatnonzero(case["cal_done"])[0])
-        assert done == latch + 32 + 6 * (16 << window)
-        if np.any(case["win"][latch + 33:done + 1] != window):
+        assert done == first + calibration.START_EDGES - 1 + 6 * (16 << window)
+        if np.any(case["win"][first + calibration.START_EDGES:done + 1] != window):
             found += 1
     assert found >= 1
 
@@ -110,13 +113,13 @@ def test_win_changes_in_mid_trial(cases):
 def test_reset_in_mid_calibration(cases):
     found = 0
     for case in cases.values():
-        latch = first_clocked(case)
+        first = first_clocked(case)
         done = int(np.flatnonzero(case["cal_done"])[0])
-        low = np.flatnonzero(case["rst_n"][latch:done] == 0)
+        low = np.flatnonzero(case["rst_n"][first:done] == 0)
         if low.size == 0:
             continue
-        edge = latch + int(low[0])
-        assert edge > latch + 32
+        edge = first + int(low[0])
+        assert edge > first + calibration.START_EDGES - 1
         assert case["trim"][edge] == 0b100000 and not case["res_en"][edge]
         assert case["rst_n"][-1] and case["cal_done"][-1]
         found += 1

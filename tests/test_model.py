@@ -432,9 +432,9 @@ def bits_for_sum(length, total, first=None):
 def first_trial(window, trial_bits, release_edge=0):
     """Edges from reset through the first trial, then zeros to the end of the calibration."""
     length = 16 << window
-    edges = release_edge + 1 + calibration.SETTLE_CYCLES + 6 * length
+    edges = release_edge + calibration.START_EDGES + 6 * length
     bits = np.zeros(edges, dtype=int)
-    start = release_edge + 1 + calibration.SETTLE_CYCLES
+    start = release_edge + calibration.START_EDGES
     bits[start:start + length] = trial_bits
     return bits, start + length - 1
 
@@ -460,23 +460,23 @@ def test_first_sample_has_weight_one():
         assert bool(calibration.replay(flipped, 2)["trim"][decision, 0] & 0b100000) == kept
 
 
-def test_window_is_latched_at_the_first_edge():
-    edges = 1 + calibration.SETTLE_CYCLES + 6 * 64 + 10
+def test_window_is_latched_after_the_synchroniser():
+    edges = calibration.START_EDGES + 6 * 64 + 10
     win = np.full(edges, 0)
-    win[0] = 2
+    win[calibration.SYNC_EDGES] = 2
     trace = calibration.replay(np.zeros(edges, dtype=int), win)
     done = np.flatnonzero(trace["cal_done"][:, 0])
-    assert done[0] == 1 + calibration.SETTLE_CYCLES + 6 * 64 - 1
-    # WIN moves before release and during the search, and only the value at the first edge counts
+    assert done[0] == calibration.START_EDGES + 6 * 64 - 1
+    # WIN moves before release and during the search, and only the value at the latch edge counts
     win = np.full(edges + 3, 3)
-    win[3] = 1
+    win[3 + calibration.SYNC_EDGES] = 1
     trace = calibration.replay(np.zeros(edges + 3, dtype=int), win, release_edge=3)
-    assert np.flatnonzero(trace["cal_done"][:, 0])[0] == 3 + 1 + calibration.SETTLE_CYCLES + 6 * 32 - 1
+    assert np.flatnonzero(trace["cal_done"][:, 0])[0] == 3 + calibration.START_EDGES + 6 * 32 - 1
 
 
 def test_calibration_timing_and_outputs():
     release = 5
-    start = release + 1 + calibration.SETTLE_CYCLES
+    start = release + calibration.START_EDGES
     decisions = start + 32 * np.arange(1, 7) - 1
     bits = np.ones(decisions[-1] + 4, dtype=int)
     trace = calibration.replay(bits, 1, release_edge=release)

@@ -1230,3 +1230,18 @@ case to 4.7 mV (attempts 2 and 3), because each of them carries the same 2.94 mV
 step. Meeting 3 mV would take a longer window, which is what the 64-cycle offset row
 uses, or a redundant trim array with overlapping bit ranges. Best figure: 5.76 to
 6.05 mV over the corners (CI at ab8e5cd).
+
+## Reset release without a synchroniser
+
+RST_N reset every register of the calibration logic asynchronously, and the
+first edge after its release both moved the state from IDLE to SETTLE and
+latched WIN. A release inside the registers' recovery window could let the
+state bit leave IDLE on that edge while the window register stayed at its reset
+value of 0, which would run the whole search with 16-cycle trials whatever WIN
+said. This was found when the logic was constrained for the OpenROAD flow, where
+RST_N has no clock to be timed against. The release now passes a two-register
+synchroniser, and IDLE latches WIN only once it has passed. The settle count went
+from 32 to 30, so the first trial still starts 33 edges after the release and
+neither the model's timing nor the convert bench moved. The logic bench's release
+cases now hold WIN at another value until the latch edge, and the RTL as it was
+fails them and both WIN-change cases (420 mismatches in 14,387 checks).
