@@ -62,11 +62,11 @@ blocks as schematics.
 | offset | at most 3 mV | 2.25 mV | ff_hot (tt 2.24, ss_cold 2.18, ss_hot 2.20) | model, extracted integ1 | yards, CI at 1861430 |
 | offset_mismatch | at most 3 mV | 2.25 mV | tt, worst of 10 samples (2.09 to 2.25) | model, extracted integ1 | yards, CI at 1861430 |
 | model_agreement | at most 1% of span | 0.379% | tt, trim code 32, levels +0.291, +0.013 and -0.289 V | model and transistors, extracted integ1 | yards, CI at 1861430 |
-| sndr_typ (stretch) | at least 76 dB | 73.8 dB, missed | tt | model, extracted integ1 | yards, CI at 1861430 |
-| offset_32 (stretch) | at most 3 mV | 6.05 mV, missed | tt (ss_cold 5.90, ss_hot 5.81, ff_hot 5.76) | model, extracted integ1 | yards, CI at 1861430 |
+| sndr_typ (stretch) | at least 76 dB | 73.8 dB, missed, out of reach | tt | model, extracted integ1 | yards, CI at 1861430 |
+| offset_32 (stretch) | at most 3 mV | 6.05 mV, missed, out of reach | tt (ss_cold 5.90, ss_hot 5.81, ff_hot 5.76) | model, extracted integ1 | yards, CI at 1861430 |
 | model_agreement_tight (stretch) | at most 0.75% of span | 0.379% | tt | model and transistors, extracted integ1 | yards, CI at 1861430 |
-| logic_failures, logic_checks | 0, at least 100 | 0 failures in 8003 checks | Icarus, no corner | | logic, `signoff sim` at tt outside CI |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow |
+| logic_failures, logic_checks | 0, at least 100 | 0 failures in 14,387 checks | Icarus, no corner, 41 cases | RTL | yards, CI at 1861430 |
+| flow_setup, flow_hold, flow_violations | at least 0 ns, at least 0 ns, 0 | 8.82 ns, 0.138 ns, 0 | slow (setup) and fast (hold) Liberty corners with a 5% derate | routed logic | yards, CI at 1861430 |
 
 The convert bench calibrates against +40 mV with 32 cycles per bit and then steps
 the input by 0.1 V. At tt the search ended on trim code 12 and the 64-cycle sinc2
@@ -121,7 +121,12 @@ dB at ss_hot and nothing measurable at ff_hot. The first runs of the bench read
 interpolation bent through that scatter. The design notes ("Scatter of the step
 grid") give the three causes and their fixes. Two stretch rows miss: 73.8 dB at
 tt against 76 dB, and 5.4 to 6.05 mV of residual offset at 32 cycles per bit
-against 3 mV, where the sinc2 sum only moves in steps of 2.94 mV.
+against 3 mV, where the sinc2 sum only moves in steps of 2.94 mV. Both are out of
+reach for this loop. The ideal single-bit second-order loop itself reads only
+75.9 dB at -3 dBFS, and at 32 cycles per bit a trial cannot resolve inputs closer
+than 2.94 mV while the search has no redundancy to undo a wrong bit. The design
+notes ("Stretch rows out of reach") give three attempts on each, which reached
+at most 75.2 dB and at best 4.7 mV.
 
 The agree bench runs the whole modulator on transistors at tt with the trim held
 at code 32, no calibration and the resonator in, over three DC levels of 12
@@ -147,8 +152,8 @@ second integrator's sampling error is at most 0.023 mV (ss_cold). The design not
 ("Second integrator's sampling gates at mid-rail", "On-resistance of the mid-rail
 switches") give the attempts and every switch. At every crossed corner of
 corners/cross.toml, outside CI, every row of the short benches holds
-(doc/datasheet.md). Everything not yet built is listed, with its reason, in
-signoff/pending.
+(doc/datasheet.md). signoff/pending holds only the two stretch rows that miss,
+each with its best figure and the reason it is out of reach.
 
 ## First integrator layout
 
@@ -161,6 +166,50 @@ runs under Cs1's bottom plate. The wiring adds 2.45 pF of extracted capacitance 
 all (integ1.wiring_fF, CI at 829ab33). The picture is written by
 scripts/plot_layout.py from build/layout/integ1.gds.
 
+## Calibration logic
+
+The logic bench (tests/logic_bench.sv, `make logic`) runs rtl/yards_cal.sv in
+Icarus against 41 decision sequences that the model writes, 14,387 cycles in all,
+and compares TRIM, RES_EN, CAL_DONE and BS after every rising edge. Each case in
+tests/cases/logic holds one clock cycle a line, with the inputs the bench drives
+and the outputs the model expects after that edge. The cases come from the ideal
+loop with the logic in it, and are rewritten by `make logic-cases` after a change
+to the model. A test fails when the committed cases differ from what
+scripts/logic_cases.py writes. They cover DC inputs across the trim range at
+every WIN, both ends of the range, trials whose sum lands exactly on the
+threshold and on the next sum above it, WIN changed in mid-trial, a reset in
+mid-calibration, and RST_N released 1 ns before and 1 ns after an edge. The
+columns of a line are:
+
+| Column | Meaning |
+|---|---|
+| rst_n | RST_N level at the edge |
+| rst_ns | time in ns from the edge at which RST_N takes that level, negative and after the previous edge's check |
+| win, bit | WIN and BIT at the edge, driven 1.5 ns after the previous edge as the comparator does |
+| trim, res_en, cal_done, bs | outputs the bench expects 0.5 ns after the edge |
+
+A release 1 ns after edge 3, for example, is written on the line of edge 4 with
+rst_ns = -77.125, so edge 3 still sees reset and edge 4 is the first clocked.
+
+The release of RST_N passes a two-register synchroniser before the logic latches
+WIN, because a release inside a register's recovery window could otherwise split
+the state from the latched window (design notes, "Reset release without a
+synchroniser"). The settle count of 30 keeps the first trial 33 edges after the
+release, as the model and the convert bench assume.
+
+flow/run.sh takes the logic through the stock OpenROAD flow of $FLOW_HOME with
+the SG13G2 standard cells, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with a 5% derate, and reads the slack of each corner in a session
+with that corner alone. The clock tree keeps Liberty's fanout of 8, the routing
+tracks sit on the cells' 0.48 by 0.42 um grid, and the fill has no decap cells.
+BIT is constrained to arrive 1 to 10 ns after the rising edge and the outputs to
+settle within 10 ns, a quarter of the half period that the analog switches
+have. The routed block has 428 cells in a 100.8 x 102.1 um core inside the stock
+power ring, 141.1 x 147.4 um (0.021 mm2) in all. Its GDS and database stay in the
+run folder under build/.
+
+![Routed calibration logic](doc/logic_layout.png)
+
 ## Running it
 
 A conversion at typical (about an hour on one core):
@@ -172,8 +221,8 @@ The tests of the project's own measurement code:
     make test
 
 Both set themselves up on a fresh machine: they build a Python environment in
-build/venv that sees the system's packages and installs numpy and pytest from
-PyPI only where they are missing, and pydsm (a Python port of the delta-sigma
+build/venv that sees the system's packages and installs numpy, pytest and
+matplotlib from PyPI only where they are missing, and pydsm (a Python port of the delta-sigma
 toolbox, which builds against libopenblas-dev from apt). pydsm is only the outside
 reference of two model tests, which compare the model's textbook loop and its
 SNDR measure with pydsm's simulateDSM. Where it cannot be installed those two
@@ -184,28 +233,10 @@ integrator into build/layout/integ1.gds, `make extract` extracts it and merges i
 fingers into build/extracted/integ1_merged.spice, and `bash .ci/run` builds all of
 them, runs
 `signoff run` on every configuration in signoff/, prints signoff/pending and
-runs the tests. `make cross` reruns the short benches at the crossed corners
-of corners/cross.toml, which CI does not run.
-
-The calibration logic against the model, in Icarus (under a second):
-
-    make logic
-
-Each case in tests/cases/logic holds one clock cycle a line, with the inputs
-the bench drives and the outputs the model expects after that rising edge. The
-cases come from the ideal loop with the logic in it, and are rewritten by
-`make logic-cases` after a change to the model. A test fails when the committed
-cases differ from what scripts/logic_cases.py writes. The columns of a line are:
-
-| Column | Meaning |
-|---|---|
-| rst_n | RST_N level at the edge |
-| rst_ns | time in ns from the edge at which RST_N takes that level, negative and after the previous edge's check |
-| win, bit | WIN and BIT at the edge, driven 1.5 ns after the previous edge as the comparator does |
-| trim, res_en, cal_done, bs | outputs the bench expects 0.5 ns after the edge |
-
-A release 1 ns after edge 3, for example, is written on the line of edge 4 with
-rst_ns = -77.125, so edge 3 still sees reset and edge 4 is the first clocked.
+runs the tests. `make logic` runs the logic bench, `make flow` the OpenROAD flow
+into build/flow, and `make plots` remakes the datasheet's model and ota1 plots.
+`make cross` reruns the short benches at the crossed corners of
+corners/cross.toml, which CI does not run.
 
 ## Tools
 
@@ -218,8 +249,10 @@ item is on the pending list, which is the state of this version.
 It also needs ngspice 45 with XSPICE and d_cosim, Verilator (through
 `ngspice vlnggen`), Icarus Verilog, KLayout with the kit's PCell library,
 Magic and Netgen (which signoff runs for LVS and extraction), the IHP SG13G2
-kit under `$PDK_ROOT`, and Python 3 with venv. scripts/plot_convert.py needs
-matplotlib, and scripts/plot_layout.py the klayout Python module.
+kit under `$PDK_ROOT`, OpenROAD and Yosys (with read_slang) with
+OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow by default), and
+Python 3 with venv. The plot scripts need matplotlib, and scripts/plot_layout.py
+and scripts/plot_logic.py the klayout Python module.
 
 ## Simulation time
 
@@ -267,6 +300,7 @@ what was tried to shorten the long decks.
 | cells/ | one SPICE subcircuit per block; modulator.sp wires them and is only included by the decks |
 | layout/ | the KLayout script that draws the first integrator from the kit's PCells |
 | rtl/ | calibration logic and its d_cosim wrapper |
+| flow/ | the OpenROAD flow script of the calibration logic, its configuration, constraints and routing tracks |
 | benches/ | ngspice decks, one per bench, the model bench's block decks and the agree deck's body (included by their commands), and the generated stimulus of the settle, trimdac and step-grid decks |
 | model/ | the behavioural model, the model, agree and calibrate benches' commands, and the measurement code read by the bench post steps |
 | signoff/ | the two configurations, the locked limits and the pending list |
