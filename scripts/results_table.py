@@ -54,13 +54,17 @@ def values(path):
 def statuses(path):
     """Each row's item in the report, and for a stretch row the note that says met or missed."""
     report = json.loads(Path(path).read_text())
-    spec = report["checks"]["spec"]
-    found = {item["name"]: item for item in spec["items"]}
+    try:
+        spec = report["checks"]["spec"]
+        found = {item["name"]: item for item in spec["items"]}
+        verdict = report["verdict"]
+    except (KeyError, TypeError):
+        raise ValueError(f"{path} has no spec check with items and no verdict") from None
     for note in spec.get("notes", []):
         if note.startswith("stretch row "):
             name, _, rest = note[len("stretch row "):].partition(", ")
             found[name] = {"status": rest.split()[0], "text": note}
-    return found, report["verdict"]
+    return found, verdict
 
 
 def number(value):
