@@ -57,7 +57,7 @@ blocks as schematics.
 | supply_current | at most 1.0 mA | 0.795 mA | tt (ss_cold 0.618, ss_hot 0.702, ff_hot 0.976) | extracted integ1 | yards, CI at 1861430 |
 | convert_mismatch | at most 1% of span | 0.284% | tt, worst of 3 samples (0, 0.284, 0.189) | extracted integ1 | yards, CI at 1861430 |
 | startup | at most 32 cycles | 18.1 cycles | ff_hot (tt 15.2, ss_cold 14.8, ss_hot 14.8) | extracted integ1 | yards, CI at 1861430 |
-| logic_reset | 0 unknown outputs | 0 of 486 samples | Icarus, no corner | | yards, CI at 1861430 |
+| logic_reset, logic_reset_samples | 0 unknown outputs, at least 10 samples | 0 of 486 samples | Icarus, no corner | | yards, CI at 1861430 |
 | sndr | at least 72 dB | 72.7 dB | ss_hot (tt 73.8, ss_cold 74.0, ff_hot 72.8) | model, extracted integ1 | yards, CI at 1861430 |
 | offset | at most 3 mV | 2.25 mV | ff_hot (tt 2.24, ss_cold 2.18, ss_hot 2.20) | model, extracted integ1 | yards, CI at 1861430 |
 | offset_mismatch | at most 3 mV | 2.25 mV | tt, worst of 10 samples (2.09 to 2.25) | model, extracted integ1 | yards, CI at 1861430 |
