@@ -49,8 +49,12 @@ def _column_name(token):
     return name
 
 
-def read_table(path, columns=CONVERT_COLUMNS, min_rows=MIN_ROWS):
-    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into named columns."""
+def read_table(path, columns=CONVERT_COLUMNS, min_rows=MIN_ROWS, scale="time"):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into named columns.
+
+    scale names the analysis' own column (time, or frequency for an ac table),
+    which must not fall.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
 
@@ -81,8 +85,10 @@ def read_table(path, columns=CONVERT_COLUMNS, min_rows=MIN_ROWS):
         raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
 
     data = np.array(rows)
-    if np.any(np.diff(data[:, header.index("time")]) < 0):
-        raise MeasureError(f"{path}: time column is not increasing")
+    if scale not in header:
+        raise MeasureError(f"{path}: no {scale} column; header has {' '.join(header)}")
+    if np.any(np.diff(data[:, header.index(scale)]) < 0):
+        raise MeasureError(f"{path}: {scale} column is not increasing")
     return {name: data[:, header.index(name)] for name in columns}
 
 

@@ -6,7 +6,6 @@ its runs (OUT/spec/ota1/CORNER/ota1_loop.dat).
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -16,47 +15,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import measure  # noqa: E402
+
 COLUMNS = ("frequency", "dm1_db", "phdm1", "dm2_db", "phdm2", "cm1_db", "phcm1", "cm2_db", "phcm2")
 MIN_ROWS = 10
 LOOPS = (("dm1_db", "phdm1", "clock phase 1", "-"), ("dm2_db", "phdm2", "clock phase 2", "--"))
 COLORS = ("tab:blue", "tab:red", "tab:green", "tab:purple")
 
-
-class TableError(Exception):
-    pass
+TableError = measure.MeasureError
 
 
 def read_loop_table(path):
     """Columns of an ota1_loop.dat table (wrdata with wr_singlescale and wr_vecnames)."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
-    lines = [line for line in path.read_text(encoding="utf-8", errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise TableError(f"{path}: file is empty")
-
-    header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise TableError(f"{path}: missing column(s) {', '.join(missing)}; header has {' '.join(header)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise TableError(f"{path}:{number}: expected {len(header)} fields, found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TableError(f"{path}:{number}: non-numeric value in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: value is not finite in '{line.strip()}'")
-        rows.append(values)
-
-    if len(rows) < MIN_ROWS:
-        raise TableError(f"{path}: {len(rows)} data rows, at least {MIN_ROWS} needed")
-    data = np.array(rows)
-    table = {name: data[:, header.index(name)] for name in COLUMNS}
+    table = measure.read_table(str(path), COLUMNS, MIN_ROWS, scale="frequency")
     if np.any(table["frequency"] <= 0) or np.any(np.diff(table["frequency"]) <= 0):
         raise TableError(f"{path}: frequency column is not positive and increasing")
     return table
