@@ -24,6 +24,13 @@ SOURCES = {
 }
 EXTRACTED = "extracted integ1"
 
+# Command benches with no device corner, whose figures signoff files under tt
+PLACES = {
+    "logic": "no corner",
+    "reset": "no corner",
+    "flow": "slow and fast Liberty",
+}
+
 
 def rows(paths):
     """Every [[spec]] row of the configuration and the files it includes, in order."""
@@ -123,6 +130,8 @@ def table(spec_rows, figures, items, label):
             lines.append(f"| {name} | {limit(row)} | | | | | {source} | no figure in the run |")
             continue
         low, typical, high, where = spread(pairs)
+        if bench in PLACES:
+            typical, where = "", PLACES[bench]
         lines.append(f"| {name} | {limit(row)} | {low} | {typical} | {high} | {where} | {source} "
                      f"| {status(row, items.get(name))} |")
     return [BEGIN, "", f"Run: {label}.", ""] + lines + ["", END]

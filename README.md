@@ -37,36 +37,38 @@ fingers back into multi-finger devices (scripts/merge_fingers.py), and signoff
 matches that netlist against the schematic before it is simulated. The other
 blocks are schematics with estimated wire loads.
 
-The figures below come from the clean-clone CI run at 1861430 (`bash .ci/run`,
-which ran `signoff run` on both configurations), unless the Run column names
-another. Every transistor row read the same there as at 829ab33, except the
-bootswitch rows, whose bench was shortened in between. The worst corner is named where a row holds at every corner. Figures
-from signoff/yards.toml are on the extracted first integrator with the other
-blocks as schematics.
+The figures below come from the clean-clone CI run at 68b7f87 (`bash .ci/run`,
+which ran `signoff run` on both configurations and ended SIGNOFF PASS on both),
+unless the Run column names another. Every figure of the transistor and model
+rows read the same there as in the CI runs at 1861430 and ab8e5cd, and every
+transistor row except the bootswitch rows as at 829ab33. The worst corner is
+named where a row holds at every corner. Figures from signoff/yards.toml are on
+the extracted first integrator with the other blocks as schematics.
+doc/datasheet.md gives every row's minimum, typical and maximum.
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_pm | at least 60 deg | 69.9 deg | ff_hot (tt 71.1, ss_cold 74.3, ss_hot 73.4) | extracted | integ1 and yards, CI at 1861430 |
-| ota1_gain | at least 55 dB | 67.6 dB | ss_cold | extracted | integ1, CI at 1861430 |
-| ota1_cm_pm | at least 45 deg | 79.2 deg | ff_hot (tt 82.7, ss_cold 85.7, ss_hot 82.9) | extracted | integ1, CI at 1861430 |
-| noise | at most 30 uVrms | 26.2 uVrms (estimate from .noise and kT/C) | ff_hot (tt 22.0, ss_cold 19.0, ss_hot 24.8) | extracted | integ1, CI at 1861430 |
-| ota2_pm | at least 60 deg | 62.4 deg | ff_hot (tt 64.9, ss_cold 67.8, ss_hot 66.0) | schematic | yards, CI at 1861430 |
-| ota2_cm_pm | at least 45 deg | 68.0 deg | ss_cold | schematic | yards, CI at 1861430 |
-| convert_tt | at most 1% of span | 0% | tt, trim code 12 | extracted integ1 | yards, CI at 1861430 |
-| convert | at most 1% of span | 0.473% | ff_hot (tt 0%, ss_cold 0.095%, ss_hot 0.095%) | extracted integ1 | yards, CI at 1861430 |
-| supply_current | at most 1.0 mA | 0.795 mA | tt (ss_cold 0.618, ss_hot 0.702, ff_hot 0.976) | extracted integ1 | yards, CI at 1861430 |
-| convert_mismatch | at most 1% of span | 0.284% | tt, worst of 3 samples (0, 0.284, 0.189) | extracted integ1 | yards, CI at 1861430 |
-| startup | at most 32 cycles | 18.1 cycles | ff_hot (tt 15.2, ss_cold 14.8, ss_hot 14.8) | extracted integ1 | yards, CI at 1861430 |
-| logic_reset, logic_reset_samples | 0 unknown outputs, at least 10 samples | 0 of 486 samples | Icarus, no corner | | yards, CI at 1861430 |
-| sndr | at least 72 dB | 72.7 dB | ss_hot (tt 73.8, ss_cold 74.0, ff_hot 72.8) | model, extracted integ1 | yards, CI at 1861430 |
-| offset | at most 3 mV | 2.25 mV | ff_hot (tt 2.24, ss_cold 2.18, ss_hot 2.20) | model, extracted integ1 | yards, CI at 1861430 |
-| offset_mismatch | at most 3 mV | 2.25 mV | tt, worst of 10 samples (2.09 to 2.25) | model, extracted integ1 | yards, CI at 1861430 |
-| model_agreement | at most 1% of span | 0.379% | tt, trim code 32, levels +0.291, +0.013 and -0.289 V | model and transistors, extracted integ1 | yards, CI at 1861430 |
-| sndr_typ (stretch) | at least 76 dB | 73.8 dB, missed, out of reach | tt | model, extracted integ1 | yards, CI at 1861430 |
-| offset_32 (stretch) | at most 3 mV | 6.05 mV, missed, out of reach | tt (ss_cold 5.90, ss_hot 5.81, ff_hot 5.76) | model, extracted integ1 | yards, CI at 1861430 |
-| model_agreement_tight (stretch) | at most 0.75% of span | 0.379% | tt | model and transistors, extracted integ1 | yards, CI at 1861430 |
-| logic_failures, logic_checks | 0, at least 100 | 0 failures in 14,387 checks | Icarus, no corner, 41 cases | RTL | yards, CI at 1861430 |
-| flow_setup, flow_hold, flow_violations | at least 0 ns, at least 0 ns, 0 | 8.82 ns, 0.138 ns, 0 | slow (setup) and fast (hold) Liberty corners with a 5% derate | routed logic | yards, CI at 1861430 |
+| ota1_pm | at least 60 deg | 69.9 deg | ff_hot (tt 71.1, ss_cold 74.3, ss_hot 73.4) | extracted | integ1 and yards, CI at 68b7f87 |
+| ota1_gain | at least 55 dB | 67.6 dB | ss_cold | extracted | integ1, CI at 68b7f87 |
+| ota1_cm_pm | at least 45 deg | 79.2 deg | ff_hot (tt 82.7, ss_cold 85.7, ss_hot 82.9) | extracted | integ1, CI at 68b7f87 |
+| noise | at most 30 uVrms | 26.2 uVrms (estimate from .noise and kT/C) | ff_hot (tt 22.0, ss_cold 19.0, ss_hot 24.8) | extracted | integ1, CI at 68b7f87 |
+| ota2_pm | at least 60 deg | 62.4 deg | ff_hot (tt 64.9, ss_cold 67.8, ss_hot 66.0) | schematic | yards, CI at 68b7f87 |
+| ota2_cm_pm | at least 45 deg | 68.0 deg | ss_cold | schematic | yards, CI at 68b7f87 |
+| convert_tt | at most 1% of span | 0% | tt, trim code 12 | extracted integ1 | yards, CI at 68b7f87 |
+| convert | at most 1% of span | 0.473% | ff_hot (tt 0%, ss_cold 0.095%, ss_hot 0.095%) | extracted integ1 | yards, CI at 68b7f87 |
+| supply_current | at most 1.0 mA | 0.795 mA | tt (ss_cold 0.618, ss_hot 0.702, ff_hot 0.976) | extracted integ1 | yards, CI at 68b7f87 |
+| convert_mismatch | at most 1% of span | 0.284% | tt, worst of 3 samples (0, 0.284, 0.189) | extracted integ1 | yards, CI at 68b7f87 |
+| startup | at most 32 cycles | 18.1 cycles | ff_hot (tt 15.2, ss_cold 14.8, ss_hot 14.8) | extracted integ1 | yards, CI at 68b7f87 |
+| logic_reset, logic_reset_samples | 0 unknown outputs, at least 10 samples | 0 of 486 samples | Icarus, no corner | | yards, CI at 68b7f87 |
+| sndr | at least 72 dB | 72.7 dB | ss_hot (tt 73.8, ss_cold 74.0, ff_hot 72.8) | model, extracted integ1 | yards, CI at 68b7f87 |
+| offset | at most 3 mV | 2.25 mV | ff_hot (tt 2.24, ss_cold 2.18, ss_hot 2.20) | model, extracted integ1 | yards, CI at 68b7f87 |
+| offset_mismatch | at most 3 mV | 2.25 mV | tt, worst of 10 samples (2.09 to 2.25) | model, extracted integ1 | yards, CI at 68b7f87 |
+| model_agreement | at most 1% of span | 0.379% | tt, trim code 32, levels +0.291, +0.013 and -0.289 V | model and transistors, extracted integ1 | yards, CI at 68b7f87 |
+| sndr_typ (stretch) | at least 76 dB | 73.8 dB, missed, out of reach | tt | model, extracted integ1 | yards, CI at 68b7f87 |
+| offset_32 (stretch) | at most 3 mV | 6.05 mV, missed, out of reach | tt (ss_cold 5.90, ss_hot 5.81, ff_hot 5.76) | model, extracted integ1 | yards, CI at 68b7f87 |
+| model_agreement_tight (stretch) | at most 0.75% of span | 0.379% | tt | model and transistors, extracted integ1 | yards, CI at 68b7f87 |
+| logic_failures, logic_checks | 0, at least 100 | 0 failures in 14,387 checks | Icarus, no corner, 41 cases | RTL | yards, CI at 68b7f87 |
+| flow_setup, flow_hold, flow_violations | at least 0 ns, at least 0 ns, 0 | 8.82 ns, 0.138 ns, 0 | slow (setup) and fast (hold) Liberty corners with a 5% derate | routed logic | yards, CI at 68b7f87 |
 
 The convert bench calibrates against +40 mV with 32 cycles per bit and then steps
 the input by 0.1 V. At tt the search ended on trim code 12 and the 64-cycle sinc2
@@ -80,16 +82,16 @@ The project's own rows:
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | extracted | yards, CI at 1861430 |
-| ota1_boost_pm | at least 60 deg | 67.8 deg | ss_cold (tt 69.2, ss_hot 70.2, ff_hot 73.0) | extracted | integ1 and yards, CI at 1861430 |
-| settle_residual | at most 0.05 mV | 0.0314 mV | ss_hot (tt 0.0194, ss_cold 0.0311, ff_hot 0.0283) | extracted | yards, CI at 1861430 |
-| switch_settling | at least 10 time constants | 15.7 | ss_cold, Cs2 sampling gates (tt 32.2, ss_hot 22.6, ff_hot 71.4) | extracted integ1 | yards, CI at 1861430 |
-| trim_lsb_min | at least 1.97 mV | 1.996 mV | ss_cold (tt 1.999, ss_hot 2.004, ff_hot 2.003) | extracted integ1 | yards, CI at 1861430 |
-| trim_lsb_max | at most 2.10 mV | 2.011 mV | ss_hot (tt 2.000, ss_cold 2.002, ff_hot 2.003) | extracted integ1 | yards, CI at 1861430 |
-| bootswitch_vmax | at most 1.6 V | 1.505 V | ff_hot, overload input (tt 1.411, ss_cold 1.324, ss_hot 1.288) | extracted integ1 | yards, CI at 1861430 |
-| bootswitch_track | at most 0.1 mV | 0.029 mV differential | ss_hot (tt 0.003, ss_cold 0.022, ff_hot 0.001) | extracted integ1 | yards, CI at 1861430 |
-| clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.75, ss_hot 6.03) | extracted integ1 | yards, CI at 1861430 |
-| calibration_tt | at most 3 mV | 2.28 mV | tt, worst input -46.7 mV on code 56 | model on the charge deck, extracted integ1 | yards, CI at 1861430 |
+| ota1_gain_corners | at least 55 dB | 60.4 dB | ff_hot (tt 65.3, ss_cold 67.6, ss_hot 62.2) | extracted | yards, CI at 68b7f87 |
+| ota1_boost_pm | at least 60 deg | 67.8 deg | ss_cold (tt 69.2, ss_hot 70.2, ff_hot 73.0) | extracted | integ1 and yards, CI at 68b7f87 |
+| settle_residual | at most 0.05 mV | 0.0314 mV | ss_hot (tt 0.0194, ss_cold 0.0311, ff_hot 0.0283) | extracted | yards, CI at 68b7f87 |
+| switch_settling | at least 10 time constants | 15.7 | ss_cold, Cs2 sampling gates (tt 32.2, ss_hot 22.6, ff_hot 71.4) | extracted integ1 | yards, CI at 68b7f87 |
+| trim_lsb_min | at least 1.97 mV | 1.996 mV | ss_cold (tt 1.999, ss_hot 2.004, ff_hot 2.003) | extracted integ1 | yards, CI at 68b7f87 |
+| trim_lsb_max | at most 2.10 mV | 2.011 mV | ss_hot (tt 2.000, ss_cold 2.002, ff_hot 2.003) | extracted integ1 | yards, CI at 68b7f87 |
+| bootswitch_vmax | at most 1.6 V | 1.505 V | ff_hot, overload input (tt 1.411, ss_cold 1.324, ss_hot 1.288) | extracted integ1 | yards, CI at 68b7f87 |
+| bootswitch_track | at most 0.1 mV | 0.029 mV differential | ss_hot (tt 0.003, ss_cold 0.022, ff_hot 0.001) | extracted integ1 | yards, CI at 68b7f87 |
+| clock_hold | at least 1 ns | 3.38 ns | ff_hot (tt 3.97, ss_cold 5.75, ss_hot 6.03) | extracted integ1 | yards, CI at 68b7f87 |
+| calibration_tt | at most 3 mV | 2.28 mV | tt, worst input -46.7 mV on code 56 | model on the charge deck, extracted integ1 | yards, CI at 68b7f87 |
 
 The behavioural model (model/) runs the two integrators as difference equations,
 with the calibration logic bit-true beside them, and takes every parameter from
@@ -105,7 +107,7 @@ second integrator's sampling error, kT/C and OTA noise, the reference droop of
 10 ohm and 10 nF and the comparator into the loop. At a mismatch sample only the
 charge and comparator decks run, because only the offset rows are judged there.
 
-At -3 dBFS the model reads 72.7 dB at ss_hot and 72.8 dB at ff_hot (CI at 1861430),
+At -3 dBFS the model reads 72.7 dB at ss_hot and 72.8 dB at ff_hot (CI at 68b7f87),
 0.7 and 0.8 dB above the row, against 76.0 dB for the ideal loop on the same three seeds. Each
 seed also sets the loop's starting state, and single seeds spread by about 1 dB,
 so the row's figure is the mean of three. On the same block parameters (the
@@ -132,12 +134,12 @@ The agree bench runs the whole modulator on transistors at tt with the trim held
 at code 32, no calibration and the resonator in, over three DC levels of 12
 settling and 64 window cycles each, and the model over the same cycles with the
 block parameters of its own run. The 64-cycle sinc2 means differ by at most
-0.379% of span (CI at 1861430) (+0.291 V, 0.290 on transistors against 0.293 on the model),
+0.379% of span (CI at 68b7f87) (+0.291 V, 0.290 on transistors against 0.293 on the model),
 which is about what the single-bit quantization of one window allows. The
 calibrate bench calibrates the model at 64 cycles per bit on the charge deck's
 capacitors alone, in about two minutes, and is where the trim-unit fault aims.
 The model predicts the convert scenario within 0.095 to 0.189% of span at the four
-corners, against 0 to 0.473% on transistors (both CI at 1861430).
+corners, against 0 to 0.473% on transistors (both CI at 68b7f87).
 
 The settle bench runs the whole modulator closed through its comparator on a
 100 kHz tone at -3 dBFS, with the resonator off, and reads v1 where phase 1e falls,
@@ -244,7 +246,9 @@ The project needs `signoff`, the sign-off command installed on the design
 machines. It judges every bench against signoff/yards.limits.toml and the drawn
 first integrator against signoff/integ1.limits.toml, and only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item is on the pending list, which is the state of this version.
+item is on the pending list. Both configurations of this version end SIGNOFF
+PASS (CI at 68b7f87). The two stretch rows that miss gate nothing and are
+printed as notes, and signoff/pending keeps them with their best figures.
 
 It also needs ngspice 45 with XSPICE and d_cosim, Verilator (through
 `ngspice vlnggen`), Icarus Verilog, KLayout with the kit's PCell library,
@@ -257,41 +261,45 @@ and scripts/plot_logic.py the klayout Python module.
 ## Simulation time
 
 Almost all of CI's time goes into the transient decks. The wall time of each run
-in the clean-clone CI run at 1861430, on the 8-core design machine with every core
-busy, read from the times of its run folders. Every run is one ngspice thread, so
-its wall time is its CPU time.
+in the clean-clone CI run at 68b7f87, on the 8-core design machine with every core
+busy, read from the times of its run folders. Every ngspice run is one thread, so
+its wall time is its CPU time. The flow's time is its own record
+(flow_times.txt in its run folder).
 
 | Bench | Runs in CI | Time per run |
 |---|---|---|
-| convert | 7 (four corners, three mismatch samples) | 12.8 to 13.6 min |
-| agree | 1 (tt) | 17.4 min (block decks with the step grid, then 260 cycles of the whole modulator) |
-| model | 4 corners | 7.4 to 8.0 min (charge, comparator, noise and grid decks, then the model) |
-| model | 10 mismatch samples | 1.9 to 2.0 min (charge and comparator decks, then the offset sweeps) |
-| settle | 4 | 5.2 to 5.4 min (the whole modulator closed for 134 cycles) |
-| startup | 4 | 2.1 to 2.2 min |
-| bootswitch | 4 | 1.8 to 2.0 min (the whole modulator for 28 cycles at reltol 1e-4) |
-| calibrate | 1 (tt), and again for the planted trim fault | 1.6 min |
-| trimdac | 4, and again for the planted fault | 1.1 to 1.2 min |
-| switches | 4 | 0.7 to 0.8 min (DC sweeps, ac runs and a three-cycle clock transient) |
+| convert | 7 (four corners, three mismatch samples) | 15.0 to 15.9 min |
+| agree | 1 (tt) | 20.2 min (block decks with the step grid, then 260 cycles of the whole modulator) |
+| model | 4 corners | 8.5 to 9.2 min (charge, comparator, noise and grid decks, then the model) |
+| model | 10 mismatch samples | 2.1 to 2.2 min (charge and comparator decks, then the offset sweeps) |
+| settle | 4 | 5.6 to 5.9 min (the whole modulator closed for 134 cycles) |
+| startup | 4 | 2.3 to 2.4 min |
+| bootswitch | 4 | 1.9 to 2.1 min (the whole modulator for 28 cycles at reltol 1e-4) |
+| calibrate | 1 (tt), and again for the planted trim fault | 1.8 min |
+| trimdac | 4, and again for the planted fault | 1.2 to 1.3 min |
+| flow | 1 | 1.0 min wall, 0.92 CPU minutes (52 s user, 3 s system), mostly detailed routing |
+| switches | 4 | 0.8 to 1.0 min (DC sweeps, ac runs and a three-cycle clock transient) |
 | clocks | 4 | under 1 min |
 | noise, ota1, ota2 | 4 each | under 1 min |
+| logic, reset | 1 each, and reset again for the planted logic fault | under 1 s |
 | `signoff run signoff/integ1.toml` | 1 | under 1 min |
 
-That run took 1886 s (31 minutes) and 211 CPU minutes: about a minute for the
-build and signoff/integ1.toml, 28 minutes for the benches of signoff/yards.toml,
-129 s for its three planted faults and 18 s for the tests. signoff queues the runs
+That run took 2133 s (36 minutes) and 241 CPU minutes: about a minute for the
+build and signoff/integ1.toml, 32 minutes for the benches of signoff/yards.toml,
+132 s for its three planted faults and 20 s for the tests. signoff queues the runs
 in the order of the locked rows, so the four model corners and four of its samples
-took the eight cores first, the agree run started at 3.9 minutes and the convert
-runs between 5.3 and 8.0 minutes, and the project's own benches followed as the
-convert runs ended at 18 to 21 minutes. The settle runs, which started at 22.5
-minutes, set the end. The bootswitch bench now runs only the cycles its two rows
-read (22 mid-scale and 6 overload cycles instead of 28 and 8, without its
-on-resistance switch), which took it from 3.5 to 2 minutes a run. The same convert
-deck took 59 to 61 minutes a run in the CI run at 6c06b3f (93 minutes in all, about
-620 CPU minutes), so most of the change since is the machine, and CI's time scales
-with it. The 211 CPU minutes of this version need at least 106 minutes on a 2-core
-machine of this speed. The design notes ("Run time of the long benches") list
-what was tried to shorten the long decks.
+took the eight cores first, the agree run started at 4.3 minutes and the convert
+runs between 5.8 and 9.2 minutes, and the project's own benches followed as the
+convert runs ended at 21 to 25 minutes. The settle runs, which started at 26
+minutes, set the end. Each run took 10 to 17% longer than in the CI run at
+1861430 (convert 12.8 to 13.6 minutes there), while the logic bench and the flow
+added about a CPU minute, so most of that is the machine's load on the day. The
+same convert deck took 59 to 61 minutes a run in the CI run at 6c06b3f (93 minutes
+in all, about 620 CPU minutes). The 241 CPU minutes of this version need at least
+121 minutes on a 2-core machine of this speed, which is over CI's 120, so CI as
+it stands needs more than two cores of this speed. The
+design notes ("Run time of the long benches") list what was tried to shorten the
+long decks.
 
 ## Layout of the tree
 

@@ -67,91 +67,225 @@ and N halves mirror about the vertical axis.
 
 ## Calibration
 
-When RST_N is released the logic latches WIN, waits 32 cycles with the trim at
-100000, and then resolves the trim from the MSB down. Each trial sets its bit, sums
-the bitstream over N = 16·2^WIN cycles with triangle weights, and clears the bit
-again when the sum exceeds T(N) = 0, 0, 2, 10 for N = 16, 32, 64, 128. CAL_DONE
-and RES_EN rise with the last decision. With WIN = 1 the calibration takes 224
-cycles (17.5 us) after release.
+The release of RST_N passes a two-register synchroniser, and on the edge after
+it the logic latches WIN. It waits 30 more cycles with the trim at 100000, so
+the first trial starts 33 edges after the release, and then resolves the trim
+from the MSB down. Each trial sets its bit, sums the bitstream over
+N = 16·2^WIN cycles with triangle weights, and clears the bit again when the sum
+exceeds T(N) = 0, 0, 2, 10 for N = 16, 32, 64, 128. CAL_DONE and RES_EN rise with
+the last decision. With WIN = 1 the calibration takes 224 cycles (17.5 us) after
+release.
+
+The logic is checked cycle by cycle against 41 decision sequences, 14,387 cycles
+in all, that the model writes (tests/cases/logic/, from scripts/logic_cases.py).
+The model runs the loop on a DC input with the calibration in it, and each
+sequence holds BIT as the logic samples it together with the TRIM, RES_EN and
+CAL_DONE that the model's bit-true copy of the logic gives after every edge. The sequences cover DC inputs
+across the whole trim range at every WIN, both ends of the range, inputs whose
+sum lands exactly on a threshold, WIN changed in the middle of a trial (the
+latched length must hold), a reset in the middle of a calibration, and RST_N
+released just before and just after a rising edge. The logic is also taken
+through the kit's stock OpenROAD flow (flow/run.sh) with the SG13G2 standard
+cells, at the slow and fast corners with a 5% derate.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | analog in | differential input, common mode 0.55 V ± 50 mV, 1 kohm source per side |
-| VREFP, VREFN | analog in | 0.75 V and 0.35 V (Vref = 0.4 V), at most 10 ohm per line with 10 nF across the pins |
-| IBIAS | analog in | 10 uA into a diode-connected NMOS |
-| CLK | digital in | 12.8 MHz, 50% duty; high is phase 1 |
-| RST_N | digital in | asynchronous reset; must stay low for at least 32 CLK cycles after supply, references, bias and clock are valid |
-| WIN[1:0] | digital in | cycles per trim bit, 16·2^WIN, latched when RST_N is released |
-| BS | digital out | bitstream, 1 for a positive decision, registered on the rising CLK edge |
-| CAL_DONE | digital out | high once the trim code is final |
+| Pin | Direction | Range | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | analog and logic supply |
+| INP, INN | analog in | ±0.4 V differential full scale, common mode 0.55 V ± 50 mV | input, driven through 1 kohm per side |
+| VREFP, VREFN | analog in | 0.75 V and 0.35 V (Vref = 0.4 V) | references, at most 10 ohm per line with 10 nF across the pins |
+| IBIAS | analog in | 10 uA | bias current into a diode-connected NMOS |
+| CLK | digital in | 12.8 MHz, 50% duty | high is phase 1 |
+| RST_N | digital in | | asynchronous reset, must stay low for at least 32 CLK cycles after supply, references, bias and clock are valid |
+| WIN[1:0] | digital in | 0 to 3 | cycles per trim bit, 16·2^WIN, latched on the third rising CLK edge after RST_N is released |
+| BS | digital out | | bitstream, 1 for a positive decision, registered on the rising CLK edge |
+| CAL_DONE | digital out | | high once the trim code is final |
 
 The reference source limit keeps the signal-dependent reference droop (the shared
 Cs1 draws a current that contains x²) below about 8 uVrms of third harmonic. The
 minimum reset time leaves the logic's own 32 settle cycles for the loop.
 
-## Performance
+## Operating conditions
 
-The rows of the specification and their figures are in the README, each with the
-bench, corners, netlist and commit that produced it. In short, from the CI run at
-829ab33, with the first integrator extracted in every bench: the first OTA has
-60.4 to 67.6 dB of DC gain, at least 69.9 degrees of phase margin, 79.2 degrees
-of common-mode margin and 67.8 degrees on its gain-boost loops over the four
-corners, and the in-band noise estimate is at most 26.2 uVrms (ff_hot, limit 30
-uVrms). The trim step lies between 1.996 and 2.011 mV, and start-up from a supply
-ramp settles both integrators' common modes within 18.1 cycles (ff_hot). The
-calibrated conversion of a 0.1 V step after calibrating against +40 mV lies at
-most 0.473% of span off (ff_hot, limit 1%), at most 0.284% on three mismatch
-samples, and the modulator draws 0.795 mA at typical (0.976 mA at ff_hot). In the
-whole modulator closed over a -3 dBFS tone, the first integrator's per-cycle update
-is linear to 0.031 mV rms or better at every corner (own limit 0.05 mV), and the
-second integrator samples v1 to within 0.023 mV. Every switch that passes a signal
-keeps at least 15.7 time constants in its phase (ss_cold).
+| Condition | Corner name | Process | Supply | Temperature | Resistors, capacitors |
+|---|---|---|---|---|---|
+| Typical | tt | typical | 1.20 V | 27 C | typical |
+| Slow and cold | ss_cold | slow | 1.08 V | -20 C | worst case |
+| Slow and hot | ss_hot | slow | 1.08 V | 85 C | worst case |
+| Fast and hot | ff_hot | fast | 1.32 V | 85 C | best case |
 
-On the behavioural model, with every parameter from block simulations of the same
-run (CI at 1861430), the modulator reaches 72.7 dB SNDR at -3 dBFS at its worst corner (ss_hot,
-73.8 dB at tt, limit 72 dB). After calibration at 64 cycles per bit the residual
-input offset is at most 2.25 mV for any DC input from -50 to +50 mV at every
-corner and on ten mismatch samples (limit 3 mV), from a pre-trim offset of 0.9 to
-1.0 mV at the corners and -0.09 to 2.59 mV on the samples. At 32 cycles per bit the
-residual reaches 5.4 to 6.0 mV, which misses the 3 mV stretch target. At a fixed
-trim code the model and the transistors agree on the 64-cycle sinc2 mean within
-0.379% of span at three DC levels (limit 1%).
+Every corner uses vcm = 0.55 V and Vref = 0.4 V. The slow and cold corner bounds
+headroom, the slow and hot one settling, and the fast and hot one noise (smallest
+capacitors, highest kT) and leakage. Mismatch samples are drawn at tt with fixed
+seeds. The crossed corners at the end of this sheet were run outside CI.
 
-![Trim search and bitstream average of the convert bench at tt, landed first OTA](convert_tt.png)
+## Results
 
-The plot is written by scripts/plot_convert.py from the convert run at tt at commit
-69a5883, with the landed first OTA.
+Every row of the specification and every row of the project's own is listed
+below, with its figure at each corner, from the clean-clone CI run named at the
+head of the table. Typ is the tt figure where the row is judged at tt. Min and Max are taken
+over the corners, or over the mismatch samples at tt for the rows named so.
+The source says where the figure comes from:
+
+- model: the behavioural model, with every parameter taken from block simulations
+  of the same run at the same corner (the model, calibrate and agree benches),
+- extracted integ1: transistors, with the drawn first integrator's extracted
+  netlist and the other blocks as schematics with estimated wire loads,
+- schematic: transistors, the second integrator alone as a schematic,
+- RTL, Icarus and routed logic: the logic bench and reset test of the RTL, and
+  the OpenROAD flow's own reports of the routed logic.
+
+The status is signoff's. The rows that signoff/integ1.toml also judges on the
+drawn first integrator alone (ota1_gain, ota1_pm, ota1_cm_pm, ota1_boost_pm and
+noise) read the same there as here.
+
+<!-- results table: generated by scripts/results_table.py, do not edit by hand -->
+
+Run: clean-clone CI at 68b7f87 (`bash .ci/run`).
+
+| Row | Limit | Min | Typ | Max | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| sndr | ≥ 72 dB | 72.67 | 73.8 | 73.95 | 4 corners | model | met |
+| sndr_typ | ≥ 76 dB | 73.8 | 73.8 | 73.8 | tt | model | stretch, missed |
+| offset | ≤ 3 mV | 2.178 | 2.245 | 2.246 | 4 corners | model | met |
+| offset_mismatch | ≤ 3 mV | 2.09 |  | 2.252 | 10 samples at tt | model | met |
+| offset_32 | ≤ 3 mV | 5.759 | 6.047 | 6.047 | 4 corners | model | stretch, missed |
+| model_agreement | ≤ 1 % of span | 0.3788 | 0.3788 | 0.3788 | tt | model and transistors | met |
+| model_agreement_tight | ≤ 0.75 % of span | 0.3788 | 0.3788 | 0.3788 | tt | model and transistors | stretch, met |
+| noise | ≤ 30 uVrms | 18.96 | 22 | 26.23 | 4 corners | extracted integ1 | met |
+| ota1_gain | ≥ 55 dB | 67.58 |  | 67.58 | ss_cold | extracted integ1 | met |
+| ota1_pm | ≥ 60 deg | 69.95 | 71.12 | 74.3 | 4 corners | extracted integ1 | met |
+| ota1_cm_pm | ≥ 45 deg | 79.2 | 82.66 | 85.7 | 4 corners | extracted integ1 | met |
+| ota2_pm | ≥ 60 deg | 62.39 | 64.9 | 67.84 | 4 corners | schematic | met |
+| ota2_cm_pm | ≥ 45 deg | 68.02 | 70.66 | 71.37 | 4 corners | schematic | met |
+| convert_tt | ≤ 1 % of span | 0 | 0 | 0 | tt | extracted integ1 | met |
+| convert | ≤ 1 % of span | 0 | 0 | 0.4735 | 4 corners | extracted integ1 | met |
+| convert_mismatch | ≤ 1 % of span | 0 |  | 0.2841 | 3 samples at tt | extracted integ1 | met |
+| supply_current | ≤ 1 mA | 0.7955 | 0.7955 | 0.7955 | tt | extracted integ1 | met |
+| startup | ≤ 32 cycles | 14.77 | 15.15 | 18.1 | 4 corners | extracted integ1 | met |
+| logic_failures | ≤ 0 | 0 |  | 0 | no corner | RTL, Icarus | met |
+| logic_checks | ≥ 100 | 14387 |  | 14387 | no corner | RTL, Icarus | met |
+| logic_reset | ≤ 0 | 0 |  | 0 | no corner | RTL, Icarus | met |
+| logic_reset_samples | ≥ 10 | 486 |  | 486 | no corner | RTL, Icarus | met |
+| flow_setup | ≥ 0 ns | 8.821 |  | 8.821 | slow and fast Liberty | routed logic | met |
+| flow_hold | ≥ 0 ns | 0.1375 |  | 0.1375 | slow and fast Liberty | routed logic | met |
+| flow_violations | ≤ 0 | 0 |  | 0 | slow and fast Liberty | routed logic | met |
+| trim_lsb_min | ≥ 1.97 mV | 1.996 | 1.999 | 2.004 | 4 corners | extracted integ1 | met |
+| trim_lsb_max | ≤ 2.1 mV | 2 | 2 | 2.011 | 4 corners | extracted integ1 | met |
+| bootswitch_vmax | ≤ 1.6 V | 1.288 | 1.411 | 1.505 | 4 corners | extracted integ1 | met |
+| bootswitch_track | ≤ 0.1 mV | 0.0008172 | 0.003083 | 0.0294 | 4 corners | extracted integ1 | met |
+| clock_hold | ≥ 1 ns | 3.383 | 3.974 | 6.028 | 4 corners | extracted integ1 | met |
+| settle_residual | ≤ 0.05 mV | 0.01943 | 0.01943 | 0.03135 | 4 corners | extracted integ1 | met |
+| ota1_gain_corners | ≥ 55 dB | 60.41 | 65.32 | 67.58 | 4 corners | extracted integ1 | met |
+| ota1_boost_pm | ≥ 60 deg | 67.85 | 69.2 | 73.05 | 4 corners | extracted integ1 | met |
+| switch_settling | ≥ 10 time constants | 15.7 | 32.15 | 71.36 | 4 corners | extracted integ1 | met |
+| calibration_tt | ≤ 3 mV | 2.276 | 2.276 | 2.276 | tt | model | met |
+
+<!-- end of results table -->
+
+The two stretch rows that miss are out of reach for this loop. The ideal
+single-bit second-order loop reaches only about 75.9 dB at -3 dBFS, and at 32
+cycles per bit the sinc2 sum moves in steps of 2.94 mV of input. The design notes
+("Stretch rows out of reach") give the analysis and the three attempts on each.
+
+The offset before and after calibration, on the model with the block parameters
+of the same CI run. The pre-trim offset is that of the loop with the trim at mid
+code, as the charge deck measures it, and the residual is the worst over DC inputs
+from -50 to +50 mV in 0.02 mV steps, each starting from its own state.
+
+| Where | Pre-trim offset | Residual at 64 cycles per bit | Residual at 32 cycles per bit |
+|---|---|---|---|
+| tt | 0.99 mV | 2.24 mV | 6.05 mV |
+| ss_cold | 0.91 mV | 2.18 mV | 5.90 mV |
+| ss_hot | 0.89 mV | 2.20 mV | 5.81 mV |
+| ff_hot | 1.01 mV | 2.25 mV | 5.76 mV |
+| 10 samples at tt | -0.09 to 2.59 mV | 2.09 to 2.25 mV | 5.39 to 6.03 mV |
+
+The calibration cancels any input DC from -50 to +50 mV together with that
+offset, and the residual limit is 3 mV at 64 cycles per bit.
+
+### Plots
+
+![Output spectrum at ss_hot](spectrum_ss_hot.png)
+
+The model's output spectrum at ss_hot, the worst corner for SNDR, on the block
+parameters of the CI run at ab8e5cd, written by scripts/plot_spectrum.py. The
+tone is at -3 dBFS and 20.1 kHz, over 65,536 points with a Blackman-Harris window.
+Seed 1 alone gives 72.32 dB, and the row's figure is the mean over seeds 1 to 3
+(72.67 dB).
+
+![Residual offset against DC input](offset_sweep.png)
+
+The residual offset after calibration against DC input at ff_hot, the worst
+corner for the 64-cycle row, on the model with the block parameters of the CI run
+at ab8e5cd and the sweep's seed 1, written by scripts/plot_offset.py. The worst is
+2.25 mV at +3.24 mV input with 64 cycles per bit and 5.76 mV at +46.82 mV with 32.
+The sawtooth is the trim step of 2 mV. The points off the sawtooth at 32 cycles
+per bit are inputs whose search ended one code or more away from the nearest,
+because a 32-cycle trial cannot resolve inputs closer than 2.94 mV.
+
+![Trim search and bitstream average of the convert bench at tt](convert_tt.png)
+
+The convert bench at tt on transistors, written by scripts/plot_convert.py from
+the run at commit 69a5883 with the landed first OTA. The search calibrates against
++40 mV with 32 cycles per bit, and the input then steps by 0.1 V.
+
+![First OTA loop gain and phase](ota1_loop.png)
+
+The first OTA's differential loop gain in both clock phases by Middlebrook's
+method, on the extracted first integrator at tt and ff_hot (signoff/integ1.toml,
+ota1 bench at ac72d0e, whose figures equal those of the CI run), written by
+scripts/plot_ota1.py from the bench's ota1_loop.dat. The smaller margin is that of
+phase 1, 71.1 degrees at 59.8 MHz at tt and 69.9 degrees at 56.7 MHz at ff_hot.
 
 ## Area
 
-The first integrator is drawn: 365.1 x 312.2 um, 0.114 mm2, most of it the two
-unit-capacitor arrays of Cs1 and Ci1 with their dummy rings. Nothing else is
-drawn yet. The other blocks' capacitors add up to about 11,000 um2 of cmim (bias
-decoupling 7,000, integ2 3,100, the two bootstrap capacitors 510, the trim array
-250), and with devices and routing at roughly 1.6 times that they are estimated at
-0.018 mm2, so the modulator is estimated at about 0.13 mm2 without the calibration
-logic.
+| Block | Size | Area | How it is known |
+|---|---|---|---|
+| First integrator (integ1) | 365.1 x 312.2 um | 0.114 mm2 | drawn, layout/integ1.py |
+| Calibration logic (yards_cal) | 141.1 x 147.4 um with its power ring, core 100.8 x 102.1 um | 0.021 mm2 (cells 0.0053 mm2) | routed by flow/run.sh |
+| Second integrator, trim array, bootstrapped switches, comparator, clocks, bias | | about 0.018 mm2 | estimated |
+| Modulator | | about 0.153 mm2 | sum |
+
+The estimate for the blocks that are not drawn adds their capacitors (about
+11,000 um2 of cmim: bias decoupling 7,000, integ2 3,100, the two bootstrap
+capacitors 510, the trim array 250) and takes devices and routing at roughly 1.6
+times that. The first integrator is mostly the two unit-capacitor arrays of Cs1
+and Ci1 with their dummy rings. Its picture is in the section on the first
+integrator.
+
+![Routed calibration logic](logic_layout.png)
+
+The calibration logic as routed by flow/run.sh (flow bench at 2db959d), written
+by scripts/plot_logic.py from the flow's final GDS. It has 428 cells with 5,336 um2
+of cell area in a 100.8 x 102.1 um core (52% used), inside the stock power ring,
+which needs a core of at least 100 um placed 20 um inside the die. Most of the
+block's area is therefore that ring and the empty core around the cells.
 
 ## What was run and what was not
 
-Run by CI at 1861430 at tt, ss_cold, ss_hot and ff_hot, with the first integrator
-drawn and extracted (its parallel fingers merged) and the other blocks as
-schematics with estimated wire loads: DRC, LVS and extraction of the first
+Run by the clean-clone CI at 68b7f87 at tt, ss_cold, ss_hot and ff_hot, with the first
+integrator drawn and extracted (its parallel fingers merged) and the other blocks
+as schematics with estimated wire loads: DRC, LVS and extraction of the first
 integrator, both phase configurations of each OTA's loop gain and of the first
 OTA's gain-boost loops, the noise estimate, the whole modulator converting with
-the logic in co-simulation (also on three mismatch samples at tt), start-up from a
-supply ramp, the closed-loop settle bench, the on-resistance of the signal switches
-of both integrators and the trim array, the trim steps, the bootstrapped switches
-inside the whole modulator, and
-the clock and comparator timing with the real blocks as loads.
-The crossed corners
-(slow and cold at 1.32 V, fast and hot at 1.08 V, fast MOS against slow
-capacitors and resistors and the reverse, at -20 and 85 C) were run outside CI
-on the short benches with corners/cross.toml and the settings of `make cross`,
-each as its own `signoff sim` call with eight running at once, and every
+the logic in co-simulation (also on three mismatch samples at tt), start-up from
+a supply ramp, the closed-loop settle bench, the on-resistance of the signal
+switches of both integrators and the trim array, the trim steps, the bootstrapped
+switches inside the whole modulator, and the clock and comparator timing with the
+real blocks as loads. On the behavioural model it ran the model bench at the four
+corners (SNDR at -3 dBFS, the residual offset at 64 and 32 cycles per bit, the
+pre-trim offset and the convert scenario) and on ten mismatch samples at tt
+(offsets only, with settling and noise left out), the agree bench at tt and the
+calibrate bench at tt. The logic bench, the reset test and the OpenROAD flow ran
+once each, with no device corner. The four planted faults (two in circuits, one in
+the layout and one in the logic) were caught.
+
+The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, fast MOS
+against slow capacitors and resistors and the reverse, at -20 and 85 C) were run
+outside CI on the short benches with corners/cross.toml and the settings of `make
+cross`, each as its own `signoff sim` call with eight running at once, and every
 row held at all six (runs at 4ddeaac, whose circuit is that of 829ab33):
 
 | Bench | Worst figures |
@@ -164,18 +298,17 @@ row held at all six (runs at 4ddeaac, whose circuit is that of 829ab33):
 | trimdac | steps 1.990 to 2.009 mV |
 | switches | 17.8 time constants at ss_cold with 1.32 V |
 
-Run by CI at 1861430 on the behavioural model: the model bench at the four
-corners (SNDR at -3 dBFS, the residual offset at 64 and 32 cycles per bit over DC
-inputs from -50 to +50 mV in 0.02 mV steps, the pre-trim offset and the convert
-scenario) and on ten mismatch samples at tt (offsets only, with settling and
-noise left out), the agree bench at tt, and the calibrate bench at tt. The logic
-bench (the RTL in Icarus against 25 cases of the model's decisions, 8003 cycles)
-was run with `signoff sim` at tt outside CI and found no failure. Not built: the
-OpenROAD flow of the logic. Distortion is not measured on transistors beyond the settle bench.
-Mismatch was run on the convert bench (three samples) and the model bench (ten). The crossed corners ran the short
-benches only, never the convert, startup or settle benches. The noise figure is an
-estimate from .noise and kT/C, since ngspice has no periodic noise analysis: it
+Not run: the convert, startup and settle benches at the crossed corners, the model
+bench there, and distortion on transistors beyond the settle bench. Mismatch was
+run on the convert bench (three samples) and the model bench (ten), not on the
+short benches. Only the first integrator and the logic are drawn, so every other
+block is simulated as a schematic and its area is an estimate. The noise figure is
+an estimate from .noise and kT/C, since ngspice has no periodic noise analysis: it
 adds OTA1's in-band noise, its white noise sampled over the closed-loop bandwidth,
 and the kT/C of Cs1 and of the trim array, and leaves out the gate-current noise,
-which is sampled once a cycle. signoff/pending lists each open item with its
-reason.
+which is sampled once a cycle. The flow's `make lvs` fails as installed, so the
+routed logic has no LVS of its own, and signoff judges its slack and routing from
+the flow's reports. The flow's KLayout DRC (`make drc` in the flow's run folder)
+was run once outside CI at 2db959d and reported 15 items, each a density or fill
+rule (AFil, GFil, Metal1 to Metal5 and both top metals), which are left to
+chip-level fill, and no width, spacing or enclosure rule. signoff/pending lists each open item with its reason.
