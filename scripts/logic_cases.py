@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model import calibration, loop, params  # noqa: E402
+from model import calibration, loop, measure, params  # noqa: E402
 
 OUTPUT = "tests/cases/logic"
 
@@ -94,8 +94,7 @@ def trial_sums(bits, window, release_edge):
     first = release_edge + calibration.START_EDGES
     bits = np.asarray(bits)
     signs = 2 * bits[first:first + 6 * length] - 1
-    n = np.arange(length)
-    weights = np.minimum(n + 1, length - n)
+    weights = measure.sinc2_weights(length).astype(int)
     return np.einsum("n,tn...->t...", weights, signs.reshape(6, length, *bits.shape[1:]))
 
 

@@ -45,12 +45,7 @@ def latched_window(case):
 
 def trial_sums(case):
     """Final sum of each trial after the first release, MSB first."""
-    length = 16 << latched_window(case)
-    start = first_clocked(case) + calibration.START_EDGES
-    n = np.arange(length)
-    weights = np.minimum(n + 1, length - n)
-    signs = 2 * case["bit"][start:start + 6 * length] - 1
-    return [int(np.dot(weights, signs[trial * length:(trial + 1) * length])) for trial in range(6)]
+    return generator.trial_sums(case["bit"], latched_window(case), first_clocked(case))
 
 
 def test_committed_cases_are_current(tmp_path):
