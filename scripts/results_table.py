@@ -94,14 +94,11 @@ def spread(pairs):
     """Minimum, typical and maximum of a row's figures, and where they were taken."""
     numbers = [value for _, value in pairs]
     places = [where for where, _ in pairs]
-    typical = dict(pairs).get("tt", "")
-    if all(place in CORNERS for place in places):
-        where = ", ".join(places) if len(places) < len(CORNERS) else "4 corners"
-    else:
-        where = f"{len(places)} samples at tt"
-        typical = ""
-    typical = number(typical) if typical != "" else ""
-    return number(min(numbers)), typical, number(max(numbers)), where
+    if not all(place in CORNERS for place in places):
+        return number(min(numbers)), "", number(max(numbers)), f"{len(places)} samples at tt"
+    where = ", ".join(places) if len(places) < len(CORNERS) else "4 corners"
+    typical = dict(pairs).get("tt")
+    return number(min(numbers)), "" if typical is None else number(typical), number(max(numbers)), where
 
 
 def status(row, item):
