@@ -346,4 +346,5 @@ its fix changed the RTL.
      - The logic bench's release_before_edge and release_after_edge cases
        release RST_N 1 ns on either side of a rising edge with WIN at another
        value until the latch edge. The RTL without the synchroniser fails
-       them and both WIN-change cases (420 mismatches). The reset test.
+       them and both WIN-change cases (420 mismatches, cases at 2db959d
+       against the RTL of dac7194). The reset test.

@@ -207,7 +207,7 @@ tracks sit on the cells' 0.48 by 0.42 um grid, and the fill has no decap cells.
 BIT is constrained to arrive 1 to 10 ns after the rising edge and the outputs to
 settle within 10 ns, a quarter of the half period that the analog switches
 have. The routed block has 428 cells in a 100.8 x 102.1 um core inside the stock
-power ring, 141.1 x 147.4 um (0.021 mm2) in all. Its GDS and database stay in the
+power ring, 141.1 x 147.4 um (0.021 mm2) in all (flow bench, CI at 68b7f87). Its GDS and database stay in the
 run folder under build/.
 
 ![Routed calibration logic](doc/logic_layout.png)

@@ -244,7 +244,7 @@ phase 1, 71.1 degrees at 59.8 MHz at tt and 69.9 degrees at 56.7 MHz at ff_hot.
 | Block | Size | Area | How it is known |
 |---|---|---|---|
 | First integrator (integ1) | 365.1 x 312.2 um | 0.114 mm2 | drawn, layout/integ1.py |
-| Calibration logic (yards_cal) | 141.1 x 147.4 um with its power ring, core 100.8 x 102.1 um | 0.021 mm2 (cells 0.0053 mm2) | routed by flow/run.sh |
+| Calibration logic (yards_cal) | 141.1 x 147.4 um with its power ring, core 100.8 x 102.1 um | 0.021 mm2 (cells 0.0053 mm2) | routed by flow/run.sh (flow bench, CI at 68b7f87) |
 | Second integrator, trim array, bootstrapped switches, comparator, clocks, bias | | about 0.018 mm2 | estimated |
 | Modulator | | about 0.153 mm2 | sum |
 

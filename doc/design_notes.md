@@ -1244,4 +1244,5 @@ synchroniser, and IDLE latches WIN only once it has passed. The settle count wen
 from 32 to 30, so the first trial still starts 33 edges after the release and
 neither the model's timing nor the convert bench moved. The logic bench's release
 cases now hold WIN at another value until the latch edge, and the RTL as it was
-fails them and both WIN-change cases (420 mismatches in 14,387 checks).
+fails them and both WIN-change cases (420 mismatches in 14,387 checks, the logic
+bench's cases at 2db959d run in Icarus against the RTL of dac7194).
