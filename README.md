@@ -150,7 +150,8 @@ both of their devices sat near threshold, Cs2 was still charging when phase 1e
 fell, and the second integrator's own sample fell short of v1 by up to 6.4 mV.
 Every gate that passes a signal near mid-rail is now wide enough for ten time
 constants in its phase at ss_cold, which the switches bench checks, and the
-second integrator's sampling error is at most 0.023 mV (ss_cold). The design notes
+second integrator's sampling error is at most 0.023 mV (ss_cold, settle bench, CI
+at 68b7f87). The design notes
 ("Second integrator's sampling gates at mid-rail", "On-resistance of the mid-rail
 switches") give the attempts and every switch. At every crossed corner of
 corners/cross.toml, outside CI, every row of the short benches holds

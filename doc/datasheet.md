@@ -37,20 +37,21 @@ of that kind at each corner.
 
 The first OTA is a PMOS-input folded cascode whose tail runs 230 uA at typical
 (190 to 266 uA over the corners). Each output branch carries 151 uA at typical and
-at least 9 uA more than half the tail at every corner, so the output slews with
+at least 9 uA more than half the tail at every corner (operating point of the ota1
+bench at af0589c, before integ1's later switch and booster-port changes), so the output slews with
 half the tail in both directions and neither NMOS cascode turns off when the pair
 is fully switched. The NMOS cascodes are gain boosted by small PMOS-input
 amplifiers, which hold each folding node on a reference near 0.15 V. Each booster
 output and its cascode gate are separate ports of integ1 (BGP_BOOST and BGP,
 BGN_BOOST and BGN), joined in the modulator, so the ota1 bench can break each
-booster loop with a probe. Those loops cross over at 20 to 26 MHz with at least
-67.8 degrees of margin. The PMOS loads and their cascodes run from their own
+booster loop with a probe. Those loops cross over at 18 to 26 MHz with at least
+67.8 degrees of margin (ota1 bench at the four corners, CI at 68b7f87). The PMOS loads and their cascodes run from their own
 low-density biases, so the outputs can swing 0.2 V above vcm at ss_hot.
 Switched-capacitor common-mode feedback with 0.6 pF per side holds both outputs
 within 10 mV of vcm. The OTA and bias cell draw 0.63 mA at typical on the ota1
-bench. Cs1 tracks the input through the 1 kohm source, the bootstrapped switch and
+bench (CI at 68b7f87). Cs1 tracks the input through the 1 kohm source, the bootstrapped switch and
 a 16u reset switch on its top plate, and at ss_hot it ends phase 1 within about
-0.03 mV of the input.
+0.03 mV of the input (bootswitch bench, CI at 68b7f87).
 
 The first integrator is drawn from the kit's PCells by layout/integ1.py. The input
 pair, the folding sinks, both cascode pairs and the PMOS loads sit in rows in ABBA
@@ -103,7 +104,8 @@ cells, at the slow and fast corners with a 5% derate.
 | CAL_DONE | digital out | | high once the trim code is final |
 
 The reference source limit keeps the signal-dependent reference droop (the shared
-Cs1 draws a current that contains x²) below about 8 uVrms of third harmonic. The
+Cs1 draws a current that contains x²) below about 8 uVrms of third harmonic, an
+estimate from review row R10 and not a simulation. The
 minimum reset time leaves the logic's own 32 settle cycles for the loop.
 
 ## Operating conditions
